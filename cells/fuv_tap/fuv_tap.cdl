@@ -1,0 +1,3 @@
+.SUBCKT fuv_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

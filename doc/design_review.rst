@@ -1,0 +1,224 @@
+====================
+fuvote design review
+====================
+
+
+1. Review
+=========
+
+The plan in fuvote architecture, with its locked limits and pending list,
+was reviewed before any design work by reviewers who had no part in it.
+They were given only fuvote requirements and the plan. They worked concrete
+cases through the plan at the worst corner, recomputed its budgets and
+reported only faults that they could show with a failing case. Numbers were
+checked with small ngspice runs of hand-written netlists on the kit's
+models, because the project's cells did not exist yet. Every finding (R1 to
+R12) has been folded into the plan, and no requirement was eased.
+
+A second review of the plan found two more cases (S1 and S2). Both were
+found by reading the plan and the specification, and nothing was simulated
+for them.
+
+
+2. Findings
+===========
+
+The table below gives each finding of the first review with its failing
+case, its severity, the fix and the test or run that covers it. A test
+marked "not written yet" does not exist in the repository yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - fuv_dmaj3_1 in the block was clocked by CLK. It evaluated the old Q
+       values at the rising edge, because the new ones arrive 0.19 to
+       0.43 ns later, and a 1 to 0 change of bit 0 held Y at 1 for the
+       whole high phase.
+     - high
+     - The gate is clocked by CLK inverted through fuv_inv_2, so it
+       precharges while the flip-flops switch and evaluates while CLK is
+       low. Its Verilog model drives x when an input falls during
+       evaluation.
+     - Gate-level testbench of block/tmr8 with a 1 to 0 change of bit 0
+       (not written yet, because neither the block nor the testbench
+       exists).
+   * - R2
+     - A keeper sweep up to K = 0.5 passes the point where the foot and one
+       input pair in series can still pull the dynamic node below the
+       inverter threshold. At ss the node settles at 0.59 V for K = 0.3 and
+       at 0.86 V for K = 0.5, Y never rises, the delay measurement fails
+       and fewer than six points remain. A keeper width of 0 also crashes
+       ngspice.
+     - high
+     - K is swept over 0, 0.04, 0.08, 0.12, 0.16 and 0.2, and K = 0
+       deletes the keeper device. The keeper is at least 0.15 um wide and
+       is weakened by its length. A point that does not evaluate is
+       printed as a listed miss and never as a delay.
+     - dmaj3_keeper at both corners, row dmaj3_sweep_points (not written
+       yet).
+   * - R3
+     - Removing an inner or side ring segment changes no net, since the
+       substrate is one node and the NWell one region, so netgen still
+       reports a match. LVS proves the body ties but not a closed ring.
+     - medium
+     - The plan states that LVS proves only the body ties. The template
+       check proves that every nfet and pfet sits inside a closed ring of
+       its tap type with a gap of at least 0.33 um.
+     - Template check (``tools/template_check.tcl``) with its tests in
+       ``tests/test_template_check.tcl``, and fault ring_segment_cut, which
+       must fail the template check. Both exist.
+   * - R4
+     - Datasheets were to be written from ``spec/values.csv``, which only a
+       signoff run creates and every run deletes first. On a clean clone
+       the datasheet writer fails or writes empty tables.
+     - medium
+     - Datasheets are written from the cell card, the Liberty files, the
+       LEF and the specification's limits, which all exist before the run.
+       Measured bench figures stay in the run's ``spec/table.md``, which CI
+       prints.
+     - Datasheet writer tests and ``make`` on a clean clone (not written
+       yet).
+   * - R5
+     - The locked rows spacing_violations and spacing_pairs had no bench,
+       so they could never pass.
+     - medium
+     - A ``spacing`` command bench on cell fuv_dfrbp_1, with a no_corners
+       reason, runs ``tools/spacing.tcl``. It takes the devices on the
+       storage nets from the extracted netlist and their geometry from the
+       .mag files. Fault spacing_copy_moved must fail
+       spec:spacing_violations.
+     - Rows spacing_violations and spacing_pairs, fault spacing_copy_moved
+       (not written yet).
+   * - R6
+     - The hold droop was to be checked against leakage current times time
+       over capacitance. With the keeper in place the droop is set by a
+       static divider (about 1.5 uV at K = 0.1 and ss), while the formula
+       gives 20 to 26 V, so the check could never pass.
+     - medium
+     - At the chosen K the droop is compared with a DC operating point of
+       the same extracted netlist. The formula is used only at K = 0 over a
+       10 us clock stop, where it predicts about 0.26 V.
+     - Own test of dmaj3_hold, row dmaj3_hold_droop (not written yet).
+   * - R7
+     - The hand formula for Qcrit (node capacitance times switching voltage
+       plus restoring current times pulse time) came out 1.5 to 3 times low
+       for the kit flip-flop at ss and within a factor of 1.3 at tt, so it
+       cannot catch an error of a factor of 2.
+     - medium
+     - The second source is the charge balance of the double-exponential
+       strike against the restoring current Ir, with the total node
+       capacitance C from an operating point (I0 tf - Ir tf (1 +
+       ln(I0/Ir)) = C Vsw and Q = I0 (tf - tr)). The tolerance is 30 %.
+     - Own test of the qcrit bench against the charge balance, row
+       qcrit_nodes (not written yet).
+   * - R8
+     - A single fuv_tfilt_1 fed all three copies of a bit. A 100 fC strike
+       on its output stays below VDD/2 for about 470 ps at ss, every copy
+       captures it, and the voted output is wrong for one cycle.
+     - medium
+     - Each copy has its own fuv_tfilt_1 (24 in tmr8), placed in the region
+       of that copy. seu_triple also strikes the output of one filter.
+     - seu_triple filter-output cases, row seu_single_misses (not written
+       yet).
+   * - R9
+     - fuv_fill is one site wide, so its two 0.15 um side segments leave a
+       0.18 um gap in the tap diffusion, below Act.b (0.21 um).
+     - medium
+     - A cell narrower than two sites paints its tap diffusion solid
+       between the outer and inner ring segments.
+     - Signoff drc and abutment of fuv_fill. These checks exist for
+       fuv_inv_2 and fuv_tap, but fuv_fill is not drawn, so this test is
+       not written yet.
+   * - R10
+     - The fault table had no voter bypass, although the SEU miss count
+       relies on one (fuvote architecture, sections 8 and 11).
+     - low
+     - Fault seu_voter_bypass is in the fault table and must fail
+       spec:seu_single_misses.
+     - Fault seu_voter_bypass against seu_triple (not written yet).
+   * - R11
+     - With a 2 ps step cap the strike and Qcrit decks cost 2.7 core-s per
+       step, about 60 core-minutes in all, which uses up the CI budget on
+       its own. A 20 ps cap cuts this to 0.67 core-s and moves Qcrit by
+       0.8 %.
+     - medium
+     - Strike and Qcrit decks use a maximum time step of 20 ps.
+     - CI wall time in the run log (not written yet, because no strike or
+       Qcrit deck exists).
+   * - R12
+     - The evaluation delay limit was 250 ps at every corner. A
+       hand-written footed gate with 1 um evaluation devices and a 10 fF
+       load took 280 ps at ss without a keeper and 422 ps at K = 0.1, so
+       the limit would have pushed K towards 0 and defeated the keeper
+       study.
+     - medium
+     - The limit is 400 ps at every corner into a stated 5 fF load, at the
+       K that the sweep chooses.
+     - Row dmaj3_eval_delay at both corners (not written yet).
+
+
+3. Second review
+================
+
+The table below gives the two cases of the second review in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Separate placement regions do not keep the redundant copies of a bit
+       5.0 um apart. Where regions A and B meet at a row boundary under a
+       shared VDD rail, each PMOS can start 0.32 + 0.33 = 0.65 um from the
+       boundary, so two copies of one bit that face each other across the
+       rail are about 1.3 um apart. The routed DEF is checked only later,
+       and no build step adds that check. The hand-placed triple alone
+       gives 4 x 4 x 3 = 48 pairs, which meets spacing_pairs with no
+       violations, so every row passes while one particle can upset two
+       copies in the routed register.
+     - high
+     - At least 5.0 um of space free of storage devices is kept between
+       regions. The spacing bench also runs on the routed DEF from step 8
+       of the build order (fuvote architecture, section 11) and fails
+       unless all 384 pairs of the block and the 48 of the triple are
+       measured.
+     - Spacing bench on the triple and on the routed DEF, rows
+       spacing_violations and spacing_pairs, fault spacing_copy_moved (not
+       written yet). The block and the spacing bench are not built, and
+       their rows stay on the pending list.
+   * - S2
+     - The domino voter fuv_dmaj3_1 has no input timing checks, so STA
+       accepts a wrong vote. When it is clocked by the same rising edge as
+       flip-flops whose outputs change from 111 to 000, the gate starts to
+       discharge on the old 111. The Q outputs fall one clock-to-Q delay
+       later, when the dynamic node is already low, and Y stays at 1 for
+       the whole evaluation although the vote is 0. OpenSTA has no check on
+       A, B or C and reports nothing, and the delay re-simulation and every
+       dmaj3 row still pass.
+     - high
+     - Setup of falling A, B and C to rising CLK and their hold to falling
+       CLK are characterised and written into the Liberty files and the
+       specify block of the Verilog model. A test checks that OpenSTA
+       reports a late falling input.
+     - Liberty setup and hold arcs of fuv_dmaj3_1 and an OpenSTA test with
+       a late falling input (not written yet). The cell is not drawn and
+       stays on the pending list as todo:cell:fuv_dmaj3_1.
+
+
+4. Later changes
+================
+
+Later work that changes the architecture is reviewed in the same way before
+design starts, and its findings are added to this document as new rows.

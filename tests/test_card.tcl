@@ -1,0 +1,85 @@
+# ============================================================================
+# test_card.tcl    cell card reader and Verilog writer
+# ============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools verilog.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+                 fuvote_card_[pid]]
+file mkdir $scratch
+
+proc card_error {text} {
+    global scratch
+    set path [file join $scratch card.tcl]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    catch {card::read $path} message
+    return [string map [list $path CARD] $message]
+}
+
+set good {cell fuv_x "Test cell"
+sites 2
+pin Y output
+pin A input
+function Y "!A"}
+
+set handle [open [file join $scratch good.tcl] w]
+puts $handle $good
+close $handle
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+test card_inverter {
+    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+    list [dict get $card name] [dict get $card sites] [dict get $card pins] \
+        [dict get $card functions] [dict get $card peers]
+} {fuv_inv_2 5 {Y output A input VDD power VSS ground} {Y !A} {sg13g2_inv_1 sg13g2_inv_2}}
+test card_good {dict get [card::read [file join $scratch good.tcl]] name} fuv_x
+
+test card_missing {
+    catch {card::read [file join $scratch none.tcl]} message
+    string match "card: no readable file *" $message
+} 1
+test card_unknown_command {card_error "$good\nstrength 2"} \
+    {card: CARD: invalid command name "strength"}
+test card_no_sites {card_error {cell fuv_x "Test"
+pin Y output}} {card: CARD: no 'sites' given}
+test card_bad_sites {card_error "$good\nsites 0"} \
+    {card: CARD: sites must be a positive integer, not '0'}
+test card_bad_direction {card_error "$good\npin B sideways"} \
+    {card: CARD: pin B: direction 'sideways' is not one of input output inout power ground}
+test card_pin_twice {card_error "$good\npin A input"} {card: CARD: pin A given twice}
+test card_unknown_pin {card_error "$good\nfunction Y \"!B\""} \
+    {card: CARD: function of Y names unknown pin B}
+test card_verilog_operator {card_error "$good\nfunction Y \"~A\""} \
+    {card: CARD: function of Y: '~A' uses an operator outside ! & | ^ ( )}
+test card_no_exec {card_error "$good\nexec true"} \
+    {card: CARD: invalid command name "exec"}
+
+# ----------------------------------------------------------------------------
+# Verilog writer
+# ----------------------------------------------------------------------------
+
+test verilog_expression {verilog::expression "!(A & B) | C ^ !D"} {~(A & B) | C ^ ~D}
+test verilog_inverter_body {
+    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+    set lines [split [verilog::model $card source] \n]
+    join [lrange $lines [lsearch $lines "module*"] [lsearch $lines endmodule]] |
+} {module fuv_inv_2 (Y, A);|    output Y;|    input  A;||    assign Y = ~A;|endmodule}
+test verilog_no_signals {
+    set card [card::read [file join $root cells fuv_tap fuv_tap.card.tcl]]
+    set lines [split [verilog::model $card source] \n]
+    join [lrange $lines [lsearch $lines "module*"] [lsearch $lines endmodule]] |
+} {module fuv_tap;|endmodule}
+test verilog_committed {
+    set handle [open [file join $root verilog fuv_inv_2.v]]
+    set committed [read $handle]
+    close $handle
+    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+    expr {$committed eq [verilog::model $card cells/fuv_inv_2/fuv_inv_2.card.tcl]}
+} 1
+
+file delete -force $scratch

@@ -1,0 +1,91 @@
+# ============================================================================
+# test_tap.tcl    fuv_tap bench tie formula and inputs
+# ============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches tap.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+                 fuvote_tap_[pid]]
+file mkdir $scratch
+
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc ohm {area_um2 perimeter_um} {
+    format %.2f [tap::tie_ohm [expr {round($area_um2 * 1e6)}] \
+                     [expr {round($perimeter_um * 1e3)}]]
+}
+
+# ----------------------------------------------------------------------------
+# Tie formula against hand calculation
+# ----------------------------------------------------------------------------
+
+# Kit default tie, 0.78 um square: 1 / (0.6084e-12 / 9.8e-10
+# + 3.12e-6 / 9.8e-4) = 1 / (6.2082e-4 + 3.1837e-3) = 262.85 ohm, the R
+# of the kit's ntap1 subcircuit.
+test tie_kit_default {ohm 0.6084 3.12} 262.85
+
+# fuv_tap p-tap, solid 0.96 by 2.70 um: area 2.592 um2, perimeter 7.32 um.
+# 1 / (2.592e-12 / 9.8e-10 + 7.32e-6 / 9.8e-4)
+# = 1 / (2.6449e-3 + 7.4694e-3) = 98.87 ohm.
+test tie_ptap_hand {ohm 2.592 7.32} 98.87
+
+# fuv_tap n-tap, solid 0.96 by 3.12 um: area 2.9952 um2, perimeter 8.16 um.
+# 1 / (3.0563e-3 + 8.3265e-3) = 87.85 ohm.
+test tie_ntap_hand {ohm 2.9952 8.16} 87.85
+
+# Area and perimeter from the drawn layout, in nm2 and nm.
+test tap_layout_ptap {
+    set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
+    magfile::area_perimeter [magfile::rects $mag {psubdiff psubdiffcont}]
+} {2592000 7320}
+test tap_layout_ntap {
+    set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
+    magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]
+} {2995200 8160}
+
+# ----------------------------------------------------------------------------
+# Union geometry
+# ----------------------------------------------------------------------------
+
+# Two 10 by 10 squares overlapping by 5 by 5: 175 area, 60 perimeter.
+test union_overlap {magfile::area_perimeter {{0 0 10 10} {5 5 15 15}}} {175 60}
+test union_overlap_reversed {magfile::area_perimeter {{5 5 15 15} {0 0 10 10}}} {175 60}
+test union_abutted {magfile::area_perimeter {{0 0 10 10} {10 0 20 10}}} {200 60}
+test union_empty {magfile::area_perimeter {}} {0 0}
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+
+test tie_no_diffusion {catch {tap::tie_ohm 0 0} message; set message} \
+    {tap: no tap diffusion}
+test tie_negative_area {catch {tap::tie_ohm -5 100}} 1
+test bench_outside_signoff {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    set status [catch {tap::main} message]
+    array set env $saved
+    list $status [string match "tap: SIGNOFF_DIR is not set*" $message]
+} {1 1}
+test figures_missing_name {
+    catch {ngspice::require [dict create ntap_ohm 1] {ntap_ohm ptap_ohm} tap.sp} message
+    set message
+} {ngspice: tap.sp printed no ptap_ohm}
+test figures_garbled_value {
+    dict keys [ngspice::figures "rail_current_nA = 1.2.3\nntap_ohm = 87.85"]
+} {ntap_ohm}
+test ngspice_missing_deck {
+    set folder [file join $scratch missing]
+    file mkdir $folder
+    catch {ngspice::run $folder none.sp} message
+    string match "ngspice: none.sp failed*" $message
+} 1
+
+file delete -force $scratch

@@ -1,0 +1,108 @@
+# ============================================================================
+# card.tcl    cell card reader
+# ============================================================================
+
+namespace eval card {
+    variable directions {input output inout power ground}
+}
+
+# Evaluate a card in a safe interpreter that knows only the card commands,
+# so a typo in a card fails loudly instead of running as Tcl.
+proc card::read {path} {
+    if {![file readable $path]} {
+        error "card: no readable file $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set interp [interp create -safe]
+    foreach command [$interp eval {info commands}] {
+        if {$command ni {rename if expr list set lindex llength}} {
+            $interp hide $command
+        }
+    }
+    set ::card::current [dict create path $path pins {} functions {} peers {}]
+    foreach command {cell sites pin function peer note} {
+        $interp alias $command ::card::command_$command
+    }
+    set status [catch {$interp eval $text} message]
+    interp delete $interp
+    if {$status} {
+        error "card: $path: $message"
+    }
+
+    set card $::card::current
+    foreach key {name summary sites} {
+        if {![dict exists $card $key]} {
+            error "card: $path: no '$key' given"
+        }
+    }
+    if {[llength [dict get $card pins]] == 0} {
+        error "card: $path: no pins"
+    }
+    dict for {output expression} [dict get $card functions] {
+        if {![dict exists [dict get $card pins] $output]} {
+            error "card: $path: function of unknown pin $output"
+        }
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+            if {![dict exists [dict get $card pins] $name]} {
+                error "card: $path: function of $output names unknown pin $name"
+            }
+        }
+    }
+    return $card
+}
+
+proc card::command_cell {name summary} {
+    dict set ::card::current name $name
+    dict set ::card::current summary $summary
+}
+
+proc card::command_sites {count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sites must be a positive integer, not '$count'"
+    }
+    dict set ::card::current sites $count
+}
+
+proc card::command_pin {name direction} {
+    variable directions
+    if {$direction ni $directions} {
+        error "pin $name: direction '$direction' is not one of $directions"
+    }
+    if {[dict exists $::card::current pins $name]} {
+        error "pin $name given twice"
+    }
+    dict set ::card::current pins $name $direction
+}
+
+# Functions use the Liberty operators ! & | ^ and parentheses.
+proc card::command_function {output expression} {
+    if {![regexp {^[A-Za-z0-9_ !&|^()]+$} $expression]} {
+        error "function of $output: '$expression' uses an operator outside ! & | ^ ( )"
+    }
+    dict set ::card::current functions $output $expression
+}
+
+proc card::command_peer {args} {
+    dict set ::card::current peers $args
+}
+
+proc card::command_note {text} {
+    dict lappend ::card::current notes $text
+}
+
+# ----------------------------------------------------------------------------
+# Pin queries
+# ----------------------------------------------------------------------------
+
+proc card::pins {card directions} {
+    set names {}
+    dict for {name direction} [dict get $card pins] {
+        if {$direction in $directions} {
+            lappend names $name
+        }
+    }
+    return $names
+}

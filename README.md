@@ -1,0 +1,77 @@
+# fuvote
+
+## 1. Design
+
+fuvote is an upset-hardened standard-cell library for the IHP SG13G2
+process, built for single-event analysis of voted registers. Each cell is
+hand-placed in Magic 8.3 on a 15-track template, 6.30 um tall on a
+0.48 um site, in which every NMOS sits in a p-tap ring and every PMOS in
+an n-tap ring. The template is described in doc/template.md.
+
+Layouts (.mag), schematics (hand-written CDL) and cell cards are the
+sources. Every other view is built from them by Tcl batch scripts. Magic
+writes GDS and LEF, `signoff extract` writes the extracted netlist, and
+the Verilog writer turns each card into a model. The library is signed
+off by the machine's `signoff` command.
+
+## 2. Cells
+
+The cells of this release are listed below.
+
+| Cell        | Function                            | Sites | Kit peer                   |
+|-------------|-------------------------------------|-------|----------------------------|
+| fuv_inv_2   | Y = !A                              | 5     | sg13g2_inv_1, sg13g2_inv_2 |
+| fuv_tap     | well and substrate tie, row end cap | 2     | none                       |
+
+The central cells fuv_maj3_1, fuv_dfrbp_1 and fuv_tfilt_1, and the row
+cells fuv_dmaj3_1, fuv_buf_4, fuv_tie and fuv_fill, are not drawn yet.
+signoff/pending lists every item that is still open.
+
+## 3. Use
+
+Two commands are needed on a fresh machine, from the project's root.
+
+| Command     | Action                                                          |
+|-------------|-----------------------------------------------------------------|
+| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Verilog) |
+| `make test` | builds, runs the own checks and tests, then `signoff run signoff/fuvote.toml` |
+
+`make update` copies rebuilt LEF and Verilog over the committed views in
+lef/ and verilog/ after a deliberate change. Sign-off compares the
+committed views with rebuilt ones on every run.
+
+## 4. Tools
+
+The project needs the tools below, as installed on the machine. The kit
+is read from $PDK_ROOT (default /opt/pdk).
+
+| Tool     | Version      | Use                                           |
+|----------|--------------|-----------------------------------------------|
+| signoff  | 1.6c         | sign-off of every view                        |
+| Magic    | 8.3.629      | layout, GDS, LEF, extraction                  |
+| Netgen   | 1.5          | LVS, run by signoff                           |
+| KLayout  | 0.30         | the kit's DRC deck, run by signoff            |
+| ngspice  | 45           | benches and, later, characterisation          |
+| tclsh    | 8.6          | build scripts, own checks and tests           |
+| IHP SG13G2 kit | 0.3.0  | models, Magic technology, DRC and LVS decks   |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending. .ci/run installs the Debian
+packages that the scripts use, runs `make test` and prints the pending
+list.
+
+## 5. Folders
+
+The repository is laid out as follows.
+
+| Folder     | Contents                                               |
+|------------|--------------------------------------------------------|
+| cells/CELL | layout, schematic and card of one cell                 |
+| tech       | template numbers and Magic procs, site LEF, tracks     |
+| tools      | view scripts, Verilog writer, template check           |
+| benches    | signoff benches                                        |
+| lef, verilog | committed views, written by `make update`            |
+| doc        | template, design review                                |
+| signoff    | configuration, locked limits, pending list             |
+| tests      | all.tcl, cases, fixtures and fault patches             |
