@@ -196,8 +196,9 @@ The table below gives the two cases of the second review in the same form.
        measured.
      - Spacing bench on the triple and on the routed DEF, rows
        spacing_violations and spacing_pairs, fault spacing_copy_moved (not
-       written yet). The block and the spacing bench are not built, and
-       their rows stay on the pending list.
+       written yet). The block and the spacing bench are not built. Their
+       rows stay on the pending list, and the row todo:block:tmr8 carries
+       this case.
    * - S2
      - The domino voter fuv_dmaj3_1 has no input timing checks, so STA
        accepts a wrong vote. When it is clocked by the same rising edge as
@@ -213,8 +214,8 @@ The table below gives the two cases of the second review in the same form.
        specify block of the Verilog model. A test checks that OpenSTA
        reports a late falling input.
      - Liberty setup and hold arcs of fuv_dmaj3_1 and an OpenSTA test with
-       a late falling input (not written yet). The cell is not drawn and
-       stays on the pending list as todo:cell:fuv_dmaj3_1.
+       a late falling input (not written yet). The cell is not drawn, and
+       its pending row todo:cell:fuv_dmaj3_1 carries this case.
 
 
 4. Later changes

@@ -58,24 +58,39 @@ proc template::cell_width {sites} {
     return [expr {$sites * $site_width}]
 }
 
-# Interior of a ring, as {x1 y1 x2 y2}, for the well ("n" or "p").
-proc template::ring_interior {sites well} {
+# Vertical spans of one ring ("n" or "p"), as a dict of y pairs: the whole
+# ring, its outer segment under the rail and its inner segment.
+proc template::ring_spans {well} {
     variable ptap_bottom
     variable ptap_top
     variable ntap_bottom
     variable ntap_top
     variable outer_width
     variable inner_width
-    variable side_width
-    set width [cell_width $sites]
     if {$well eq "p"} {
-        set bottom [expr {$ptap_bottom + $outer_width}]
-        set top    [expr {$ptap_top - $inner_width}]
-    } else {
-        set bottom [expr {$ntap_bottom + $inner_width}]
-        set top    [expr {$ntap_top - $outer_width}]
+        return [dict create \
+            ring  [list $ptap_bottom $ptap_top] \
+            outer [list $ptap_bottom [expr {$ptap_bottom + $outer_width}]] \
+            inner [list [expr {$ptap_top - $inner_width}] $ptap_top]]
     }
-    return [list $side_width $bottom [expr {$width - $side_width}] $top]
+    return [dict create \
+        ring  [list $ntap_bottom $ntap_top] \
+        outer [list [expr {$ntap_top - $outer_width}] $ntap_top] \
+        inner [list $ntap_bottom [expr {$ntap_bottom + $inner_width}]]]
+}
+
+# Interior of a ring, as {x1 y1 x2 y2}.
+proc template::ring_interior {sites well} {
+    variable side_width
+    set spans [ring_spans $well]
+    if {$well eq "p"} {
+        set bottom [lindex [dict get $spans outer] 1]
+        set top    [lindex [dict get $spans inner] 0]
+    } else {
+        set bottom [lindex [dict get $spans inner] 1]
+        set top    [lindex [dict get $spans outer] 0]
+    }
+    return [list $side_width $bottom [expr {[cell_width $sites] - $side_width}] $top]
 }
 
 # Left edges of the ring contacts along one outer segment. Contacts sit
@@ -128,46 +143,32 @@ proc template::paint_nwell {sites} {
 }
 
 proc template::paint_ring {sites well} {
-    variable ptap_bottom
-    variable ptap_top
-    variable ntap_bottom
-    variable ntap_top
-    variable outer_width
-    variable inner_width
     variable side_width
     variable contact_size
+    variable contact_inset
     set width [cell_width $sites]
+    set spans [ring_spans $well]
+    lassign [dict get $spans ring] bottom top
     if {$well eq "p"} {
         set diffusion psubdiff
         set contact   psubdiffcont
-        set bottom    $ptap_bottom
-        set top       $ptap_top
-        set outer     [list $bottom [expr {$bottom + $outer_width}]]
-        set inner     [list [expr {$top - $inner_width}] $top]
+        set y1        [expr {$bottom + $contact_inset}]
     } else {
         set diffusion nsubdiff
         set contact   nsubdiffcont
-        set bottom    $ntap_bottom
-        set top       $ntap_top
-        set outer     [list [expr {$top - $outer_width}] $top]
-        set inner     [list $bottom [expr {$bottom + $inner_width}]]
+        set y1        [expr {$top - $contact_inset - $contact_size}]
     }
 
     # segments
-    paint_box $diffusion 0 {*}[lindex $outer 0] $width [lindex $outer 1]
-    paint_box $diffusion 0 [lindex $inner 0] $width [lindex $inner 1]
+    lassign [dict get $spans outer] outer_bottom outer_top
+    lassign [dict get $spans inner] inner_bottom inner_top
+    paint_box $diffusion 0 $outer_bottom $width $outer_top
+    paint_box $diffusion 0 $inner_bottom $width $inner_top
     paint_box $diffusion 0 $bottom $side_width $top
     paint_box $diffusion [expr {$width - $side_width}] $bottom $width $top
 
     # outer segment contacts
-    variable contact_inset
-    if {$well eq "p"} {
-        set y1 [expr {$bottom + $contact_inset}]
-        set y2 [expr {$y1 + $contact_size}]
-    } else {
-        set y2 [expr {$top - $contact_inset}]
-        set y1 [expr {$y2 - $contact_size}]
-    }
+    set y2 [expr {$y1 + $contact_size}]
     foreach x [contact_columns $sites] {
         paint_box $contact $x $y1 [expr {$x + $contact_size}] $y2
     }

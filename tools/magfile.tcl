@@ -179,13 +179,9 @@ proc magfile::rects {layout names} {
 # Union geometry on the compressed grid
 # ----------------------------------------------------------------------------
 
-# Area (nm2) and perimeter (nm) of the union of rectangles.
-proc magfile::area_perimeter {rects} {
-    if {[llength $rects] == 0} {
-        return {0 0}
-    }
-    set xs {}
-    set ys {}
+# Compressed grid of the distinct x and y coordinates of rects (and of any
+# extra coordinates given), with the grid cells under a rect marked covered.
+proc magfile::grid {rects {xs {}} {ys {}}} {
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
         lappend xs $x1 $x2
@@ -193,22 +189,29 @@ proc magfile::area_perimeter {rects} {
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
-    set xindex [dict create]
-    set yindex [dict create]
-    set i 0
-    foreach x $xs { dict set xindex $x $i; incr i }
-    set i 0
-    foreach y $ys { dict set yindex $y $i; incr i }
 
     set covered [dict create]
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
-        for {set i [dict get $xindex $x1]} {$i < [dict get $xindex $x2]} {incr i} {
-            for {set j [dict get $yindex $y1]} {$j < [dict get $yindex $y2]} {incr j} {
+        set i1 [lsearch -sorted -integer $xs $x1]
+        set i2 [lsearch -sorted -integer $xs $x2]
+        set j1 [lsearch -sorted -integer $ys $y1]
+        set j2 [lsearch -sorted -integer $ys $y2]
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
                 dict set covered $i,$j 1
             }
         }
     }
+    return [dict create xs $xs ys $ys covered $covered]
+}
+
+# Area (nm2) and perimeter (nm) of the union of rectangles.
+proc magfile::area_perimeter {rects} {
+    set grid    [grid $rects]
+    set xs      [dict get $grid xs]
+    set ys      [dict get $grid ys]
+    set covered [dict get $grid covered]
 
     set area 0
     set perimeter 0

@@ -178,28 +178,7 @@ proc template_check::ring_grid {rings width height} {
     }
     set xs [list [expr {$left - 1}] $left $right [expr {$right + 1}]]
     set ys [list [expr {$bottom - 1}] $bottom $top [expr {$top + 1}]]
-    foreach rect $rings {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-
-    set blocked [dict create]
-    foreach rect $rings {
-        lassign $rect x1 y1 x2 y2
-        set i1 [lsearch -sorted -integer $xs $x1]
-        set i2 [lsearch -sorted -integer $xs $x2]
-        set j1 [lsearch -sorted -integer $ys $y1]
-        set j2 [lsearch -sorted -integer $ys $y2]
-        for {set i $i1} {$i < $i2} {incr i} {
-            for {set j $j1} {$j < $j2} {incr j} {
-                dict set blocked $i,$j 1
-            }
-        }
-    }
-    return [dict create xs $xs ys $ys blocked $blocked]
+    return [magfile::grid $rings $xs $ys]
 }
 
 # Flood fill from the grid cells under the tile. The fill also steps
@@ -207,7 +186,7 @@ proc template_check::ring_grid {rings width height} {
 proc template_check::enclosed {grid tile} {
     set xs      [dict get $grid xs]
     set ys      [dict get $grid ys]
-    set blocked [dict get $grid blocked]
+    set blocked [dict get $grid covered]
     set columns [expr {[llength $xs] - 1}]
     set rows    [expr {[llength $ys] - 1}]
     lassign $tile x1 y1 x2 y2

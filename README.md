@@ -36,9 +36,8 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Verilog) |
 | `make test` | builds, runs the own checks and tests, then `signoff run signoff/fuvote.toml` |
 
-`make update` copies rebuilt LEF and Verilog over the committed views in
-lef/ and verilog/ after a deliberate change. Sign-off compares the
-committed views with rebuilt ones on every run.
+Sign-off compares the committed LEF and Verilog views with the rebuilt
+ones on every run.
 
 ## 4. Tools
 
@@ -71,7 +70,7 @@ The repository is laid out as follows.
 | tech       | template numbers and Magic procs, site LEF, tracks     |
 | tools      | view scripts, Verilog writer, template check           |
 | benches    | signoff benches                                        |
-| lef, verilog | committed views, written by `make update`            |
+| lef, verilog | committed views, copied from build/ by the update target |
 | doc        | template, design review                                |
 | signoff    | configuration, locked limits, pending list             |
 | tests      | all.tcl, cases, fixtures and fault patches             |
