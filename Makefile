@@ -7,19 +7,28 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/fuvote.toml
+LIMITS   := signoff/fuvote.limits.toml
+CORNERS  := tt ss
+JOBS     ?=
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY   := $(CORNERS:%=build/lib/fuvote_%.lib)
+HEADERS   := $(CORNERS:%=build/char/%/header.spice)
+DATASHEET := $(CELLS:%=build/datasheets/%.md)
+CARDS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).card.tcl)
+CHAR      := $(wildcard char/*.tcl) tools/card.tcl tools/toml.tcl tech/template.tcl
 
 export PDK_ROOT
 
 .SECONDEXPANSION:
 
-.PHONY: all views verilog extract check test signoff update clean
+.PHONY: all views verilog extract liberty datasheets check test signoff update clean
 
-all: views verilog extract
+all: views extract liberty verilog datasheets
 
 # ----------------------------------------------------------------------------
 # Layout views
@@ -33,16 +42,6 @@ build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.mag tools/views.tcl
 	    || (tail -20 build/log/views_$*.log; exit 1)
 
 # ----------------------------------------------------------------------------
-# Verilog models
-# ----------------------------------------------------------------------------
-
-verilog: $(VERILOG)
-
-build/verilog/%.v: cells/$$*/$$*.card.tcl tools/verilog.tcl tools/card.tcl
-	@mkdir -p build/verilog
-	tclsh tools/verilog.tcl $< $@
-
-# ----------------------------------------------------------------------------
 # Extraction
 # ----------------------------------------------------------------------------
 
@@ -50,6 +49,55 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG) $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+liberty: $(LIBERTY)
+
+# The model header is the one that signoff gives its benches. A run of the
+# tap bench at each corner leaves it in signoff's run folder, which each
+# run empties, so the corners go one after the other.
+$(HEADERS) &: $(CONFIG) $(LIMITS) build/gds/fuv_tap.gds
+	@mkdir -p build/log
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) tap --corner $$corner > build/log/header_$$corner.log 2>&1 \
+	        || { tail -20 build/log/header_$$corner.log; exit 1; }; \
+	    mkdir -p build/char/$$corner; \
+	    cp build/signoff/fuvote.sim.tap/spec/tap/$$corner/header.spice build/char/$$corner/ \
+	        || exit 1; \
+	done
+
+build/lib/fuvote_%.lib: build/char/%/header.spice $(EXTRACTED) $(CARDS) $(CHAR) $(LIMITS)
+	tclsh char/char.tcl -corner $* -header $< -limits $(LIMITS) -out $@ \
+	    -run build/run/$* $(if $(JOBS),-jobs $(JOBS)) $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Verilog models
+# ----------------------------------------------------------------------------
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/$$*/$$*.card.tcl build/lib/fuvote_tt.lib tools/verilog.tcl \
+                   tools/card.tcl tools/liberty.tcl
+	@mkdir -p build/verilog
+	tclsh tools/verilog.tcl $< build/lib/fuvote_tt.lib $@
+
+# ----------------------------------------------------------------------------
+# Datasheets
+# ----------------------------------------------------------------------------
+
+datasheets: $(DATASHEET)
+
+build/datasheets/%.md: cells/$$*/$$*.card.tcl build/lef/%.lef $(LIBERTY) $(LIMITS) $(CONFIG) \
+                       tools/datasheet.tcl tools/liberty.tcl tools/card.tcl
+	@mkdir -p build/datasheets
+	tclsh tools/datasheet.tcl -card $< -lef build/lef/$*.lef \
+	    -lib tt=build/lib/fuvote_tt.lib -lib ss=build/lib/fuvote_ss.lib \
+	    -kit tt=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    -kit ss=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    -limits $(LIMITS) -config $(CONFIG) -out $@
 
 # ----------------------------------------------------------------------------
 # Own tests and sign-off
@@ -71,9 +119,12 @@ signoff:
 	signoff run $(CONFIG)
 
 # Copy rebuilt views over the committed ones after a deliberate change.
-update: views verilog
+update: views liberty verilog datasheets
+	mkdir -p lib doc/datasheets
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
+	cp $(DATASHEET) doc/datasheets/
 
 clean:
 	rm -rf build

@@ -60,26 +60,20 @@ test card_no_exec {card_error "$good\nexec true"} \
     {card: CARD: invalid command name "exec"}
 
 # ----------------------------------------------------------------------------
-# Verilog writer
+# Function text
 # ----------------------------------------------------------------------------
 
-test verilog_expression {verilog::expression "!(A & B) | C ^ !D"} {~(A & B) | C ^ ~D}
-test verilog_inverter_body {
-    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
-    set lines [split [verilog::model $card source] \n]
-    join [lrange $lines [lsearch $lines "module*"] [lsearch $lines endmodule]] |
-} {module fuv_inv_2 (Y, A);|    output Y;|    input  A;||    assign Y = ~A;|endmodule}
-test verilog_no_signals {
-    set card [card::read [file join $root cells fuv_tap fuv_tap.card.tcl]]
-    set lines [split [verilog::model $card source] \n]
-    join [lrange $lines [lsearch $lines "module*"] [lsearch $lines endmodule]] |
-} {module fuv_tap;|endmodule}
-test verilog_committed {
-    set handle [open [file join $root verilog fuv_inv_2.v]]
-    set committed [read $handle]
-    close $handle
-    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
-    expr {$committed eq [verilog::model $card cells/fuv_inv_2/fuv_inv_2.card.tcl]}
-} 1
+test parenthesize_order {card::parenthesize "!(A & B) | C ^ !D"} {(!(A & B) | (C ^ !D))}
+test parenthesize_xor_before_and {card::parenthesize "A&B^C"} {(A & (B ^ C))}
+test parenthesize_majority {card::parenthesize "A&B | B&C | C&A"} \
+    {(((A & B) | (B & C)) | (C & A))}
+test parenthesize_ends_early {catch {card::parenthesize "A&"} message; set message} \
+    "card: function 'A&' ends early"
+test parenthesize_unclosed {catch {card::parenthesize "(A|B"} message; set message} \
+    "card: function '(A|B' has an unclosed parenthesis"
+test parenthesize_trailing {catch {card::parenthesize "A)"} message; set message} \
+    "card: function 'A)' has ')' where it should end"
+test card_garbled_function {card_error "$good\nfunction Y \"A|\""} \
+    {card: CARD: card: function 'A|' ends early}
 
 file delete -force $scratch

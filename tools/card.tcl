@@ -42,6 +42,9 @@ proc card::read {path} {
         error "card: $path: no pins"
     }
     dict for {output expression} [dict get $card functions] {
+        if {[catch {parenthesize $expression} message]} {
+            error "card: $path: $message"
+        }
         if {![dict exists [dict get $card pins] $output]} {
             error "card: $path: function of unknown pin $output"
         }
@@ -105,4 +108,71 @@ proc card::pins {card directions} {
         }
     }
     return $names
+}
+
+# ----------------------------------------------------------------------------
+# Function text
+# ----------------------------------------------------------------------------
+
+# Fully parenthesised form of a card function, so that languages with
+# another operator order (Verilog binds & before ^) read it as Liberty
+# does: ! before ^ before & before |.
+proc card::parenthesize {expression} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $expression]
+    set position 0
+    set result [parse_or $tokens position $expression]
+    if {$position != [llength $tokens]} {
+        error "card: function '$expression' has '[lindex $tokens $position]' where it should end"
+    }
+    return $result
+}
+
+proc card::parse_binary {tokens positionName expression operator next} {
+    upvar 1 $positionName position
+    set left [$next $tokens position $expression]
+    while {[lindex $tokens $position] eq $operator} {
+        incr position
+        set right [$next $tokens position $expression]
+        set left "($left $operator $right)"
+    }
+    return $left
+}
+
+proc card::parse_or {tokens positionName expression} {
+    upvar 1 $positionName position
+    return [parse_binary $tokens position $expression | card::parse_and]
+}
+
+proc card::parse_and {tokens positionName expression} {
+    upvar 1 $positionName position
+    return [parse_binary $tokens position $expression & card::parse_xor]
+}
+
+proc card::parse_xor {tokens positionName expression} {
+    upvar 1 $positionName position
+    return [parse_binary $tokens position $expression ^ card::parse_unary]
+}
+
+proc card::parse_unary {tokens positionName expression} {
+    upvar 1 $positionName position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return "![parse_unary $tokens position $expression]"
+    }
+    if {$token eq "("} {
+        set inner [parse_or $tokens position $expression]
+        if {[lindex $tokens $position] ne ")"} {
+            error "card: function '$expression' has an unclosed parenthesis"
+        }
+        incr position
+        return $inner
+    }
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $token]} {
+        return $token
+    }
+    if {$token eq ""} {
+        error "card: function '$expression' ends early"
+    }
+    error "card: function '$expression' has '$token' where a pin should be"
 }

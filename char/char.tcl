@@ -1,0 +1,399 @@
+# ============================================================================
+# char.tcl    fuvote Liberty characteriser for one corner
+# ============================================================================
+
+set char_folder [file dirname [file normalize [info script]]]
+set root [file dirname $char_folder]
+source [file join $root tools card.tcl]
+source [file join $root tools toml.tcl]
+source [file join $root tech template.tcl]
+source [file join $char_folder arcs.tcl]
+source [file join $char_folder decks.tcl]
+source [file join $char_folder pool.tcl]
+source [file join $char_folder library.tcl]
+
+namespace eval char {
+    # input slew (ns, 20 % to 80 %) and load (pF)
+    variable slews {0.01 0.0966 0.174 0.3294 0.6408 0.95 1.3}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    # grid point of the capacitance figure and of the Verilog delays
+    variable point {1 1}
+    variable fields 15
+    # a finite number as ngspice prints it
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+proc char::read_text {path what} {
+    if {![file readable $path]} {
+        error "char: no readable $what $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The model header that signoff writes for a corner. Its temperature and
+# supply must be the corner's own.
+proc char::check_header {path corner} {
+    set text [read_text $path "model header"]
+    set temp ""
+    set vdd ""
+    foreach line [split $text \n] {
+        regexp -nocase {^\s*\.temp\s+([-+0-9.eE]+)\s*$} $line -> temp
+        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$} $line -> vdd
+    }
+    if {![regexp -nocase -line {^\s*\.lib\s} $text]} {
+        error "char: model header $path has no .lib line"
+    }
+    foreach {name value key} [list .temp $temp temp ".param vdd" $vdd vdd] {
+        if {$value eq ""} {
+            error "char: model header $path has no $name"
+        }
+        if {abs($value - [dict get $corner $key]) > 1e-9} {
+            error "char: model header $path has $name $value, corner\
+                   [dict get $corner name] has $key [dict get $corner $key]"
+        }
+    }
+}
+
+# Port order of the cell's subcircuit in the extracted netlist.
+proc char::ports {path cell} {
+    set text [read_text $path netlist]
+    set text [string map [list "\n+" " "] $text]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name ports]
+            && [string equal -nocase $name $cell]} {
+            set names {}
+            foreach token $ports {
+                if {![string match *=* $token]} {
+                    lappend names $token
+                }
+            }
+            set ports $names
+            if {[llength $ports] == 0} {
+                error "char: $path: subcircuit $cell has no ports"
+            }
+            return $ports
+        }
+    }
+    error "char: $path holds no subcircuit $cell"
+}
+
+proc char::same_pins {card ports path} {
+    set pins [lsort [string toupper [dict keys [dict get $card pins]]]]
+    set nodes [lsort [string toupper $ports]]
+    if {$pins ne $nodes} {
+        error "char: card pins ([join $pins { }]) differ from the ports of $path ([join $nodes { }])"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+proc char::jobs {cell card corner header netlist ports run} {
+    variable slews
+    variable loads
+    set vdd [dict get $corner vdd]
+    set common [dict create cell $cell corner [dict get $corner name] \
+                    header [file normalize $header] netlist [file normalize $netlist] \
+                    ports $ports vdd $vdd \
+                    powers [card::pins $card power] grounds [card::pins $card ground]]
+    set inputs [card::pins $card input]
+    set jobs {}
+
+    set folder [file join $run $cell leakage]
+    file mkdir $folder
+    set job [dict merge $common [dict create inputs $inputs \
+                                     vectors [arcs::vectors $inputs]]]
+    write_deck $folder leakage.sp [decks::leakage $job]
+    lappend jobs [dict create folder $folder deck leakage.sp kind leakage cell $cell]
+
+    dict for {output expression} [dict get $card functions] {
+        foreach arc [arcs::combinational $inputs $output $expression] {
+            set pin [dict get $arc pin]
+            set index 0
+            foreach side [dict get $arc states] {
+                foreach edge {rise fall} {
+                    set output_edge [arcs::output_edge [dict get $arc sense] $edge]
+                    set folder [file join $run $cell ${pin}_${output}_${edge}_$index]
+                    file mkdir $folder
+                    set job [dict merge $common [dict create \
+                        pin $pin output $output input_edge $edge output_edge $output_edge \
+                        side $side slews [seconds $slews 1e-9] loads [seconds $loads 1e-12]]]
+                    write_deck $folder arc.sp [decks::arc $job]
+                    lappend jobs [dict create folder $folder deck arc.sp kind arc cell $cell \
+                                      pin $pin output $output sense [dict get $arc sense] \
+                                      input_edge $edge output_edge $output_edge \
+                                      side $side vdd $vdd]
+                }
+                incr index
+            }
+        }
+    }
+    return $jobs
+}
+
+proc char::seconds {values scale} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.6g [expr {$value * $scale}]]
+    }
+    return $result
+}
+
+proc char::write_deck {folder name text} {
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+# Grids of one arc deck: delay and transition in ns, internal energy in
+# pJ and input capacitance in pF, each a list of rows over slew and load.
+proc char::arc_grids {output job} {
+    variable slews
+    variable loads
+    variable fields
+    set vdd [dict get $job vdd]
+    set start $decks::start
+    set points {}
+    foreach line [split $output \n] {
+        if {[string match "point *" [string trimleft $line]]} {
+            set values [lrange [string trim $line] 1 end]
+            if {[llength $values] != $fields} {
+                error "char: [dict get $job folder]: unparsed line '$line'"
+            }
+            foreach value $values {
+                if {![regexp $char::number $value]} {
+                    error "char: [dict get $job folder]: unparsed line '$line'"
+                }
+            }
+            lappend points $values
+        }
+    }
+    set expected [expr {[llength $slews] * [llength $loads]}]
+    if {[llength $points] != $expected} {
+        error "char: [dict get $job folder]: [llength $points] points, not $expected"
+    }
+
+    set target [expr {[dict get $job output_edge] eq "rise" ? $vdd : 0.0}]
+    set grids [dict create delay {} transition {} energy {} capacitance {}]
+    set n 0
+    foreach slew $slews {
+        set rows [dict create delay {} transition {} energy {} capacitance {}]
+        foreach load $loads {
+            lassign [lindex $points $n] point_slew point_load delay transition \
+                qvdd qvss qin i0vdd i0vss i0in i1vdd i1vss i1in vend tstop
+            incr n
+            if {abs($point_slew - $slew * 1e-9) > 1e-6 * $slew * 1e-9
+                || abs($point_load - $load * 1e-12) > 1e-6 * $load * 1e-12} {
+                error "char: [dict get $job folder]: point $n is not slew $slew ns, load $load pF"
+            }
+            if {abs($vend - $target) > $decks::settled * $vdd} {
+                error "char: [dict get $job folder]: output ends at $vend V, not\
+                       settled, at slew $slew ns and load $load pF"
+            }
+            if {$delay <= 0 || $transition <= 0} {
+                error "char: [dict get $job folder]: delay $delay or transition\
+                       $transition is not positive at slew $slew ns and load $load pF"
+            }
+            set after [expr {$tstop - $start}]
+            set supplied [expr {$vdd * (-$qvdd + $qvss) / 2.0}]
+            set leakage  [expr {$vdd * ((-$i0vdd + $i0vss) / 2.0 * $start
+                                        + (-$i1vdd + $i1vss) / 2.0 * $after)}]
+            set energy [expr {$supplied - $leakage - 0.5 * $load * 1e-12 * $vdd * $vdd}]
+            set charge [expr {$qin - ($i0in * $start + $i1in * $after)}]
+            if {[dict get $job input_edge] eq "rise"} {
+                set charge [expr {-$charge}]
+            }
+            dict lappend rows delay       [expr {$delay * 1e9}]
+            dict lappend rows transition  [expr {$transition * 1e9}]
+            dict lappend rows energy      [expr {$energy * 1e12}]
+            dict lappend rows capacitance [expr {$charge / $vdd * 1e12}]
+        }
+        dict for {key row} $rows {
+            dict lappend grids $key $row
+        }
+    }
+    return $grids
+}
+
+# Leakage power in pW of each input vector, keyed by its bits.
+proc char::leakage_states {output job vectors} {
+    set states [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*state\s+(\S+)\s+(\S+)\s*$} $line -> bits power]} {
+            if {![regexp $char::number $power]} {
+                error "char: [dict get $job folder]: unparsed line '$line'"
+            }
+            dict set states $bits [expr {$power * 1e12}]
+        }
+    }
+    if {[dict size $states] != [llength $vectors]} {
+        error "char: [dict get $job folder]: [dict size $states] leakage states,\
+               not [llength $vectors]"
+    }
+    return $states
+}
+
+# Largest value at the stated point, and least and largest over the grid,
+# of the input capacitance of one pin and edge over its side states.
+proc char::capacitance {grids} {
+    variable point
+    lassign $point i j
+    set at {}
+    set all {}
+    foreach grid $grids {
+        lappend at [lindex $grid $i $j]
+        foreach row $grid {
+            lappend all {*}$row
+        }
+    }
+    set all [lsort -real $all]
+    return [list [lindex [lsort -real $at] end] [lindex $all 0] [lindex $all end]]
+}
+
+# Gather one cell's figures from its finished jobs.
+proc char::cell_figures {cell card jobs outputs} {
+    set inputs [card::pins $card input]
+    set figures [dict create name $cell card $card inputs $inputs \
+                     area [expr {[dict get $card sites] * $template::site_width
+                                 * $template::height}]]
+    set arc_grids [dict create]
+    set capacitances [dict create]
+    foreach job $jobs {
+        if {[dict get $job cell] ne $cell} {
+            continue
+        }
+        set output [dict get $outputs [dict get $job folder]]
+        if {[dict get $job kind] eq "leakage"} {
+            dict set figures leakage \
+                [leakage_states $output $job [arcs::vectors $inputs]]
+            continue
+        }
+        set grids [arc_grids $output $job]
+        set key [list [dict get $job output] [dict get $job pin] [dict get $job sense] \
+                     [dict get $job output_edge]]
+        dict lappend arc_grids $key $grids
+        dict lappend capacitances [list [dict get $job pin] [dict get $job input_edge]] \
+            [dict get $grids capacitance]
+    }
+    if {![dict exists $figures leakage]} {
+        error "char: $cell has no leakage run"
+    }
+
+    set timing [dict create]
+    dict for {key list} $arc_grids {
+        dict set timing $key [arcs::slowest $list]
+    }
+    dict set figures timing $timing
+
+    set pins [dict create]
+    foreach pin $inputs {
+        foreach edge {rise fall} {
+            set key [list $pin $edge]
+            if {![dict exists $capacitances $key]} {
+                error "char: input $pin of $cell has no arc, so no $edge capacitance"
+            }
+            dict set pins $pin $edge [capacitance [dict get $capacitances $key]]
+        }
+    }
+    dict set figures pins $pins
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc char::usage {} {
+    return "usage: tclsh char/char.tcl -corner NAME -header PATH -limits PATH\
+            -out PATH -run FOLDER ?-jobs N? ?-netlist PATTERN? ?-card PATTERN? CELL..."
+}
+
+proc char::main {arguments} {
+    global root
+    set options [dict create -jobs "" \
+                     -netlist [file join $root build extracted {{cell}.spice}] \
+                     -card [file join $root cells {{cell}} {{cell}.card.tcl}]]
+    set cells {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            if {$word ni {-corner -header -limits -out -run -jobs -netlist -card}
+                || [llength $arguments] == 0} {
+                error [usage]
+            }
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } else {
+            lappend cells $word
+        }
+    }
+    foreach key {-corner -header -limits -out -run} {
+        if {![dict exists $options $key]} {
+            error [usage]
+        }
+    }
+    if {[llength $cells] == 0} {
+        error [usage]
+    }
+
+    set corners [toml::corners [toml::read [dict get $options -limits]]]
+    set name [dict get $options -corner]
+    if {![dict exists $corners $name]} {
+        error "char: no corner $name in [dict get $options -limits]"
+    }
+    set corner [dict get $corners $name]
+    check_header [dict get $options -header] $corner
+
+    set run [dict get $options -run]
+    file delete -force $run
+    set jobs {}
+    set cards [dict create]
+    foreach cell $cells {
+        set card [card::read [string map [list "{cell}" $cell] [dict get $options -card]]]
+        if {[dict get $card name] ne $cell} {
+            error "char: card of $cell names cell [dict get $card name]"
+        }
+        set netlist [string map [list "{cell}" $cell] [dict get $options -netlist]]
+        set ports [ports $netlist $cell]
+        same_pins $card $ports $netlist
+        dict set cards $cell $card
+        lappend jobs {*}[jobs $cell $card $corner [dict get $options -header] \
+                             $netlist $ports $run]
+    }
+
+    set workers [pool::workers [dict get $options -jobs]]
+    set begin [clock milliseconds]
+    set outputs [pool::run $jobs $workers]
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+
+    set library {}
+    foreach cell $cells {
+        lappend library [cell_figures $cell [dict get $cards $cell] $jobs $outputs]
+    }
+    set text [library::text $corner $library [file tail [dict get $options -out]]]
+    file mkdir [file dirname [dict get $options -out]]
+    set handle [open [dict get $options -out] w]
+    puts -nonewline $handle $text
+    close $handle
+    puts [format "char: %s: %d decks, %d workers, %.1f s" \
+              $name [llength $jobs] $workers $seconds]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

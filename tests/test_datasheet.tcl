@@ -1,0 +1,475 @@
+# ============================================================================
+# test_datasheet.tcl    datasheet pages from small hand-made libraries
+# ============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools datasheet.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+                 fuvote_datasheet_[pid]]
+file mkdir $scratch
+set cases [file join $root tests cases]
+
+# Each TOML read starts python3, so this file reads each document once.
+rename toml::read toml::read_uncached
+proc toml::read {path} {
+    variable cache
+    if {![info exists cache($path)]} {
+        set cache($path) [read_uncached $path]
+    }
+    return $cache($path)
+}
+
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Command line for the small libraries, with named values replaced. The
+# card names no peers unless one is given, so the kit is not read.
+proc arguments {args} {
+    global root cases scratch no_peers
+    set values [dict merge [dict create \
+        card   $no_peers \
+        lef    [file join $root lef fuv_inv_2.lef] \
+        tt     [file join $cases liberty_small_tt.lib] \
+        ss     [file join $cases liberty_small_ss.lib] \
+        limits [file join $root signoff fuvote.limits.toml] \
+        config [file join $root signoff fuvote.toml] \
+        out    [file join $scratch page.md]] $args]
+    set result [list -card [dict get $values card] -lef [dict get $values lef] \
+                    -lib tt=[dict get $values tt] -lib ss=[dict get $values ss] \
+                    -limits [dict get $values limits] -config [dict get $values config] \
+                    -out [dict get $values out]]
+    foreach corner {tt ss} {
+        if {[dict exists $values kit_$corner]} {
+            lappend result -kit $corner=[dict get $values kit_$corner]
+        }
+    }
+    return $result
+}
+
+proc page {args} {
+    return [read_file [datasheet::write [arguments {*}$args]]]
+}
+
+proc failure {args} {
+    global root scratch
+    if {![catch {datasheet::write [arguments {*}$args]} message]} {
+        return "no error"
+    }
+    return [string map [list $scratch SCRATCH $root ROOT] $message]
+}
+
+# Page at another stated point, restored afterwards.
+proc page_at {slew load args} {
+    set saved [list $datasheet::slew_ps $datasheet::load_ff]
+    set datasheet::slew_ps $slew
+    set datasheet::load_ff $load
+    set status [catch {page {*}$args} result]
+    lassign $saved datasheet::slew_ps datasheet::load_ff
+    return -code $status $result
+}
+
+# Lines from a heading up to the next heading of any level.
+proc section {text heading} {
+    set lines [split $text \n]
+    set first [lsearch -exact $lines $heading]
+    if {$first < 0} {
+        return "no heading $heading"
+    }
+    set result {}
+    foreach line [lrange $lines $first+1 end] {
+        if {[string match "#*" $line]} {
+            break
+        }
+        lappend result $line
+    }
+    return [join $result \n]
+}
+
+# Cells after the given leading cells of the first matching table row.
+proc row {text args} {
+    foreach line [split $text \n] {
+        if {![string match "|*" $line]} {
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lrange $cells 0 [llength $args]-1] eq $args} {
+            return [lrange $cells [llength $args] end]
+        }
+    }
+    return "no row $args"
+}
+
+# Paragraphs of a text joined into single lines, without headings,
+# tables and comments.
+proc paragraphs {text} {
+    set result {}
+    set current {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] in {| # <}} {
+            if {[llength $current]} {
+                lappend result [join $current " "]
+                set current {}
+            }
+            continue
+        }
+        lappend current $line
+    }
+    if {[llength $current]} {
+        lappend result [join $current " "]
+    }
+    return $result
+}
+
+# Headings whose table does not follow a sentence.
+proc bare_tables {text} {
+    set lines [split $text \n]
+    set bare {}
+    set heading ""
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[string match "#*" $line]} {
+            set heading $line
+        }
+        if {![string match "|*" $line] || [string match "|*" [lindex $lines $index-1]]} {
+            continue
+        }
+        set above [lindex $lines $index-2]
+        if {[lindex $lines $index-1] ne "" || $above eq "" || [string match "#*" $above]
+            || ![string match "*." $above]} {
+            lappend bare $heading
+        }
+    }
+    return $bare
+}
+
+proc card_text {args} {
+    global root
+    set text [read_file [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+    regsub -line {^peer .*$} $text {} text
+    return [string map $args $text]
+}
+
+# The small tt library with a second, slower timing group and a second,
+# larger internal_power group on A to Y, placed first or second. The slower
+# group doubles cell_rise (145.0 ps at the point) and rise_power (4.900 fJ).
+proc doubled_library {order} {
+    global cases
+    set text [read_file [file join $cases liberty_small_tt.lib]]
+    set timing_start [string first "      timing () \{" $text]
+    set power_start [string first "      internal_power () \{" $text]
+    set power_end [string first "    pin (A) \{" $text]
+    set power_end [string last "    \}\n" $text $power_end]
+    set timing [string range $text $timing_start $power_start-1]
+    set power [string range $text $power_start $power_end-1]
+    set slow_timing [string map {"0.040, 0.120" "0.080, 0.240" "0.060, 0.160" "0.120, 0.320"} $timing]
+    set slow_power [string map {"0.0020, 0.0030" "0.0040, 0.0060" "0.0024, 0.0034" "0.0048, 0.0068"} $power]
+    if {$order eq "slower first"} {
+        set groups "$slow_timing$timing$slow_power$power"
+    } else {
+        set groups "$timing$slow_timing$power$slow_power"
+    }
+    return [write_file doubled_tt.lib \
+                [string replace $text $timing_start $power_end-1 $groups]]
+}
+
+set no_peers [write_file no_peers.card.tcl [card_text]]
+
+# Against the kit's own files for the peers, read once.
+set inverter [page card [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+
+# ----------------------------------------------------------------------------
+# Page layout
+# ----------------------------------------------------------------------------
+
+test page_title {lrange [split $inverter \n] 0 1} {{# fuv_inv_2} {}}
+test page_summary_first {string match "Inverter, drive 2. *" [lindex [split $inverter \n] 2]} 1
+test page_sections {lsearch -all -inline -glob [split $inverter \n] "## *"} \
+    {{## 1. Function} {## 2. Pins} {## 3. Timing} {## 4. Energy} {## 5. Leakage} {## 6. Physical} {## 7. Limits}}
+test page_tables_introduced {bare_tables $inverter} {}
+test page_table_aligned {
+    lsort -unique [lmap line [split [section $inverter "### 3.1 Corner tt"] \n] {
+        if {![string match "|*" $line]} continue
+        string length $line
+    }]
+} 63
+test page_peers_named {string match "*compared below with sg13g2_inv_1 and sg13g2_inv_2*" \
+                           [lindex [paragraphs $inverter] 0]} 1
+
+# ----------------------------------------------------------------------------
+# Function and pins
+# ----------------------------------------------------------------------------
+
+test truth_table {
+    set function [section $inverter "## 1. Function"]
+    list [row $function A Y] [row $function 0] [row $function 1]
+} {{} 1 0}
+test pins_capacitance {row [section $inverter "## 2. Pins"] A} {input 3.100 2.900 3.000 2.800}
+test pins_output {row [section $inverter "## 2. Pins"] Y} {output - - - -}
+test pins_power {row [section $inverter "## 2. Pins"] VDD} {power - - - -}
+test pins_sources {
+    string match "*liberty_small_tt.lib at corner tt (1.20 V, 25 C) and liberty_small_ss.lib\
+        at corner ss (1.08 V, 125 C)*" [lindex [paragraphs [section $inverter "## 2. Pins"]] 0]
+} 1
+
+# ----------------------------------------------------------------------------
+# Timing against hand calculation
+# ----------------------------------------------------------------------------
+
+# The small libraries put the point halfway along index_1 and a quarter of
+# the way along index_2, so each figure is the mean of its two rows, taken
+# a quarter of the way from the first to the second load.
+# tt cell_rise:        (0.040 + 0.060) / 2 = 0.050, (0.120 + 0.160) / 2 = 0.140,
+#                      0.050 + 0.25 * 0.090 = 0.0725 ns
+# tt rise_transition:  0.030 + 0.25 * (0.150 - 0.030) = 0.0600 ns
+# tt cell_fall:        0.040 + 0.25 * (0.110 - 0.040) = 0.0575 ns
+# tt fall_transition:  0.024 + 0.25 * (0.110 - 0.024) = 0.0455 ns
+test timing_tt_rise {row [section $inverter "### 3.1 Corner tt"] fuv_inv_2 "A to Y" rise} \
+    {72.5 60.0}
+test timing_tt_fall {row [section $inverter "### 3.1 Corner tt"] fuv_inv_2 "A to Y" fall} \
+    {57.5 45.5}
+
+# ss cell_rise:        0.100 + 0.25 * (0.280 - 0.100) = 0.145 ns
+# ss rise_transition:  0.060 + 0.25 * (0.300 - 0.060) = 0.120 ns
+# ss cell_fall:        0.080 + 0.25 * (0.220 - 0.080) = 0.115 ns
+# ss fall_transition:  0.048 + 0.25 * (0.220 - 0.048) = 0.091 ns
+test timing_ss_rise {row [section $inverter "### 3.2 Corner ss"] fuv_inv_2 "A to Y" rise} \
+    {145.0 120.0}
+test timing_ss_fall {row [section $inverter "### 3.2 Corner ss"] fuv_inv_2 "A to Y" fall} \
+    {115.0 91.0}
+
+# sg13g2_inv_2 cell_rise at 0.0966 ns and 0.0234 pF is 0.0791739 ns, worked
+# out in test_liberty.tcl.
+test timing_kit_peer {
+    lindex [row [section $inverter "### 3.1 Corner tt"] sg13g2_inv_2 "A to Y" rise] 0
+} 79.2
+test timing_sources {
+    lindex [paragraphs [section $inverter "### 3.1 Corner tt"]] 0
+} {The figures below are in ps and come from liberty_small_tt.lib and sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).}
+test timing_sources_ss {
+    lindex [paragraphs [section $inverter "### 3.2 Corner ss"]] 0
+} {The figures below are in ps and come from liberty_small_ss.lib and sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).}
+
+# ----------------------------------------------------------------------------
+# Energy and leakage against hand calculation
+# ----------------------------------------------------------------------------
+
+# Capacitance in pF times voltage in V squared gives pJ, so 1 unit is
+# 1000 fJ.
+# tt rise_power: 0.0022 + 0.25 * (0.0032 - 0.0022) = 0.00245 pJ = 2.450 fJ
+# tt fall_power: 0.0018 + 0.25 * (0.0024 - 0.0018) = 0.00195 pJ = 1.950 fJ
+# ss rise_power: 0.0018 + 0.25 * (0.0026 - 0.0018) = 0.00200 pJ = 2.000 fJ
+# ss fall_power: 0.0014 + 0.25 * (0.0020 - 0.0014) = 0.00155 pJ = 1.550 fJ
+test energy_tt {
+    set energy [section $inverter "### 4.1 Corner tt"]
+    list [row $energy fuv_inv_2 "A to Y" rise] [row $energy fuv_inv_2 "A to Y" fall]
+} {2.450 1.950}
+test energy_ss {
+    set energy [section $inverter "### 4.2 Corner ss"]
+    list [row $energy fuv_inv_2 "A to Y" rise] [row $energy fuv_inv_2 "A to Y" fall]
+} {2.000 1.550}
+test energy_header {
+    lindex [split [section $inverter "### 4.1 Corner tt"] \n] 4
+} {| Cell         | Arc    | Edge | Energy (fJ) |}
+
+# The small libraries list the group of A=1 before that of A=0, and the
+# kit's when conditions also name the output (A&!Y, !A&Y).
+test leakage_tt_states {
+    set leakage [section $inverter "### 5.1 Corner tt"]
+    list [row $leakage "A=0, Y=1"] [row $leakage "A=1, Y=0"] [row $leakage cell_leakage_power]
+} {{40.00 43.54 87.08} {70.00 82.47 164.83} {55.00 63.00 125.96}}
+test leakage_ss_states {
+    set leakage [section $inverter "### 5.2 Corner ss"]
+    list [lindex [row $leakage "A=0, Y=1"] 0] [lindex [row $leakage "A=1, Y=0"] 0]
+} {400.00 900.00}
+
+# ----------------------------------------------------------------------------
+# Physical and limits
+# ----------------------------------------------------------------------------
+
+test physical_cell {
+    set physical [section $inverter "## 6. Physical"]
+    list [row $physical Width] [row $physical Sites] [row $physical Area]
+} {{2.400 um} {5 {FuvSite, 0.48 um}} {15.120 um2}}
+test physical_peers {
+    set physical [section $inverter "## 6. Physical"]
+    list [row $physical sg13g2_inv_1] [row $physical sg13g2_inv_2]
+} {5.443 7.258}
+test limits_goal {row [section $inverter "## 7. Limits"] goal} \
+    {fuv_inv_2.area_um2 - 21.8 - -}
+test limits_measured_elsewhere {
+    lindex [paragraphs [section $inverter "## 7. Limits"]] end
+} {The measured figures are printed by the sign-off run in spec/table.md and are not part of this page.}
+
+# ----------------------------------------------------------------------------
+# Tap cell
+# ----------------------------------------------------------------------------
+
+set tap [page card [file join $root cells fuv_tap fuv_tap.card.tcl] \
+             lef [file join $root lef fuv_tap.lef]]
+
+test tap_function_from_notes {lindex [paragraphs [section $tap "## 1. Function"]] 0} \
+    {fuv_tap has no logic function. Tap diffusion fills both rings, with contacts strapped to the rails.}
+test tap_tables_introduced {bare_tables $tap} {}
+test tap_leakage {
+    list [row [section $tap "### 5.1 Corner tt"] cell_leakage_power] \
+        [row [section $tap "### 5.2 Corner ss"] cell_leakage_power]
+} {2.50 30.00}
+test tap_limits {
+    set limits [section $tap "## 7. Limits"]
+    list [row $limits tap_rail_current] [row $limits tap_ntap_tie] [row $limits goal]
+} {{tap.rail_current_nA - 1 nA {DC current between the rails of fuv_tap}} {tap.ntap_ohm - 150 ohm {NWell to VDD, kit ntap1 formula on the drawn tap diffusion}} {no row goal}}
+test tap_physical {row [section $tap "## 6. Physical"] Sites} {2 {FuvSite, 0.48 um}}
+
+# ----------------------------------------------------------------------------
+# Largest of several groups
+# ----------------------------------------------------------------------------
+
+test groups_slower_first {
+    set page [page card $no_peers tt [doubled_library "slower first"]]
+    list [row [section $page "### 3.1 Corner tt"] fuv_inv_2 "A to Y" rise] \
+        [row [section $page "### 4.1 Corner tt"] fuv_inv_2 "A to Y" rise]
+} {{145.0 60.0} 4.900}
+test groups_slower_second {
+    set page [page card $no_peers tt [doubled_library "slower second"]]
+    list [row [section $page "### 3.1 Corner tt"] fuv_inv_2 "A to Y" rise] \
+        [row [section $page "### 4.1 Corner tt"] fuv_inv_2 "A to Y" rise]
+} {{145.0 60.0} 4.900}
+test groups_fall_unchanged {
+    set page [page card $no_peers tt [doubled_library "slower second"]]
+    row [section $page "### 3.1 Corner tt"] fuv_inv_2 "A to Y" fall
+} {57.5 45.5}
+
+# ----------------------------------------------------------------------------
+# Stated point at the table edges
+# ----------------------------------------------------------------------------
+
+# Load on the last index_2 point, 0.0906 pF: cell_rise is the row mean
+# (0.120 + 0.160) / 2 = 0.140 ns.
+test point_on_load_edge {
+    row [section [page_at 96.6 90.6 card $no_peers] "### 3.1 Corner tt"] fuv_inv_2 "A to Y" rise
+} {140.0 150.0}
+test point_on_slew_edge {
+    row [section [page_at 18.6 1.0 card $no_peers] "### 3.1 Corner tt"] fuv_inv_2 "A to Y" rise
+} {40.0 20.0}
+test point_past_load {
+    catch {page_at 96.6 90.7 card $no_peers} message
+    set message
+} {liberty_small_tt.lib: fuv_inv_2 A to Y cell_rise: liberty: index_2 (load) 0.0907 is outside 0.001 to 0.0906}
+test point_past_slew {
+    catch {page_at 174.7 23.4 card $no_peers} message
+    set message
+} {liberty_small_tt.lib: fuv_inv_2 A to Y cell_rise: liberty: index_1 (slew) 0.1747 is outside 0.0186 to 0.1746}
+test point_below_slew {catch {page_at 18.5 23.4 card $no_peers}} 1
+test point_below_load {catch {page_at 96.6 0.9 card $no_peers}} 1
+test point_restored {list $datasheet::slew_ps $datasheet::load_ff} {96.6 23.4}
+
+# ----------------------------------------------------------------------------
+# Peers
+# ----------------------------------------------------------------------------
+
+set odd_peer [write_file odd_peer.card.tcl "[card_text]\npeer fuv_tap\n"]
+set odd [page card $odd_peer kit_tt [file join $cases liberty_small_tt.lib] \
+             kit_ss [file join $cases liberty_small_ss.lib]]
+
+test peer_without_pin_timing {lindex [paragraphs [section $odd "### 3.1 Corner tt"]] end} \
+    {fuv_tap has no pin A, so liberty_small_tt.lib gives no A to Y figures for it.}
+test peer_without_pin_rows {row [section $odd "### 3.1 Corner tt"] fuv_tap} {no row fuv_tap}
+test peer_without_pin_leakage {lindex [paragraphs [section $odd "### 5.2 Corner ss"]] end} \
+    {fuv_tap has no pin A in liberty_small_ss.lib, so it is left out.}
+test peer_area {row [section $odd "## 6. Physical"] fuv_tap} 6.048
+test peer_not_in_kit {
+    failure card [write_file lost_peer.card.tcl "[card_text]\npeer sg13g2_inv_99\n"] \
+        kit_tt [file join $cases liberty_small_tt.lib] kit_ss [file join $cases liberty_small_ss.lib]
+} {liberty: ROOT/tests/cases/liberty_small_tt.lib: no cell sg13g2_inv_99}
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+test card_missing {failure card [file join $scratch none.card.tcl]} \
+    {card: no readable file SCRATCH/none.card.tcl}
+test card_garbled {failure card [write_file bad.card.tcl [card_text "sites    5" "strength 5"]]} \
+    {card: SCRATCH/bad.card.tcl: invalid command name "strength"}
+test card_sites_disagree {failure card [write_file four.card.tcl [card_text "sites    5" "sites    4"]]} \
+    {fuv_inv_2.lef: fuv_inv_2 is 5 sites wide, the card says 4}
+test lef_missing {failure lef [file join $scratch none.lef]} {lef: no readable file SCRATCH/none.lef}
+test lef_garbled {
+    set text [read_file [file join $root lef fuv_inv_2.lef]]
+    failure lef [write_file bad.lef [string map {"SIZE 2.400 BY 6.300" "SIZE 2.400 BY six"} $text]]
+} {lef: SCRATCH/bad.lef: SIZE of fuv_inv_2 is '2.400 BY six ;', not 'WIDTH BY HEIGHT ;'}
+test lef_other_cell {failure lef [file join $root lef fuv_tap.lef]} \
+    {lef: ROOT/lef/fuv_tap.lef: no MACRO fuv_inv_2}
+test lef_unended {
+    set text [read_file [file join $root lef fuv_inv_2.lef]]
+    failure lef [write_file open.lef [string map {"END fuv_inv_2" ""} $text]]
+} {lef: SCRATCH/open.lef: MACRO fuv_inv_2 has no END fuv_inv_2}
+test liberty_missing {failure tt [file join $scratch none.lib]} \
+    {liberty: no readable file SCRATCH/none.lib}
+test liberty_garbled {
+    set text [read_file [file join $cases liberty_small_tt.lib]]
+    failure tt [write_file long_row.lib [string map {"\"0.040, 0.120\"" "\"0.040, 0.120, 0.200\""} $text]]
+} {liberty: SCRATCH/long_row.lib:62: values row 1 has 3 entries, index_2 has 2}
+test liberty_cell_missing {
+    failure card [write_file other.card.tcl [string map {fuv_inv_2 fuv_x} [card_text]]]
+} {liberty: ROOT/tests/cases/liberty_small_tt.lib: no cell fuv_x}
+test liberty_wrong_corner {failure tt [file join $cases liberty_small_ss.lib]} \
+    {liberty_small_ss.lib: nom_voltage is 1.08, corner tt is at 1.2 V}
+test liberty_function_disagrees {
+    set text [read_file [file join $cases liberty_small_tt.lib]]
+    failure tt [write_file buffer.lib [string map {"function : \"!A\"" "function : \"A\""} $text]]
+} {buffer.lib: function of Y is 'A', the card gives '!A'}
+test limits_missing {failure limits [file join $scratch none.toml]} \
+    {toml: no readable file SCRATCH/none.toml}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+test options_any_order {
+    set forward [read_file [datasheet::write [arguments card $no_peers]]]
+    set reversed {}
+    foreach {option value} [arguments card $no_peers] {
+        set reversed [linsert $reversed 0 $option $value]
+    }
+    expr {[read_file [datasheet::write $reversed]] eq $forward}
+} 1
+test options_unknown {
+    catch {datasheet::options [list {*}[arguments] -colour red]} message
+    lindex [split $message \n] 0
+} {unknown option '-colour'}
+test options_missing_out {
+    catch {datasheet::options [lrange [arguments] 0 end-2]} message
+    lindex [split $message \n] 0
+} {-out is required}
+test options_bad_lib {catch {datasheet::options {-lib tt}} message; set message} \
+    {-lib takes CORNER=PATH, not 'tt'}
+test options_corner_unknown {failure card $no_peers kit_tt /none.lib tt [file join $cases liberty_small_tt.lib]} \
+    {liberty: no readable file /none.lib}
+test command_exit_code {
+    set status [catch {exec tclsh [file join $root tools datasheet.tcl] \
+                           {*}[arguments card [file join $scratch none.card.tcl]]} message options]
+    list $status [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
+        [string map [list $scratch SCRATCH] $message]
+} {1 CHILDSTATUS 1 {datasheet: card: no readable file SCRATCH/none.card.tcl}}
+test command_writes_page {
+    set output [file join $scratch command tap.md]
+    exec tclsh [file join $root tools datasheet.tcl] {*}[arguments \
+        card [file join $root cells fuv_tap fuv_tap.card.tcl] \
+        lef [file join $root lef fuv_tap.lef] out $output]
+    lindex [split [read_file $output] \n] 0
+} {# fuv_tap}
+
+file delete -force $scratch

@@ -1,0 +1,956 @@
+# ============================================================================
+# datasheet.tcl    cell datasheet page from card, views and limits
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] card.tcl]
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] toml.tcl]
+
+namespace eval datasheet {
+
+    # Stated operating point for timing and energy
+    variable slew_ps 96.6
+    variable load_ff 23.4
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit_folder [file join ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    variable kit_process {tt typ ss slow ff fast}
+
+    variable usage "usage: tclsh tools/datasheet.tcl -card CARD -lef LEF\
+        -lib CORNER=PATH ... \[-kit CORNER=PATH ...\] -limits LIMITS\
+        -config CONFIG -out OUTPUT"
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc datasheet::options {arguments} {
+    variable usage
+    set single {-card card -lef lef -limits limits -config config -out out}
+    set options [dict create lib {} kit {}]
+    if {[llength $arguments] % 2} {
+        error "every option takes one value\n$usage"
+    }
+    foreach {option value} $arguments {
+        if {[dict exists $single $option]} {
+            set key [dict get $single $option]
+            if {[dict exists $options $key]} {
+                error "$option is given twice"
+            }
+            dict set options $key $value
+        } elseif {$option in {-lib -kit}} {
+            if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $value -> corner path]} {
+                error "$option takes CORNER=PATH, not '$value'"
+            }
+            set key [string range $option 1 end]
+            if {[dict exists $options $key $corner]} {
+                error "$option $corner is given twice"
+            }
+            dict set options $key $corner $path
+        } else {
+            error "unknown option '$option'\n$usage"
+        }
+    }
+    foreach {option key} $single {
+        if {![dict exists $options $key]} {
+            error "$option is required\n$usage"
+        }
+    }
+    return $options
+}
+
+# ----------------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------------
+
+proc datasheet::lef_words {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "lef: no readable file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {#[^\n]*} $text {} text
+    return [regexp -all -inline {\S+} $text]
+}
+
+# The statements between "KEYWORD NAME" and "END NAME".
+proc datasheet::lef_block {path keyword name} {
+    set words [lef_words $path]
+    set first -1
+    foreach index [lsearch -all -exact $words $keyword] {
+        if {[lindex $words $index+1] eq $name} {
+            set first [expr {$index + 2}]
+            break
+        }
+    }
+    if {$first < 0} {
+        error "lef: $path: no $keyword $name"
+    }
+    for {set last $first} {$last < [llength $words] - 1} {incr last} {
+        if {[lindex $words $last] eq "END" && [lindex $words $last+1] eq $name} {
+            return [lrange $words $first $last-1]
+        }
+    }
+    error "lef: $path: $keyword $name has no END $name"
+}
+
+proc datasheet::lef_size {path keyword name block} {
+    set index [lsearch -exact $block SIZE]
+    if {$index < 0} {
+        error "lef: $path: $keyword $name has no SIZE"
+    }
+    lassign [lrange $block $index+1 $index+4] width by height end
+    if {![string is double -strict $width] || $by ne "BY"
+        || ![string is double -strict $height] || $end ne ";"
+        || $width <= 0 || $height <= 0} {
+        error "lef: $path: SIZE of $name is '[join [lrange $block $index+1 $index+4]]',\
+            not 'WIDTH BY HEIGHT ;'"
+    }
+    return [list $width $height]
+}
+
+proc datasheet::macro {path name} {
+    set block [lef_block $path MACRO $name]
+    lassign [lef_size $path MACRO $name $block] width height
+    set index [lsearch -exact $block SITE]
+    if {$index < 0 || [lindex $block $index+2] ne ";"} {
+        error "lef: $path: MACRO $name names no SITE"
+    }
+    return [dict create width $width height $height site [lindex $block $index+1]]
+}
+
+# The site is looked up in the LEF files of the configuration that hold
+# no {cell}, so the tool follows the configuration instead of a fixed path.
+proc datasheet::site {config name} {
+    variable root
+    if {![dict exists $config library lef]} {
+        error "configuration has no library.lef list"
+    }
+    set searched {}
+    foreach entry [dict get $config library lef] {
+        if {[string match "*\{cell\}*" $entry]} {
+            continue
+        }
+        lappend searched $entry
+        set path [file join $root $entry]
+        if {[catch {lef_block $path SITE $name} block]} {
+            if {[string match "lef: * no SITE *" $block]} {
+                continue
+            }
+            error $block
+        }
+        lassign [lef_size $path SITE $name $block] width height
+        return [dict create width $width height $height file [file tail $path]]
+    }
+    error "no SITE $name in the configuration's LEF files ([join $searched {, }])"
+}
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+proc datasheet::kit_path {corner} {
+    variable kit_folder
+    variable kit_process
+    set name [dict get $corner name]
+    set process [dict get $corner process]
+    if {![dict exists $kit_process $process]} {
+        error "no kit Liberty is known for corner $name, give -kit $name=PATH"
+    }
+    set voltage [string map {. p} [format %.2f [dict get $corner vdd]]]
+    set temperature [string map {- m} [dict get $corner temp]]
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set file "sg13g2_stdcell_[dict get $kit_process $process]_${voltage}V_${temperature}C.lib"
+    return [file join $pdk $kit_folder $file]
+}
+
+proc datasheet::library {path cells corner} {
+    foreach field {vdd temp} {
+        if {![dict exists $corner $field] || ![string is double -strict [dict get $corner $field]]} {
+            error "corner [dict get $corner name] of the limits has no number $field"
+        }
+    }
+    set library [liberty::read $path $cells]
+    set nominal [liberty::nominal $library]
+    set file [file tail $path]
+    foreach {key unit field} {voltage V vdd temperature C temp} {
+        set stated [dict get $corner $field]
+        set found [dict get $nominal $key]
+        if {![string is double -strict $found] || abs($found - $stated) > 1e-6} {
+            error "$file: nom_$key is $found, corner [dict get $corner name]\
+                is at $stated $unit"
+        }
+    }
+    return $library
+}
+
+proc datasheet::gather {options} {
+    set sources [dict create options $options]
+
+    set card [card::read [dict get $options card]]
+    dict set sources card $card
+    set name [dict get $card name]
+
+    set limits [toml::read [dict get $options limits]]
+    set config [toml::read [dict get $options config]]
+    dict set sources limits $limits
+    dict set sources config $config
+    set corners [toml::corners $limits]
+    dict set sources corners $corners
+
+    foreach corner [dict keys [dict get $options lib]] {
+        if {![dict exists $corners $corner]} {
+            error "-lib $corner: the limits name no corner $corner"
+        }
+    }
+    foreach corner [dict keys [dict get $options kit]] {
+        if {![dict exists $corners $corner]} {
+            error "-kit $corner: the limits name no corner $corner"
+        }
+    }
+    set peers [dict get $card peers]
+    dict for {corner values} $corners {
+        if {![dict exists $options lib $corner]} {
+            error "no -lib $corner=PATH for corner $corner of the limits"
+        }
+        set path [dict get $options lib $corner]
+        dict set sources lib $corner [library $path [list $name] $values]
+
+        if {[llength $peers]} {
+            if {[dict exists $options kit $corner]} {
+                set path [dict get $options kit $corner]
+            } else {
+                set path [kit_path $values]
+            }
+            dict set sources kit $corner [library $path $peers $values]
+        } elseif {[dict exists $options kit $corner]} {
+            # A kit file that is named must exist, even with no peer to read.
+            set path [dict get $options kit $corner]
+            if {![file isfile $path] || ![file readable $path]} {
+                error "liberty: no readable file $path"
+            }
+        }
+    }
+
+    set macro [macro [dict get $options lef] $name]
+    dict set sources macro $macro
+    dict set sources site [site $config [dict get $macro site]]
+    return $sources
+}
+
+# ----------------------------------------------------------------------------
+# Page helpers
+# ----------------------------------------------------------------------------
+
+# Markdown table, alignments l or r
+proc datasheet::table {header alignments rows} {
+    set widths {}
+    foreach title $header {
+        lappend widths [expr {max(3, [string length $title])}]
+    }
+    foreach row $rows {
+        set index 0
+        foreach value $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $value])}]
+            incr index
+        }
+    }
+    set lines {}
+    foreach row [list $header rule {*}$rows] {
+        set cells {}
+        foreach width $widths alignment $alignments value $row {
+            if {[llength $lines] == 1} {
+                set rule [string repeat - [expr {$width + 2}]]
+                if {$alignment eq "r"} {
+                    set rule [string replace $rule end end :]
+                }
+                lappend cells $rule
+            } elseif {$alignment eq "r"} {
+                lappend cells [format " %*s " $width $value]
+            } else {
+                lappend cells [format " %-*s " $width $value]
+            }
+        }
+        lappend lines "|[join $cells |]|"
+    }
+    return [join $lines \n]
+}
+
+# Wrap at 76 columns
+proc datasheet::paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+proc datasheet::corner_text {sources corner} {
+    set values [dict get $sources corners $corner]
+    return "corner $corner ([format %.2f [dict get $values vdd]] V,\
+        [dict get $values temp] C)"
+}
+
+proc datasheet::file_list {paths} {
+    set names {}
+    foreach path $paths {
+        lappend names [file tail $path]
+    }
+    return [series $names]
+}
+
+proc datasheet::series {names} {
+    if {[llength $names] <= 1} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+proc datasheet::libraries_of {sources corner} {
+    set paths [list [dict get $sources options lib $corner]]
+    if {[dict exists $sources kit $corner]} {
+        lappend paths [dict get [dict get $sources kit $corner] path]
+    }
+    return $paths
+}
+
+proc datasheet::signal_inputs {card} {
+    return [card::pins $card {input}]
+}
+
+proc datasheet::vectors {names} {
+    set vectors {}
+    set count [llength $names]
+    for {set number 0} {$number < (1 << $count)} {incr number} {
+        set vector [dict create]
+        set index 0
+        foreach name $names {
+            dict set vector $name [expr {($number >> ($count - 1 - $index)) & 1}]
+            incr index
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
+proc datasheet::outputs {card vector} {
+    set values [dict create]
+    dict for {output expression} [dict get $card functions] {
+        dict set values $output [liberty::evaluate $expression $vector]
+    }
+    return $values
+}
+
+proc datasheet::state_label {vector} {
+    set parts {}
+    dict for {name value} $vector {
+        lappend parts "$name=$value"
+    }
+    if {![llength $parts]} {
+        return "any"
+    }
+    return [join $parts {, }]
+}
+
+# Library point for the stated slew and load, in the library's own units.
+# The conversion is rounded to 12 digits, so that a point on an index
+# edge does not fall one rounding step outside the table.
+proc datasheet::point {library} {
+    variable slew_ps
+    variable load_ff
+    set slew [expr {$slew_ps * 1e-12 / [liberty::scale $library time]}]
+    set load [expr {$load_ff * 1e-15 / [liberty::scale $library capacitance]}]
+    return [list [expr {double([format %.12g $slew])}] [expr {double([format %.12g $load])}]]
+}
+
+proc datasheet::pin_names {expression} {
+    return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
+}
+
+# Each compared cell of a corner as {name cell file role}.
+proc datasheet::compared {sources corner} {
+    set card [dict get $sources card]
+    set library [dict get $sources lib $corner]
+    set result [list [list [dict get $card name] \
+                          [liberty::cell $library [dict get $card name]] \
+                          [file tail [dict get $library path]] cell]]
+    if {[dict exists $sources kit $corner]} {
+        set kit [dict get $sources kit $corner]
+        foreach peer [dict get $card peers] {
+            lappend result [list $peer [liberty::cell $kit $peer] \
+                                [file tail [dict get $kit path]] peer]
+        }
+    }
+    return $result
+}
+
+proc datasheet::missing_pin {cell names} {
+    set present [liberty::pins $cell]
+    foreach name $names {
+        if {$name ni $present} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------------
+
+proc datasheet::section_function {sources} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set lines [list "## 1. Function" ""]
+    set functions [dict get $card functions]
+    if {![dict size $functions]} {
+        set text "$name has no logic function."
+        if {[dict exists $card notes]} {
+            append text " [join [dict get $card notes] { }]"
+        }
+        lappend lines $text ""
+        return $lines
+    }
+
+    set inputs [signal_inputs $card]
+    set outputs [dict keys $functions]
+    set equations {}
+    dict for {output expression} $functions {
+        lappend equations "$output = $expression"
+    }
+    lappend lines "The function is [join $equations {, }], in Liberty notation.\
+        The truth table below is computed from\
+        [file tail [dict get $sources options card]] for every input vector."
+    lappend lines ""
+    set rows {}
+    foreach vector [vectors $inputs] {
+        lappend rows [concat [dict values $vector] [dict values [outputs $card $vector]]]
+    }
+    set header [concat $inputs $outputs]
+    lappend lines [table $header [lrepeat [llength $header] r] $rows] ""
+    return $lines
+}
+
+# The characterised function of each output must agree with the card.
+proc datasheet::check_functions {sources} {
+    set card [dict get $sources card]
+    set inputs [signal_inputs $card]
+    dict for {corner library} [dict get $sources lib] {
+        set cell [liberty::cell $library [dict get $card name]]
+        set file [file tail [dict get $library path]]
+        dict for {output expression} [dict get $card functions] {
+            if {[catch {liberty::pin $cell $output} pin]} {
+                error "$file: [dict get $card name] has no pin $output"
+            }
+            set characterised [liberty::attribute $pin function ""]
+            if {$characterised eq ""} {
+                error "$file: pin $output of [dict get $card name] has no function"
+            }
+            foreach vector [vectors $inputs] {
+                if {[catch {liberty::evaluate $characterised $vector} found]} {
+                    error "$file: $found"
+                }
+                if {$found != [liberty::evaluate $expression $vector]} {
+                    error "$file: function of $output is '$characterised',\
+                        the card gives '$expression'"
+                }
+            }
+        }
+    }
+}
+
+proc datasheet::section_pins {sources} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set corners [dict keys [dict get $sources corners]]
+    set paths {}
+    foreach corner $corners {
+        lappend paths [dict get $sources options lib $corner]
+    }
+
+    set lines [list "## 2. Pins" ""]
+    set where {}
+    foreach corner $corners path $paths {
+        lappend where "[file tail $path] at [corner_text $sources $corner]"
+    }
+    lappend lines "The pins are listed below. Capacitances are in fF and come from\
+        [join $where { and }]. Power and ground pins carry none."
+    lappend lines ""
+
+    set header {Pin Direction}
+    set alignments {l l}
+    foreach corner $corners {
+        lappend header "Rise $corner" "Fall $corner"
+        lappend alignments r r
+    }
+    set rows {}
+    foreach direction {input output inout power ground} {
+        foreach pin [card::pins $card [list $direction]] {
+            set row [list $pin $direction]
+            foreach corner $corners {
+                set library [dict get $sources lib $corner]
+                set file [file tail [dict get $library path]]
+                set cell [liberty::cell $library $name]
+                if {$direction in {power ground}} {
+                    set pg [liberty::pg_pins $cell]
+                    if {[dict size $pg] && ![dict exists $pg $pin]} {
+                        error "$file: $name has no pg_pin $pin"
+                    }
+                    lappend row - -
+                    continue
+                }
+                if {[catch {liberty::pin $cell $pin} group]} {
+                    error "$file: $name has no pin $pin"
+                }
+                set found [liberty::attribute $group direction ""]
+                if {$found ne $direction} {
+                    error "$file: pin $pin of $name is '$found', the card says $direction"
+                }
+                foreach edge {rise fall} {
+                    if {[catch {liberty::capacitance $group $edge} value]} {
+                        if {$direction eq "input"} {
+                            error "$file: input $pin of $name has no capacitance"
+                        }
+                        lappend row -
+                        continue
+                    }
+                    set femtofarad [expr {$value * [liberty::scale $library capacitance] / 1e-15}]
+                    lappend row [format %.3f $femtofarad]
+                }
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines [table $header $alignments $rows] ""
+    return $lines
+}
+
+# Rows of one corner for timing or energy. Edges pairs each output edge
+# with its tables, and each table with its quantity (time or energy).
+proc datasheet::arc_rows {sources corner kind edges notes_name} {
+    upvar 1 $notes_name notes
+    set card [dict get $sources card]
+    set inputs [signal_inputs $card]
+    set rows {}
+    foreach entry [compared $sources $corner] {
+        lassign $entry name cell file role
+        set library [expr {$role eq "cell" ? [dict get $sources lib $corner]
+                           : [dict get $sources kit $corner]}]
+        lassign [point $library] slew load
+        dict for {output expression} [dict get $card functions] {
+            foreach input $inputs {
+                if {$input ni [pin_names $expression]} {
+                    continue
+                }
+                set missing [missing_pin $cell [list $input $output]]
+                if {$missing ne ""} {
+                    if {$role eq "cell"} {
+                        error "$file: $name has no pin $missing"
+                    }
+                    lappend notes "$name has no pin $missing, so $file gives no\
+                        $input to $output figures for it."
+                    continue
+                }
+                if {$kind eq "timing"} {
+                    set groups [liberty::timings $cell $output $input]
+                } else {
+                    set groups [liberty::powers $cell $output $input]
+                }
+                if {![llength $groups]} {
+                    if {$role eq "cell"} {
+                        error "$file: $name has no $kind arc from $input to $output"
+                    }
+                    lappend notes "$file has no $kind arc of $name from $input to $output."
+                    continue
+                }
+                foreach {edge tables} $edges {
+                    set row [list $name "$input to $output" $edge]
+                    foreach {table quantity} $tables {
+                        if {[catch {liberty::largest $groups $table $slew $load} value]} {
+                            error "$file: $name $input to $output $table: $value"
+                        }
+                        if {$quantity eq "time"} {
+                            set value [expr {$value * [liberty::scale $library time] / 1e-12}]
+                            lappend row [format %.1f $value]
+                        } else {
+                            set value [expr {$value * [liberty::scale $library energy] / 1e-15}]
+                            lappend row [format %.3f $value]
+                        }
+                    }
+                    lappend rows $row
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc datasheet::point_text {} {
+    variable slew_ps
+    variable load_ff
+    return "an input slew of $slew_ps ps and a load of $load_ff fF"
+}
+
+proc datasheet::section_timing {sources} {
+    set name [dict get $sources card name]
+    set lines [list "## 3. Timing" ""]
+    if {![dict size [dict get $sources card functions]]} {
+        lappend lines "$name has no signal arcs." ""
+        return $lines
+    }
+    lappend lines "Delay and output transition are read at [point_text],\
+        interpolated bilinearly in each table. The edge is that of the output.\
+        Where an arc has several timing groups with different when conditions,\
+        the largest value at the point is given."
+    lappend lines ""
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set notes {}
+        set rows [arc_rows $sources $corner timing {
+            rise {cell_rise time rise_transition time}
+            fall {cell_fall time fall_transition time}
+        } notes]
+        lappend lines "### 3.$number Corner $corner" ""
+        lappend lines "The figures below are in ps and come from\
+            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+        lappend lines ""
+        lappend lines [table {Cell Arc Edge {Delay (ps)} {Transition (ps)}} {l l l r r} $rows] ""
+        if {[llength $notes]} {
+            lappend lines [join $notes " "] ""
+        }
+        incr number
+    }
+    return $lines
+}
+
+proc datasheet::section_energy {sources} {
+    set name [dict get $sources card name]
+    set lines [list "## 4. Energy" ""]
+    if {![dict size [dict get $sources card functions]]} {
+        lappend lines "$name has no signal arcs, so it draws no switching energy." ""
+        return $lines
+    }
+    lappend lines "The internal energy per output edge, without the energy that\
+        charges the load, is read at [point_text]. Where several internal_power\
+        groups cover an arc, the largest value at the point is given."
+    lappend lines ""
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set notes {}
+        set rows [arc_rows $sources $corner power {
+            rise {rise_power energy}
+            fall {fall_power energy}
+        } notes]
+        lappend lines "### 4.$number Corner $corner" ""
+        lappend lines "The figures below are in fJ and come from\
+            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+        lappend lines ""
+        lappend lines [table {Cell Arc Edge {Energy (fJ)}} {l l l r} $rows] ""
+        if {[llength $notes]} {
+            lappend lines [join $notes " "] ""
+        }
+        incr number
+    }
+    return $lines
+}
+
+# The leakage_power group of a cell whose when holds in one state.
+proc datasheet::state_leakage {name cell file state} {
+    set matches {}
+    foreach pair [liberty::leakage_states $cell] {
+        lassign $pair when value
+        if {$when eq ""} {
+            lappend matches $value
+            continue
+        }
+        if {[catch {liberty::evaluate $when $state} holds]} {
+            error "$file: $name: $holds"
+        }
+        if {$holds} {
+            lappend matches $value
+        }
+    }
+    if {[llength $matches] == 0} {
+        error "$file: no leakage_power group of $name holds at [state_label $state]"
+    }
+    if {[llength $matches] > 1} {
+        error "$file: [llength $matches] leakage_power groups of $name hold at\
+            [state_label $state]"
+    }
+    return [lindex $matches 0]
+}
+
+proc datasheet::section_leakage {sources} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set inputs [signal_inputs $card]
+    set known [concat $inputs [card::pins $card {output}] [card::pins $card {inout}]]
+    set lines [list "## 5. Leakage" ""]
+    if {[llength $inputs]} {
+        lappend lines "Leakage is given in pW for every input state. Each state is\
+            matched to the leakage_power group whose when condition holds for\
+            the inputs and for the outputs computed from the card.\
+            The last row is the cell_leakage_power of each file."
+    } else {
+        lappend lines "$name has no inputs, so only its cell_leakage_power is given, in pW."
+    }
+    lappend lines ""
+
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set notes {}
+        set columns {}
+        foreach entry [compared $sources $corner] {
+            lassign $entry peer cell file role
+            set missing [missing_pin $cell $known]
+            if {$missing ne "" && $role eq "peer"} {
+                lappend notes "$peer has no pin $missing in $file, so it is left out."
+                continue
+            }
+            set foreign {}
+            foreach pair [liberty::leakage_states $cell] {
+                foreach pin [pin_names [lindex $pair 0]] {
+                    if {$pin ni $known && $pin ni $foreign} {
+                        lappend foreign $pin
+                    }
+                }
+            }
+            if {[llength $foreign] && $role eq "peer"} {
+                lappend notes "$peer is left out, because its leakage conditions\
+                    in $file name [join $foreign {, }], which $name lacks."
+                continue
+            }
+            lappend columns $entry
+        }
+
+        set library [dict get $sources lib $corner]
+        set scales {}
+        foreach entry $columns {
+            lassign $entry peer cell file role
+            set owner [expr {$role eq "cell" ? $library : [dict get $sources kit $corner]}]
+            lappend scales [expr {[liberty::scale $owner leakage_power] / 1e-12}]
+        }
+
+        set rows {}
+        if {[llength $inputs]} {
+            foreach vector [vectors $inputs] {
+                set state [dict merge $vector [outputs $card $vector]]
+                set row [list [state_label $state]]
+                foreach entry $columns scale $scales {
+                    lassign $entry peer cell file role
+                    set value [state_leakage $peer $cell $file $state]
+                    lappend row [format %.2f [expr {$value * $scale}]]
+                }
+                lappend rows $row
+            }
+        }
+        set row [list cell_leakage_power]
+        foreach entry $columns scale $scales {
+            lassign $entry peer cell file role
+            if {[catch {liberty::cell_leakage $cell} value]} {
+                error "$file: $peer has no cell_leakage_power"
+            }
+            lappend row [format %.2f [expr {$value * $scale}]]
+        }
+        lappend rows $row
+
+        set header [list State]
+        set alignments [list l]
+        foreach entry $columns {
+            lappend header [lindex $entry 0]
+            lappend alignments r
+        }
+        lappend lines "### 5.$number Corner $corner" ""
+        lappend lines "The figures below are in pW and come from\
+            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+        lappend lines ""
+        lappend lines [table $header $alignments $rows] ""
+        if {[llength $notes]} {
+            lappend lines [join $notes " "] ""
+        }
+        incr number
+    }
+    return $lines
+}
+
+proc datasheet::section_physical {sources} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set macro [dict get $sources macro]
+    set site [dict get $sources site]
+    set lef [file tail [dict get $sources options lef]]
+
+    set width [dict get $macro width]
+    set height [dict get $macro height]
+    set sites [expr {$width / [dict get $site width]}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "$lef: width $width um of $name is not a whole number of\
+            [dict get $site width] um sites"
+    }
+    set sites [expr {round($sites)}]
+    if {$sites != [dict get $card sites]} {
+        error "$lef: $name is $sites sites wide, the card says [dict get $card sites]"
+    }
+    if {abs($height - [dict get $site height]) > 1e-6} {
+        error "$lef: height $height um of $name differs from the\
+            [dict get $site height] um of [dict get $macro site]"
+    }
+
+    set lines [list "## 6. Physical" ""]
+    lappend lines "The size comes from the SIZE line of $lef and the site width from\
+        [dict get $site file]."
+    lappend lines ""
+    set rows [list \
+        [list Width [format %.3f $width] um] \
+        [list Height [format %.3f $height] um] \
+        [list Sites $sites "[dict get $macro site], [format %.2f [dict get $site width]] um"] \
+        [list Area [format %.3f [expr {$width * $height}]] um2]]
+    lappend lines [table {Figure Value Unit} {l r l} $rows] ""
+
+    set peers [dict get $card peers]
+    if {[llength $peers]} {
+        set corner [lindex [dict keys [dict get $sources corners]] 0]
+        set kit [dict get $sources kit $corner]
+        lappend lines "The kit peers' areas come from [file tail [dict get $kit path]]\
+            at [corner_text $sources $corner]."
+        lappend lines ""
+        set rows {}
+        foreach peer $peers {
+            lappend rows [list $peer [format %.3f [liberty::area [liberty::cell $kit $peer]]]]
+        }
+        lappend lines [table {Cell {Area (um2)}} {l r} $rows] ""
+    }
+    return $lines
+}
+
+proc datasheet::section_limits {sources} {
+    set name [dict get $sources card name]
+    set options [dict get $sources options]
+    set files [list [dict get $options limits] [dict get $options config]]
+
+    set benches {}
+    foreach document [list [dict get $sources limits] [dict get $sources config]] {
+        if {[dict exists $document bench]} {
+            foreach bench [dict get $document bench] {
+                if {[dict exists $bench name] && [dict exists $bench cell]} {
+                    dict set benches [dict get $bench name] [dict get $bench cell]
+                }
+            }
+        }
+    }
+
+    set rows {}
+    foreach document [list [dict get $sources limits] [dict get $sources config]] path $files {
+        foreach kind {spec goal} {
+            if {![dict exists $document $kind]} {
+                continue
+            }
+            foreach entry [dict get $document $kind] {
+                if {![dict exists $entry figure]} {
+                    error "[file tail $path]: a \[\[$kind\]\] entry has no figure"
+                }
+                set figure [dict get $entry figure]
+                set bench [lindex [split $figure .] 0]
+                if {$kind eq "goal"} {
+                    if {![string match "$name.*" $figure]} {
+                        continue
+                    }
+                    set label goal
+                } else {
+                    if {![dict exists $benches $bench] || [dict get $benches $bench] ne $name} {
+                        continue
+                    }
+                    set label [expr {[dict exists $entry name] ? [dict get $entry name] : "-"}]
+                    if {[dict exists $entry stretch] && [dict get $entry stretch] eq "true"} {
+                        append label " (stretch)"
+                    }
+                }
+                set row [list $label $figure]
+                foreach key {min max unit about} {
+                    lappend row [expr {[dict exists $entry $key] ? [dict get $entry $key] : "-"}]
+                }
+                lappend rows $row
+            }
+        }
+    }
+
+    set lines [list "## 7. Limits" ""]
+    if {[llength $rows]} {
+        lappend lines "The specification rows that bear on $name are listed below, from\
+            [file_list $files]."
+        lappend lines ""
+        lappend lines [table {Name Figure Min Max Unit About} {l l r r l l} $rows] ""
+    } else {
+        lappend lines "[file_list $files] set no limit on $name." ""
+    }
+    lappend lines "The measured figures are printed by the sign-off run in spec/table.md\
+        and are not part of this page."
+    lappend lines ""
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+proc datasheet::page {sources} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    check_functions $sources
+
+    set lines [list "# $name" ""]
+    set text "[dict get $card summary]. It is [dict get $card sites] sites wide on\
+        the [dict get $sources macro site] row."
+    set peers [dict get $card peers]
+    if {[llength $peers]} {
+        append text " It is compared below with [series $peers] from the kit."
+    }
+    lappend lines $text ""
+    foreach section {function pins timing energy leakage physical limits} {
+        lappend lines {*}[section_$section $sources]
+    }
+    lappend lines "<!-- Generated by tools/datasheet.tcl from [dict get $sources options card]. -->"
+
+    set wrapped {}
+    foreach line $lines {
+        if {[string index $line 0] in {| # <}} {
+            lappend wrapped $line
+        } else {
+            lappend wrapped [paragraph $line]
+        }
+    }
+    return "[join $wrapped \n]\n"
+}
+
+proc datasheet::write {arguments} {
+    set options [options $arguments]
+    set text [page [gather $options]]
+    set output [dict get $options out]
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+    return $output
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::write $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

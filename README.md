@@ -10,9 +10,13 @@ an n-tap ring. The template is described in doc/template.md.
 
 Layouts (.mag), schematics (hand-written CDL) and cell cards are the
 sources. Every other view is built from them by Tcl batch scripts. Magic
-writes GDS and LEF, `signoff extract` writes the extracted netlist, and
-the Verilog writer turns each card into a model. The library is signed
-off by the machine's `signoff` command.
+writes GDS and LEF, and `signoff extract` writes the extracted netlist.
+The characteriser in char/ runs ngspice on that netlist at the tt and ss
+corners and writes the Liberty files, as described in
+doc/characterisation.md. The Verilog writer turns each card into a model
+whose specify delays come from the typical Liberty, and the datasheet
+writer gives each cell a one-page datasheet in doc/datasheets. The
+library is signed off by the machine's `signoff` command.
 
 ## 2. Cells
 
@@ -33,11 +37,14 @@ Two commands are needed on a fresh machine, from the project's root.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Verilog) |
+| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Liberty, Verilog, datasheets) |
 | `make test` | builds, runs the own checks and tests, then `signoff run signoff/fuvote.toml` |
 
-Sign-off compares the committed LEF and Verilog views with the rebuilt
-ones on every run.
+The characteriser uses as many ngspice workers as the machine has cores,
+or `JOBS` when it is given (`make JOBS=2`). Sign-off compares the
+committed LEF, Liberty and Verilog views with the rebuilt ones on every
+run. After a deliberate change, `make update` copies the rebuilt views
+and datasheets over the committed ones.
 
 ## 4. Tools
 
@@ -50,8 +57,10 @@ is read from $PDK_ROOT (default /opt/pdk).
 | Magic    | 8.3.629      | layout, GDS, LEF, extraction                  |
 | Netgen   | 1.5          | LVS, run by signoff                           |
 | KLayout  | 0.30         | the kit's DRC deck, run by signoff            |
-| ngspice  | 45           | benches and, later, characterisation          |
+| ngspice  | 45           | benches and characterisation                  |
 | tclsh    | 8.6          | build scripts, own checks and tests           |
+| tcllib   | 2.0          | JSON reader for the characteriser             |
+| python3  | 3.11         | tomllib, which reads the limits for the characteriser |
 | IHP SG13G2 kit | 0.3.0  | models, Magic technology, DRC and LVS decks   |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and
@@ -68,9 +77,10 @@ The repository is laid out as follows.
 |------------|--------------------------------------------------------|
 | cells/CELL | layout, schematic and card of one cell                 |
 | tech       | template numbers and Magic procs, site LEF, tracks     |
-| tools      | view scripts, Verilog writer, template check           |
+| char       | Liberty characteriser                                  |
+| tools      | view scripts, Verilog and datasheet writers, Liberty reader, template check |
 | benches    | signoff benches                                        |
-| lef, verilog | committed views, copied from build/ by the update target |
-| doc        | template, design review                                |
+| lef, lib, verilog | committed views, copied from build/ by the update target |
+| doc        | template, characterisation, datasheets, design review  |
 | signoff    | configuration, locked limits, pending list             |
 | tests      | all.tcl, cases, fixtures and fault patches             |

@@ -1,0 +1,79 @@
+# fuvote characterisation
+
+## 1. Design
+
+The timing and power views of fuvote come from the project's own ngspice 45
+runs on the netlist that `signoff extract` writes, which is the netlist
+that sign-off simulates again. The characteriser in char/ is Tcl. For each
+cell, corner and arc it writes one deck that sweeps input slew against
+output load inside a .control loop, and a job pool runs one deck per
+worker, each in its own folder under build/run with the kit's .spiceinit
+beside it and one ngspice thread. The pool has as many workers as `nproc`
+reports, or `JOBS` when it is given to make (`make liberty JOBS=2`).
+
+The corners are read from signoff/fuvote.limits.toml. The model sections
+are the ones in signoff's own bench header, which a run of the tap bench
+leaves under build/signoff for each corner. The characteriser refuses a
+header whose temperature or supply differs from the corner.
+
+## 2. Corners
+
+The two corners of the specification are characterised.
+
+| Corner | Library        | Process | Supply | Temperature | Resistors, capacitors |
+|--------|----------------|---------|--------|-------------|-----------------------|
+| tt     | fuvote_tt.lib  | tt      | 1.20 V | 25 C        | typical               |
+| ss     | fuvote_ss.lib  | ss      | 1.08 V | 125 C       | worst case (wcs)      |
+
+## 3. Tables
+
+Every delay, transition and energy table is 7 by 7 on the grid below,
+which keeps the kit's load points and its second slew point, so that the
+kit's sg13g2_inv_1 can be compared at grid points.
+
+| Index              | Points                                              |
+|--------------------|-----------------------------------------------------|
+| input slew (ns)    | 0.01, 0.0966, 0.174, 0.3294, 0.6408, 0.95, 1.3      |
+| output load (pF)   | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3      |
+
+Inputs are straight ramps. The input slew is taken from 20 % to 80 % of
+the supply, so the ramp runs from rail to rail in slew / 0.6. Delays are
+taken at 50 % of the supply and transitions from 20 % to 80 %. The Liberty
+header states the same thresholds. The stated point of the datasheets and
+of every Verilog specify value is slew 96.6 ps and load 23.4 fF, the second
+point of each index.
+
+An arc whose side inputs can take several states is run in every state.
+At each grid point the table keeps the state with the largest delay,
+together with that state's transition and energy.
+
+## 4. Energy, leakage and capacitance
+
+The definitions below are those of every Liberty file of the project.
+
+| Figure            | Liberty group            | Definition |
+|-------------------|--------------------------|------------|
+| Internal energy   | rise_power, fall_power   | half the sum of the charge delivered by VDD and the charge received by VSS, times the supply, over the whole run, less the leakage energy of the run and less half the load's C V^2 |
+| Leakage           | leakage_power            | power delivered by every source at a DC operating point, one group per input state |
+| Cell leakage      | cell_leakage_power       | mean of the input states |
+| Input capacitance | rise_capacitance, fall_capacitance | charge through the input over the edge divided by the supply, at the stated point, the largest over side states |
+| Capacitance range | rise_capacitance_range   | least and largest charge over swing over the whole grid |
+
+With this definition rise_power plus fall_power is the energy that the
+supply gives over one full cycle, less leakage and less the load's C V^2.
+The energy of an edge is split evenly between the two supply pins, so that
+charge which the input pushes into a rail through the gate capacitance is
+not booked on one edge alone.
+
+A run fails when a measurement is missing or unparsed, when the output
+has not settled within 1 % of a rail at the end of the run, or when a
+delay or transition is not positive. Each run ends at a fixed time of
+100 ps + slew / 0.6 + 1 ns + 30 ns/pF times the load. The time step is
+capped at 1/200 of the ramp or at 1 ps, whichever is larger.
+
+## 5. Files
+
+The characteriser writes build/lib/fuvote_tt.lib and fuvote_ss.lib, which
+`make update` copies to lib/. Sign-off compares the committed copies with
+the rebuilt ones and simulates their tables again. The Verilog models and
+the datasheets are built from the rebuilt Liberty files.
