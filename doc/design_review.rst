@@ -17,7 +17,7 @@ R12) has been folded into the plan, and no requirement was eased.
 
 A second review of the plan found two more cases (S1 and S2). Both were
 found by reading the plan and the specification, and nothing was simulated
-for them.
+for them. A review of their fixes found four more (T1 to T4).
 
 
 2. Findings
@@ -218,7 +218,77 @@ The table below gives the two cases of the second review in the same form.
        its pending row todo:cell:fuv_dmaj3_1 carries this case.
 
 
-4. Later changes
+4. Review of the S1 and S2 fixes
+================================
+
+One reviewer read the plan as changed for S1 and S2 and found four more
+cases (T1 to T4). For T1 OpenSTA was run on a small hand-written library,
+and for T2 signoff's arcs code was read. The others were found by reading.
+The table below gives each case with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - OpenSTA passes the S2 case itself. With flip-flops and fuv_dmaj3_1
+       on the same edge, a 10 ns period and 0.43 ns clock-to-Q, setup is
+       paired with the next rising edge (slack +9.52 ns) and hold with the
+       previous falling edge (+5.43 ns), so a fall inside evaluation is
+       never checked.
+     - high
+     - The input checks bound evaluation only when the inputs are launched
+       by the edge that starts precharge. The OpenSTA test runs the
+       demonstrator arrangement, which must report, and the same-edge
+       arrangement with a zero-cycle multicycle exception, which must
+       report too. The block's netlist check refuses a domino clocked by
+       the flip-flops' own clock.
+     - OpenSTA test of fuv_dmaj3_1 and the block's netlist check (not
+       written yet). The row todo:cell:fuv_dmaj3_1 carries this case.
+   * - T2
+     - signoff does not simulate the domino's input checks. Under a
+       precharge condition its arcs check finds no input sequence that
+       shows a falling-input setup and notes the check as not simulated,
+       so a wrong value, sign or edge would pass.
+     - high
+     - One own transient at ss at one grid point is the second source. A
+       falling input 30 % inside the setup limit must leave Y at a stale 1,
+       and one at the limit must give the correct 0. Hold is tested in the
+       same way.
+     - Own test of the fuv_dmaj3_1 input checks (not written yet). The row
+       todo:cell:fuv_dmaj3_1 carries this case.
+   * - T3
+     - The block spacing rows cannot fail. With the band, every routed pair
+       is at least 6.24 um apart, so a DEF reader with a wrong FS
+       orientation, DEF unit or instance mapping still reads no violation,
+       and the only spacing fault edits the triple layout.
+     - medium
+     - The S1 case is kept as a DEF in tests/cases with its 1.30 um
+       distance worked by hand. The fault spacing_block_band removes the
+       band, places without routing and must fail the row
+       spacing_block_violations.
+     - Spacing check tests and fault spacing_block_band (not written yet).
+       The row todo:block:tmr8 carries this case.
+   * - T4
+     - Filter nodes are outside the spacing rule. The C-element node of
+       fuv_tfilt_1 stores a value (a 100 fC strike on a filter output is
+       captured, R8), yet the band kept out only flip-flops and the pair
+       counts took four latch nodes. Two filters of bit 3 from copies A
+       and B could abut with every pair reported clean.
+     - medium
+     - Each copy's filters stay in its fenced region, the band holds no
+       cell of any copy, and the spacing check takes five nodes a copy:
+       75 pairs a triple and 600 in the block.
+     - Spacing bench on the triple and on the routed DEF (not written yet).
+       The row todo:block:tmr8 carries this case.
+
+
+5. Later changes
 ================
 
 Later work that changes the architecture is reviewed in the same way before
