@@ -268,8 +268,8 @@ The table below gives each case with its fix.
        orientation, DEF unit or instance mapping still reads no violation,
        and the only spacing fault edits the triple layout.
      - medium
-     - The S1 case is kept as a DEF in tests/cases with its 1.30 um
-       distance worked by hand. The fault spacing_block_band removes the
+     - The S1 case is kept as a DEF in tests/cases with a hand calculation
+       of its 1.30 um distance. The fault spacing_block_band removes the
        band, places without routing and must fail the row
        spacing_block_violations.
      - Spacing check tests and fault spacing_block_band (not written yet).
