@@ -1,5 +1,5 @@
 # ============================================================================
-# test_datasheet.tcl    datasheet pages from small hand-made libraries
+# test_datasheet.tcl    datasheet pages from small test libraries
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_template_check.tcl    template check against hand-drawn test layouts
+# test_template_check.tcl    template check against small test layouts
 # ============================================================================
 
 set root    [file normalize [file join [file dirname [info script]] ..]]

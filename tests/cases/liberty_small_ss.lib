@@ -1,5 +1,5 @@
 /* ============================================================================
-   liberty_small_ss.lib    hand-made test library, corner ss
+   liberty_small_ss.lib    small test library, corner ss
    ============================================================================ */
 
 /* The indices put the stated point, 0.0966 ns and 0.0234 pF, halfway

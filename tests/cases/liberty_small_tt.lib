@@ -1,5 +1,5 @@
 /* ============================================================================
-   liberty_small_tt.lib    hand-made test library, corner tt
+   liberty_small_tt.lib    small test library, corner tt
    ============================================================================ */
 
 /* The indices put the stated point, 0.0966 ns and 0.0234 pF, halfway

@@ -1,5 +1,5 @@
 /* ============================================================================
-   verilog_cells.lib    hand-made Liberty for the Verilog writer tests
+   verilog_cells.lib    small Liberty for the Verilog writer tests
    ============================================================================ */
 
 library (verilog_cells) {
