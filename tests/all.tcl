@@ -32,15 +32,44 @@ proc testing::run_test {child file name body expect} {
     incr passed
 }
 
+# Helpers given to every test file: root, a scratch folder of its own and
+# write_file, which writes text into that folder and returns the path.
+variable testing::helpers {
+    proc write_file {name text} {
+        global scratch
+        set path [file join $scratch $name]
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+        return $path
+    }
+}
+
 # Every test file runs in an interpreter of its own, so that helper procs
-# and variables of one file cannot leak into the next.
+# and variables of one file cannot leak into the next. Its scratch folder
+# is deleted afterwards unless the file sets keep_scratch to keep a failed
+# run for reading.
 proc testing::run_file {file} {
+    global env
+    variable helpers
+    set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set scratch [file join $temporary \
+                     fuvote_[string range [file rootname [file tail $file]] 5 end]_[pid]]
+    file mkdir $scratch
+
     set child [interp create]
     $child alias test testing::run_test $child $file
+    $child eval [list set root [pwd]]
+    $child eval [list set scratch $scratch]
+    $child eval $helpers
     if {[catch {$child eval [list source $file]} message]} {
         record_failure $file "error outside a test: $message"
     }
+    set keep [$child eval {expr {[info exists keep_scratch] && $keep_scratch}}]
     interp delete $child
+    if {!$keep} {
+        file delete -force $scratch
+    }
 }
 
 # ----------------------------------------------------------------------------

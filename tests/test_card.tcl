@@ -2,11 +2,7 @@
 # test_card.tcl    cell card reader and Verilog writer
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools verilog.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_card_[pid]]
-file mkdir $scratch
 
 proc card_error {text} {
     global scratch
@@ -75,5 +71,3 @@ test parenthesize_trailing {catch {card::parenthesize "A)"} message; set message
     "card: function 'A)' has ')' where it should end"
 test card_garbled_function {card_error "$good\nfunction Y \"A|\""} \
     {card: CARD: card: function 'A|' ends early}
-
-file delete -force $scratch

@@ -2,20 +2,8 @@
 # test_char.tcl    characteriser arcs, parsers and inputs
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char char.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_char_[pid]]
-file mkdir $scratch
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 proc message {script} {
     global scratch
@@ -289,5 +277,3 @@ test main_garbled_limits {
     set bad [write_file bad.toml "\[\[corner\]\nname = tt\n"]
     string match "toml: SCRATCH/bad.toml: *" [message {char::main [concat [lreplace $arguments 5 5 $bad] fuv_inv_2]}]
 } 1
-
-file delete -force $scratch

@@ -2,12 +2,8 @@
 # test_char_figures.tcl    fuv_inv_2 Liberty figures against own ngspice runs
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools ngspice.tcl]
 source [file join $root tools liberty.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_char_figures_[pid]]
-file mkdir $scratch
 set keep_scratch 0
 
 set header    [file join $root build char tt header.spice]
@@ -501,7 +497,3 @@ test unparsed_value {
     catch {agree "Y rise energy" J 2.9e-15.1 [liberty_figure rise_power] $energy_limit} message
     set message
 } {Y rise energy: simulated value '2.9e-15.1' is not a number}
-
-if {!$keep_scratch} {
-    file delete -force $scratch
-}

@@ -2,11 +2,7 @@
 # test_datasheet.tcl    datasheet pages from small test libraries
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools datasheet.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_datasheet_[pid]]
-file mkdir $scratch
 set cases [file join $root tests cases]
 
 # Each TOML read starts python3, so this file reads each document once.
@@ -19,14 +15,6 @@ proc toml::read {path} {
     return $cache($path)
 }
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 proc read_file {path} {
     set handle [open $path r]
@@ -471,5 +459,3 @@ test command_writes_page {
         lef [file join $root lef fuv_tap.lef] out $output]
     lindex [split [read_file $output] \n] 0
 } {# fuv_tap}
-
-file delete -force $scratch

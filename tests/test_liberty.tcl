@@ -2,25 +2,13 @@
 # test_liberty.tcl    Liberty reader, lookup and expressions
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools liberty.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_liberty_[pid]]
-file mkdir $scratch
 
 set kit_folder [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
                     ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 set small [liberty::read [file join $root tests cases liberty_small_tt.lib]]
 set inverter [liberty::cell $small fuv_inv_2]
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 # Library text around a body, with a 2 by 2 template on slew and load.
 proc library_text {body} {
@@ -362,5 +350,3 @@ test evaluate_bad_operator {catch {liberty::evaluate "A'" {A 1}} message; set me
     {liberty: expression 'A'' uses '''}
 test evaluate_malformed {catch {liberty::evaluate "A&" {A 1}} message; set message} \
     {liberty: expression 'A&' is malformed}
-
-file delete -force $scratch

@@ -2,20 +2,8 @@
 # test_tap.tcl    fuv_tap bench tie formula and inputs
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches tap.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_tap_[pid]]
-file mkdir $scratch
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 proc ohm {area_um2 perimeter_um} {
     format %.2f [tap::tie_ohm [expr {round($area_um2 * 1e6)}] \
@@ -87,5 +75,3 @@ test ngspice_missing_deck {
     catch {ngspice::run $folder none.sp} message
     string match "ngspice: none.sp failed*" $message
 } 1
-
-file delete -force $scratch

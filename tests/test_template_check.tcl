@@ -2,12 +2,8 @@
 # test_template_check.tcl    template check against small test layouts
 # ============================================================================
 
-set root    [file normalize [file join [file dirname [info script]] ..]]
 set cases   [file join $root tests cases]
 set tool    [file join $root tools template_check.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_template_check_[pid]]
-file mkdir $scratch
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -55,15 +51,6 @@ proc derive {name base edits} {
     set path [file join $scratch $name.mag]
     set channel [open $path w]
     puts $channel [join $content \n]
-    close $channel
-    return $path
-}
-
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
     close $channel
     return $path
 }
@@ -424,5 +411,3 @@ test second_cell_bad {
 test first_cell_bad {
     check $gap_032 $cases/pass.mag
 } [lines "exit 1" $gap_032_failure {*}$pass_lines]
-
-file delete -force $scratch

@@ -2,11 +2,7 @@
 # test_verilog.tcl    Verilog writer, function and specify delays
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools verilog.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-                 fuvote_verilog_[pid]]
-file mkdir $scratch
 
 set cases [liberty::read [file join $root tests cases verilog_cells.lib]]
 
@@ -150,5 +146,3 @@ test specify_against_liberty {
         [expr {abs($specify_fall - $fall) <= 0.00005}] \
         [expr {abs($rise - $fall) > 0.0001}]
 } {1 1 1}
-
-file delete -force $scratch
