@@ -3,20 +3,11 @@
 # ============================================================================
 
 namespace eval pool {
-    variable kit     ihp-sg13g2
     variable queue   {}
     variable running 0
     variable results {}
     variable event   0
     variable buffers {}
-}
-
-proc pool::pdk_root {} {
-    global env
-    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-        return $env(PDK_ROOT)
-    }
-    return /opt/pdk
 }
 
 # Worker count: the JOBS argument if given, else the machine's cores.
@@ -37,41 +28,27 @@ proc pool::workers {requested} {
 # with at most workers decks at once. Returns a dict from folder to the
 # run's output. Every deck runs to its end before a failure is raised.
 proc pool::run {jobs workers} {
-    variable kit
     variable queue
     variable running
     variable results
-    global env
 
-    set spiceinit [file join [pdk_root] $kit libs.tech ngspice .spiceinit]
-    if {![file readable $spiceinit]} {
-        error "pool: no kit spiceinit at $spiceinit"
-    }
     foreach job $jobs {
-        file copy -force $spiceinit [file join [dict get $job folder] .spiceinit]
+        ngspice::prepare [dict get $job folder]
     }
-
-    # The kit's .spiceinit finds its models through PDK, which may name
-    # another kit in the caller's environment.
-    set saved [array get env]
-    set env(PDK_ROOT)        [pdk_root]
-    set env(PDK)             $kit
-    set env(OMP_NUM_THREADS) 1
 
     set queue $jobs
     set running 0
     set results [dict create]
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $workers && [llength $queue] > 0} {
-            set job [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            start $job
+    ngspice::with_environment {
+        while {[llength $queue] > 0 || $running > 0} {
+            while {$running < $workers && [llength $queue] > 0} {
+                set job [lindex $queue 0]
+                set queue [lrange $queue 1 end]
+                start $job
+            }
+            vwait ::pool::event
         }
-        vwait ::pool::event
     }
-
-    array unset env
-    array set env $saved
 
     set failures {}
     dict for {folder result} $results {
@@ -130,14 +107,8 @@ proc pool::finish {folder deck status output message} {
     puts -nonewline $handle $output
     close $handle
     if {!$status} {
-        foreach line [split $output \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp {failed!\s*$} $line]} {
-                set status 1
-                set message [string trim $line]
-                break
-            }
-        }
+        set message [ngspice::error_line $output]
+        set status [expr {$message ne ""}]
     }
     dict set results $folder [dict create deck $deck status $status \
                                   output $output message $message]

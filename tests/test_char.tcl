@@ -239,6 +239,34 @@ test pins_mismatch {
 # Command line and inputs
 # ----------------------------------------------------------------------------
 
+test error_line_clean {ngspice::error_line "No. of Data Rows : 10\nngspice-45 done\n"} ""
+test error_line_error {ngspice::error_line "ok\nError: no such vector y\nmore\n"} \
+    "Error: no such vector y"
+test error_line_measure {ngspice::error_line " meas tran delay trig v(a) failed!\n"} \
+    "meas tran delay trig v(a) failed!"
+test environment_inside {ngspice::with_environment {list $env(PDK) $env(OMP_NUM_THREADS)}} \
+    {ihp-sg13g2 1}
+test environment_restored {
+    set env(PDK) nokit
+    catch {ngspice::with_environment {error broken}}
+    set env(PDK)
+} nokit
+
+# A deck that names no known subcircuit fails, and the pool reports it
+# after the other deck has run.
+test pool_failed_deck {
+    foreach name {good bad} {
+        file mkdir [file join $scratch pool $name]
+    }
+    write_file pool/good/deck.sp "* good\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"
+    write_file pool/bad/deck.sp "* bad\nx1 a 0 fuv_none\nv1 a 0 1\n.op\n.end\n"
+    set jobs [list [dict create folder [file join $scratch pool good] deck deck.sp] \
+                  [dict create folder [file join $scratch pool bad] deck deck.sp]]
+    set text [message {pool::run $jobs 2}]
+    list [string match "pool: ngspice failed: deck.sp in SCRATCH/pool/bad (*)" $text] \
+        [file exists [file join $scratch pool good deck.log]]
+} {1 1}
+
 test workers_given {pool::workers 2} 2
 test workers_zero {message {pool::workers 0}} \
     "pool: worker count must be a positive integer, not '0'"

@@ -14,28 +14,52 @@ proc ngspice::pdk_root {} {
     return /opt/pdk
 }
 
-# Run deck (a file inside folder) and return what ngspice printed. The
-# kit's .spiceinit names its models through $PDK, which this machine sets
-# to another kit, so PDK is set for the run alone.
-proc ngspice::run {folder deck} {
+# Copy the kit's .spiceinit beside the decks of a folder.
+proc ngspice::prepare {folder} {
     variable kit
-    global env
     set spiceinit [file join [pdk_root] $kit libs.tech ngspice .spiceinit]
     if {![file readable $spiceinit]} {
         error "ngspice: no kit spiceinit at $spiceinit"
     }
     file copy -force $spiceinit [file join $folder .spiceinit]
+}
 
+# Evaluate body in the caller with the environment of a one-thread run.
+# The kit's .spiceinit names its models through $PDK, which this machine
+# sets to another kit, so PDK is set for the body alone.
+proc ngspice::with_environment {body} {
+    variable kit
+    global env
     set saved [array get env]
     set env(PDK_ROOT)        [pdk_root]
     set env(PDK)             $kit
     set env(OMP_NUM_THREADS) 1
+    try {
+        uplevel 1 $body
+    } finally {
+        array unset env
+        array set env $saved
+    }
+}
+
+# First line of a run's output that reports an error or a failed measure,
+# or "" when there is none.
+proc ngspice::error_line {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {failed!\s*$} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Run deck (a file inside folder) and return what ngspice printed.
+proc ngspice::run {folder deck} {
+    prepare $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck 2>@1} output]
+    set status [with_environment {catch {exec ngspice -b $deck 2>@1} output}]
     cd $here
-    array unset env
-    array set env $saved
 
     set log [file join $folder [file rootname [file tail $deck]].log]
     set handle [open $log w]
@@ -44,10 +68,9 @@ proc ngspice::run {folder deck} {
     if {$status} {
         error "ngspice: $deck failed, see $log"
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "ngspice: $deck: $line (see $log)"
-        }
+    set line [error_line $output]
+    if {$line ne ""} {
+        error "ngspice: $deck: $line (see $log)"
     }
     return $output
 }
