@@ -8,42 +8,23 @@ namespace eval arcs {}
 # Function evaluation
 # ----------------------------------------------------------------------------
 
-# Evaluate a Liberty expression (! & | ^ and parentheses) under an
-# assignment of 0 and 1 to pin names. Liberty binds ! before ^ before &
-# before |, which Tcl keeps with ! ^ && ||.
+# Evaluate a card function (! & | ^ and parentheses) under an assignment
+# of 0 and 1 to pin names, in Liberty's operator order.
 proc arcs::evaluate {expression assignment} {
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]|\S} $expression]
-    set tcl ""
     foreach token $tokens {
         if {[regexp {^[A-Za-z_]} $token]} {
             if {![dict exists $assignment $token]} {
                 error "arcs: expression '$expression' names $token, which has no value"
             }
-            append tcl " [dict get $assignment $token]"
-        } elseif {$token in {! & | ^ ( )}} {
-            append tcl " [string map {& && | ||} $token]"
-        } else {
+        } elseif {$token ni {! & | ^ ( )}} {
             error "arcs: expression '$expression' holds '$token'"
         }
     }
-    if {[catch {expr $tcl} value]} {
+    if {[catch {card::parenthesize $expression}]} {
         error "arcs: expression '$expression' does not parse"
     }
-    return [expr {$value ? 1 : 0}]
-}
-
-# Every assignment of 0 and 1 to the names, first name most significant.
-proc arcs::vectors {names} {
-    set count [llength $names]
-    set vectors {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set vector [dict create]
-        for {set i 0} {$i < $count} {incr i} {
-            dict set vector [lindex $names $i] [expr {($code >> ($count - 1 - $i)) & 1}]
-        }
-        lappend vectors $vector
-    }
-    return $vectors
+    return [liberty::evaluate $expression $assignment]
 }
 
 # ----------------------------------------------------------------------------
@@ -59,7 +40,7 @@ proc arcs::combinational {inputs output expression} {
         set others [lsearch -all -inline -exact -not $inputs $pin]
         set states {}
         set senses {}
-        foreach side [vectors $others] {
+        foreach side [card::vectors $others] {
             set low  [evaluate $expression [dict merge $side [dict create $pin 0]]]
             set high [evaluate $expression [dict merge $side [dict create $pin 1]]]
             if {$low != $high} {

@@ -7,6 +7,7 @@ set root [file dirname $char_folder]
 source [file join $root tools card.tcl]
 source [file join $root tools toml.tcl]
 source [file join $root tools ngspice.tcl]
+source [file join $root tools liberty.tcl]
 source [file join $root tech template.tcl]
 source [file join $char_folder arcs.tcl]
 source [file join $char_folder decks.tcl]
@@ -111,7 +112,7 @@ proc char::jobs {cell card corner header netlist ports run} {
     set folder [file join $run $cell leakage]
     file mkdir $folder
     set job [dict merge $common [dict create inputs $inputs \
-                                     vectors [arcs::vectors $inputs]]]
+                                     vectors [card::vectors $inputs]]]
     write_deck $folder leakage.sp [decks::leakage $job]
     lappend jobs [dict create folder $folder deck leakage.sp kind leakage cell $cell]
 
@@ -278,7 +279,7 @@ proc char::cell_figures {cell card jobs outputs} {
         set output [dict get $outputs [dict get $job folder]]
         if {[dict get $job kind] eq "leakage"} {
             dict set figures leakage \
-                [leakage_states $output $job [arcs::vectors $inputs]]
+                [leakage_states $output $job [card::vectors $inputs]]
             continue
         }
         set grids [arc_grids $output $job]

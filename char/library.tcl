@@ -135,7 +135,7 @@ proc library::cell {figures} {
     }
     lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
     if {[llength $inputs] > 0} {
-        foreach vector [arcs::vectors $inputs] {
+        foreach vector [card::vectors $inputs] {
             set bits [join [dict values $vector] ""]
             lappend lines "    leakage_power () \{"
             lappend lines "      when : \"[condition $vector]\";"

@@ -22,7 +22,7 @@ test evaluate_inverter {
 } {1 0}
 test evaluate_majority {
     set values {}
-    foreach vector [arcs::vectors {A B C}] {
+    foreach vector [card::vectors {A B C}] {
         lappend values [arcs::evaluate "A&B | B&C | C&A" $vector]
     }
     set values
@@ -36,8 +36,8 @@ test evaluate_bad_operator {message {arcs::evaluate "A+B" {A 1 B 1}}} \
     "arcs: expression 'A+B' holds '+'"
 test evaluate_unbalanced {message {arcs::evaluate "(A&B" {A 1 B 1}}} \
     "arcs: expression '(A&B' does not parse"
-test vectors_order {arcs::vectors {A B}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
-test vectors_none {arcs::vectors {}} {{}}
+test vectors_order {card::vectors {A B}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
+test vectors_none {card::vectors {}} {{}}
 
 # ----------------------------------------------------------------------------
 # Arcs
@@ -181,13 +181,13 @@ test grids_empty_output {message {char::arc_grids "" $rise_job}} "char: RUN: 0 p
 
 test leakage_states_hand {
     char::leakage_states "state 0 7.5e-11\nstate 1 1.57e-10\n" \
-        {folder RUN} [arcs::vectors {A}]
+        {folder RUN} [card::vectors {A}]
 } {0 75.0 1 157.0}
 test leakage_states_missing {
-    message {char::leakage_states "state 0 7.5e-11\n" {folder RUN} [arcs::vectors {A}]}
+    message {char::leakage_states "state 0 7.5e-11\n" {folder RUN} [card::vectors {A}]}
 } "char: RUN: 1 leakage states, not 2"
 test leakage_states_garbled {
-    message {char::leakage_states "state 0 abc\nstate 1 1e-10\n" {folder RUN} [arcs::vectors {A}]}
+    message {char::leakage_states "state 0 abc\nstate 1 1e-10\n" {folder RUN} [card::vectors {A}]}
 } "char: RUN: unparsed line 'state 0 abc'"
 
 # ----------------------------------------------------------------------------

@@ -110,6 +110,20 @@ proc card::pins {card directions} {
     return $names
 }
 
+# Every assignment of 0 and 1 to the names, first name most significant.
+proc card::vectors {names} {
+    set count [llength $names]
+    set vectors {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector [dict create]
+        for {set i 0} {$i < $count} {incr i} {
+            dict set vector [lindex $names $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
 # ----------------------------------------------------------------------------
 # Function text
 # ----------------------------------------------------------------------------

@@ -329,21 +329,6 @@ proc datasheet::signal_inputs {card} {
     return [card::pins $card {input}]
 }
 
-proc datasheet::vectors {names} {
-    set vectors {}
-    set count [llength $names]
-    for {set number 0} {$number < (1 << $count)} {incr number} {
-        set vector [dict create]
-        set index 0
-        foreach name $names {
-            dict set vector $name [expr {($number >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
-        lappend vectors $vector
-    }
-    return $vectors
-}
-
 proc datasheet::outputs {card vector} {
     set values [dict create]
     dict for {output expression} [dict get $card functions] {
@@ -434,7 +419,7 @@ proc datasheet::section_function {sources} {
         [file tail [dict get $sources options card]] for every input vector."
     lappend lines ""
     set rows {}
-    foreach vector [vectors $inputs] {
+    foreach vector [card::vectors $inputs] {
         lappend rows [concat [dict values $vector] [dict values [outputs $card $vector]]]
     }
     set header [concat $inputs $outputs]
@@ -457,7 +442,7 @@ proc datasheet::check_functions {sources} {
             if {$characterised eq ""} {
                 error "$file: pin $output of [dict get $card name] has no function"
             }
-            foreach vector [vectors $inputs] {
+            foreach vector [card::vectors $inputs] {
                 if {[catch {liberty::evaluate $characterised $vector} found]} {
                     error "$file: $found"
                 }
@@ -744,7 +729,7 @@ proc datasheet::section_leakage {sources} {
 
         set rows {}
         if {[llength $inputs]} {
-            foreach vector [vectors $inputs] {
+            foreach vector [card::vectors $inputs] {
                 set state [dict merge $vector [outputs $card $vector]]
                 set row [list [state_label $state]]
                 foreach entry $columns scale $scales {
