@@ -114,7 +114,7 @@ proc char::jobs {cell card corner header netlist ports run} {
     set job [dict merge $common [dict create inputs $inputs \
                                      vectors [card::vectors $inputs]]]
     write_deck $folder leakage.sp [decks::leakage $job]
-    lappend jobs [dict create folder $folder deck leakage.sp kind leakage cell $cell]
+    lappend jobs [dict merge $job [dict create folder $folder deck leakage.sp kind leakage]]
 
     dict for {output expression} [dict get $card functions] {
         foreach arc [arcs::combinational $inputs $output $expression] {
@@ -126,13 +126,11 @@ proc char::jobs {cell card corner header netlist ports run} {
                     set folder [file join $run $cell ${pin}_${output}_${edge}_$index]
                     file mkdir $folder
                     set job [dict merge $common [dict create \
-                        pin $pin output $output input_edge $edge output_edge $output_edge \
-                        side $side slews [seconds $slews 1e-9] loads [seconds $loads 1e-12]]]
+                        pin $pin output $output sense [dict get $arc sense] \
+                        input_edge $edge output_edge $output_edge side $side \
+                        slews [seconds $slews 1e-9] loads [seconds $loads 1e-12]]]
                     write_deck $folder arc.sp [decks::arc $job]
-                    lappend jobs [dict create folder $folder deck arc.sp kind arc cell $cell \
-                                      pin $pin output $output sense [dict get $arc sense] \
-                                      input_edge $edge output_edge $output_edge \
-                                      side $side vdd $vdd]
+                    lappend jobs [dict merge $job [dict create folder $folder deck arc.sp kind arc]]
                 }
                 incr index
             }
