@@ -98,18 +98,17 @@ proc library::text {corner cells file} {
     lappend lines "  default_inout_pin_cap : 0;"
     lappend lines "  voltage_map (VDD, [number $vdd]);"
     lappend lines "  voltage_map (VSS, 0);"
-    lappend lines "  lu_table_template (delay_7x7) \{"
-    lappend lines "    variable_1 : input_net_transition;"
-    lappend lines "    variable_2 : total_output_net_capacitance;"
-    lappend lines "    index_1 (\"[numbers $char::slews]\");"
-    lappend lines "    index_2 (\"[numbers $char::loads]\");"
-    lappend lines "  \}"
-    lappend lines "  power_lut_template (energy_7x7) \{"
-    lappend lines "    variable_1 : input_transition_time;"
-    lappend lines "    variable_2 : total_output_net_capacitance;"
-    lappend lines "    index_1 (\"[numbers $char::slews]\");"
-    lappend lines "    index_2 (\"[numbers $char::loads]\");"
-    lappend lines "  \}"
+    foreach {group template slew} {
+        lu_table_template  delay_7x7  input_net_transition
+        power_lut_template energy_7x7 input_transition_time
+    } {
+        lappend lines "  $group ($template) \{"
+        lappend lines "    variable_1 : $slew;"
+        lappend lines "    variable_2 : total_output_net_capacitance;"
+        lappend lines "    index_1 (\"[numbers $char::slews]\");"
+        lappend lines "    index_2 (\"[numbers $char::loads]\");"
+        lappend lines "  \}"
+    }
     foreach cell $cells {
         lappend lines {*}[cell $cell]
     }
