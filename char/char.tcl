@@ -231,7 +231,7 @@ proc char::arc_grids {output job} {
 proc char::leakage_states {output job vectors} {
     set states [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^\s*state\s+(\S+)\s+(\S+)\s*$} $line -> bits power]} {
+        if {[regexp {^\s*state\s+([01]+|-)\s+(\S+)\s*$} $line -> bits power]} {
             if {![regexp $char::number $power]} {
                 error "char: [dict get $job folder]: unparsed line '$line'"
             }

@@ -178,7 +178,10 @@ proc decks::leakage {job} {
         }
         lappend lines "op"
         lappend lines "let power = -([join $terms { + }])"
-        lappend lines "echo \"state [expr {$bits eq "" ? "-" : $bits}] \$&power\""
+        if {$bits eq ""} {
+            set bits -
+        }
+        lappend lines "echo \"state $bits \$&power\""
     }
     lappend lines ".endc"
     lappend lines ".end"

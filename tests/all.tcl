@@ -76,8 +76,17 @@ proc testing::run_file {file} {
 # Main
 # ----------------------------------------------------------------------------
 
+# Files named on the command line run alone, for work on one part.
 cd [file normalize [file join [file dirname [info script]] ..]]
-foreach file [lsort [glob -nocomplain -directory tests test_*.tcl]] {
+set files $argv
+if {[llength $files] == 0} {
+    set files [lsort [glob -nocomplain -directory tests test_*.tcl]]
+}
+foreach file $files {
+    if {![file readable $file]} {
+        testing::record_failure $file "no such test file"
+        continue
+    }
     testing::run_file $file
 }
 puts "$testing::passed passed, $testing::failed failed"

@@ -183,6 +183,22 @@ test leakage_states_hand {
     char::leakage_states "state 0 7.5e-11\nstate 1 1.57e-10\n" \
         {folder RUN} [card::vectors {A}]
 } {0 75.0 1 157.0}
+
+# Leading zeros survive in the deck and in the keys; 010 must not turn
+# into the octal number 8.
+test leakage_deck_bits {
+    set job [dict create cell fuv_maj3_1 corner tt header H netlist N \
+                 ports {Y A B C VDD VSS} powers {VDD} grounds {VSS} inputs {A B C} \
+                 vdd 1.2 vectors [card::vectors {A B C}]]
+    regexp -all {echo "state 010 } [decks::leakage $job]
+} 1
+test leakage_states_three_inputs {
+    set text ""
+    foreach bits {000 001 010 011 100 101 110 111} power {1 2 3 4 5 6 7 8} {
+        append text "state $bits ${power}e-12\n"
+    }
+    dict get [char::leakage_states $text {folder RUN} [card::vectors {A B C}]] 010
+} 3.0
 test leakage_states_missing {
     message {char::leakage_states "state 0 7.5e-11\n" {folder RUN} [card::vectors {A}]}
 } "char: RUN: 1 leakage states, not 2"
@@ -251,6 +267,21 @@ test environment_restored {
     catch {ngspice::with_environment {error broken}}
     set env(PDK)
 } nokit
+
+# Children started after a run see the restored value and later changes.
+test environment_reaches_children {
+    set env(PDK) nokit
+    ngspice::with_environment {exec sh -c {echo $PDK}}
+    set env(FUVOTE_PROBE) after
+    set seen [exec sh -c {echo $PDK $FUVOTE_PROBE}]
+    unset env(FUVOTE_PROBE)
+    set seen
+} {nokit after}
+test environment_unset_again {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    ngspice::with_environment {}
+    exec sh -c {echo ${OMP_NUM_THREADS-none}}
+} none
 
 # A deck that names no known subcircuit fails, and the pool reports it
 # after the other deck has run.

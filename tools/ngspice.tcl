@@ -26,19 +26,30 @@ proc ngspice::prepare {folder} {
 
 # Evaluate body in the caller with the environment of a one-thread run.
 # The kit's .spiceinit names its models through $PDK, which this machine
-# sets to another kit, so PDK is set for the body alone.
+# sets to another kit, so PDK is set for the body alone. Each name is put
+# back by itself, because `array unset env` detaches Tcl's env from the
+# process environment, after which children see stale values.
 proc ngspice::with_environment {body} {
     variable kit
     global env
-    set saved [array get env]
-    set env(PDK_ROOT)        [pdk_root]
-    set env(PDK)             $kit
-    set env(OMP_NUM_THREADS) 1
+    set changes [dict create PDK_ROOT [pdk_root] PDK $kit OMP_NUM_THREADS 1]
+    set saved [dict create]
+    dict for {name value} $changes {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
     try {
         uplevel 1 $body
     } finally {
-        array unset env
-        array set env $saved
+        dict for {name value} $changes {
+            if {[dict exists $saved $name]} {
+                set env($name) [dict get $saved $name]
+            } else {
+                unset env($name)
+            }
+        }
     }
 }
 
