@@ -56,6 +56,59 @@ test card_no_exec {card_error "$good\nexec true"} \
     {card: CARD: invalid command name "exec"}
 
 # ----------------------------------------------------------------------------
+# Peers and composites
+# ----------------------------------------------------------------------------
+
+proc card_from {text} {
+    set path [write_file peer.card.tcl $text]
+    return [card::read $path]
+}
+
+test peer_map {
+    set card [card_from "$good\npeer kit_a kit_b Y=X\npeer kit_c"]
+    list [dict get $card peers] [dict get $card peer_pins]
+} {{kit_a kit_b kit_c} {kit_a {Y X} kit_b {Y X} kit_c {}}}
+test peer_pin_names {
+    set card [card_from "$good\npeer kit_a Y=X\npeer kit_c"]
+    list [card::peer_pin $card kit_a Y] [card::peer_pin $card kit_a A] \
+        [card::peer_pin $card kit_c Y]
+} {X A Y}
+test peer_map_swap {
+    dict get [card_from "$good\npeer kit_a Y=A A=Y"] peer_pins
+} {kit_a {Y A A Y}}
+test peer_map_unknown_pin {card_error "$good\npeer kit_a Q=X"} \
+    {card: CARD: peer kit_a maps Q, which is not a pin of the card}
+test peer_map_clash {card_error "$good\npeer kit_a Y=A"} \
+    {card: CARD: peer kit_a takes both Y and A to its pin A}
+test peer_map_garbled {card_error "$good\npeer kit_a Y="} \
+    {card: CARD: peer: 'Y=' is not PIN=PEER_PIN}
+test peer_map_two_signs {card_error "$good\npeer kit_a Y=X=Z"} \
+    {card: CARD: peer: 'Y=X=Z' is not PIN=PEER_PIN}
+test peer_map_twice {card_error "$good\npeer kit_a Y=X Y=Z"} \
+    {card: CARD: peer: pin Y is mapped twice}
+test peer_map_alone {card_error "$good\npeer Y=X"} {card: CARD: peer names no kit cell}
+test peer_twice {card_error "$good\npeer kit_a\npeer kit_b kit_a Y=X"} \
+    {card: CARD: peer kit_a given twice}
+
+test composite {
+    set card [card_from "$good\ncomposite kit_pair kit_a kit_b kit_a"]
+    list [dict get $card composites] [dict get $card peers]
+} {{kit_pair {kit_a kit_b kit_a}} {}}
+test composite_empty {card_error "$good\ncomposite kit_pair"} \
+    {card: CARD: composite kit_pair names no kit cell}
+test composite_twice {card_error "$good\ncomposite kit_pair kit_a\ncomposite kit_pair kit_b"} \
+    {card: CARD: composite kit_pair given twice}
+
+test card_filter {
+    set card [card::read [file join $root cells fuv_tfilt_1 fuv_tfilt_1.card.tcl]]
+    list [dict get $card peers] [dict get $card peer_pins] [dict get $card composites]
+} {sg13g2_dlygate4sd3_1 {sg13g2_dlygate4sd3_1 {Y X}} {}}
+test card_majority {
+    set card [card::read [file join $root cells fuv_maj3_1 fuv_maj3_1.card.tcl]]
+    list [dict get $card peers] [dict get $card composites]
+} {{} {kit_maj3 {sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1}}}
+
+# ----------------------------------------------------------------------------
 # Function text
 # ----------------------------------------------------------------------------
 

@@ -384,6 +384,141 @@ test peer_not_in_kit {
 } {liberty: ROOT/tests/cases/liberty_small_tt.lib: no cell sg13g2_inv_99}
 
 # ----------------------------------------------------------------------------
+# Pin maps
+# ----------------------------------------------------------------------------
+
+# A kit library whose inverter kit_inv drives X in place of Y, with when
+# conditions that name X and leakage of 45.0 (A=0) and 75.0 (A=1).
+proc mapped_library {corner} {
+    global cases
+    set text [read_file [file join $cases liberty_small_$corner.lib]]
+    set text [string map {
+        "cell (fuv_inv_2)" "cell (kit_inv)"
+        "pin (Y)" "pin (X)"
+        "when : \"A\"" "when : \"A&!X\""
+        "when : \"!A\"" "when : \"!A&X\""
+    } $text]
+    if {$corner eq "tt"} {
+        set text [string map {"value : 70.0;" "value : 75.0;" "value : 40.0;" "value : 45.0;"} $text]
+    }
+    return [write_file mapped_$corner.lib $text]
+}
+
+proc mapped_page {peer_line} {
+    return [page card [write_file mapped.card.tcl "[card_text]\n$peer_line\n"] \
+                kit_tt [mapped_library tt] kit_ss [mapped_library ss]]
+}
+
+set mapped [mapped_page "peer kit_inv Y=X"]
+
+test map_named {lindex [paragraphs $mapped] 0} \
+    {Inverter, drive 2. It is 5 sites wide on the FuvSite row. It is compared below with kit_inv from the kit. Pin Y is compared with pin X of kit_inv.}
+test map_timing {
+    set timing [section $mapped "### 3.1 Corner tt"]
+    list [row $timing kit_inv "A to Y" rise] [row $timing kit_inv "A to Y" fall]
+} {{72.5 60.0} {57.5 45.5}}
+test map_energy {row [section $mapped "### 4.2 Corner ss"] kit_inv "A to Y" rise} 2.000
+test map_leakage {
+    set leakage [section $mapped "### 5.1 Corner tt"]
+    list [row $leakage "A=0, Y=1"] [row $leakage "A=1, Y=0"]
+} {{40.00 45.00} {70.00 75.00}}
+test map_no_notes {
+    lsearch -all -inline -glob [paragraphs $mapped] "*has no pin*"
+} {}
+test map_absent_unmapped {
+    lindex [paragraphs [section [mapped_page "peer kit_inv"] "### 3.1 Corner tt"]] end
+} {kit_inv has no pin Y, so mapped_tt.lib gives no A to Y figures for it.}
+test map_to_missing_peer_pin {
+    failure card [write_file lost_pin.card.tcl "[card_text]\npeer kit_inv Y=Z\n"] \
+        kit_tt [mapped_library tt] kit_ss [mapped_library ss]
+} {mapped_tt.lib: kit_inv has no pin Z, to which the card maps Y}
+test map_from_missing_pin {
+    failure card [write_file lost_own.card.tcl "[card_text]\npeer kit_inv Q=X\n"] \
+        kit_tt [mapped_library tt] kit_ss [mapped_library ss]
+} {card: SCRATCH/lost_own.card.tcl: peer kit_inv maps Q, which is not a pin of the card}
+
+# ----------------------------------------------------------------------------
+# Composites
+# ----------------------------------------------------------------------------
+
+set pair_card [write_file pair.card.tcl "[card_text]\ncomposite kit_pair fuv_tap fuv_inv_2\n"]
+set pair [page card $pair_card kit_tt [file join $cases liberty_small_tt.lib] \
+              kit_ss [file join $cases liberty_small_ss.lib]]
+
+test composite_named {lindex [paragraphs $pair] 0} \
+    {Inverter, drive 2. It is 5 sites wide on the FuvSite row. The kit_compare bench of the sign-off run compares it with kit_pair, the kit cells fuv_tap and fuv_inv_2 wired to the same function, and prints the delay, energy and leakage ratios.}
+
+# 6.048 + 15.120 = 21.168 um2
+test composite_areas {
+    set physical [section $pair "## 6. Physical"]
+    list [row $physical fuv_tap] [row $physical fuv_inv_2] [row $physical "kit_pair, total"]
+} {6.048 15.120 21.168}
+test composite_not_compared {
+    list [paragraphs [section $pair "### 3.1 Corner tt"]] \
+        [lindex [split [section $pair "### 5.2 Corner ss"] \n] 4]
+} {{{The figures below are in ps and come from liberty_small_tt.lib at corner tt (1.20 V, 25 C).}} {| State              | fuv_inv_2 |}}
+test composite_tables_introduced {bare_tables $pair} {}
+test composite_not_in_kit {
+    failure card [write_file lost_part.card.tcl "[card_text]\ncomposite kit_pair fuv_tap sg13g2_nand9_1\n"] \
+        kit_tt [file join $cases liberty_small_tt.lib] kit_ss [file join $cases liberty_small_ss.lib]
+} {liberty: ROOT/tests/cases/liberty_small_tt.lib: no cell sg13g2_nand9_1}
+test composite_without_bench {
+    set text [read_file [file join $root signoff fuvote.toml]]
+    regsub {\[\[bench\]\]\nname *= "kit_compare"\n[^\[]*} $text {} text
+    failure card $pair_card config [write_file no_compare.toml $text] \
+        kit_tt [file join $cases liberty_small_tt.lib] kit_ss [file join $cases liberty_small_ss.lib]
+} {the card compares fuv_inv_2 with composites, but fuvote.limits.toml and no_compare.toml name no bench kit_compare}
+
+# ----------------------------------------------------------------------------
+# Majority voter and filter
+# ----------------------------------------------------------------------------
+
+# Against the committed views and the kit's own files. Only kit figures
+# and layout are checked, because the cells' own figures move with every
+# characterisation.
+proc library_page {cell} {
+    global root
+    return [page card [file join $root cells $cell $cell.card.tcl] \
+                lef [file join $root lef $cell.lef] \
+                tt [file join $root lib fuvote_tt.lib] ss [file join $root lib fuvote_ss.lib]]
+}
+
+set majority [library_page fuv_maj3_1]
+set filter [library_page fuv_tfilt_1]
+
+test majority_named {lindex [paragraphs $majority] 0} \
+    {Majority of three, drive 1. It is 10 sites wide on the FuvSite row. The kit_compare bench of the sign-off run compares it with kit_maj3, the kit cells sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired to the same function, and prints the delay, energy and leakage ratios.}
+
+# 9.072 + 9.072 + 12.7008 = 30.8448 um2
+test majority_areas {
+    set physical [section $majority "## 6. Physical"]
+    list [row $physical sg13g2_and2_1] [row $physical sg13g2_or2_1] \
+        [row $physical sg13g2_a21o_1] [row $physical "kit_maj3, total"]
+} {9.072 9.072 12.701 30.845}
+test majority_no_peer_notes {lsearch -all -inline -glob [paragraphs $majority] "*sg13g2*"} \
+    [list [lindex [paragraphs $majority] 0] \
+         {The areas of the kit cells of kit_maj3 and their total come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).}]
+test majority_tables_introduced {bare_tables $majority} {}
+
+test filter_named {lindex [paragraphs $filter] 0} \
+    {Guard-gate transient filter, drive 1. It is 13 sites wide on the FuvSite row. It is compared below with sg13g2_dlygate4sd3_1 from the kit. Pin Y is compared with pin X of sg13g2_dlygate4sd3_1.}
+test filter_delay_cell {lindex [paragraphs [section $filter "## 1. Function"]] end} \
+    {Pulses on A shorter than the filter width are removed, high and low alike. The kit peer sg13g2_dlygate4sd3_1 is a delay cell without a filter width, so it is compared for delay, energy, leakage and area only.}
+test filter_kit_timing {
+    list [row [section $filter "### 3.1 Corner tt"] sg13g2_dlygate4sd3_1 "A to Y" rise] \
+        [row [section $filter "### 3.2 Corner ss"] sg13g2_dlygate4sd3_1 "A to Y" fall]
+} {{463.6 112.6} {737.9 161.4}}
+test filter_kit_energy {row [section $filter "### 4.1 Corner tt"] sg13g2_dlygate4sd3_1 "A to Y" rise} \
+    21.106
+test filter_kit_leakage {
+    set leakage [section $filter "### 5.1 Corner tt"]
+    list [lindex [row $leakage "A=0, Y=0"] 1] [lindex [row $leakage "A=1, Y=1"] 1] \
+        [lindex [row $leakage cell_leakage_power] 1]
+} {409.82 389.90 399.86}
+test filter_no_pin_notes {lsearch -all -inline -glob [paragraphs $filter] "*has no pin*"} {}
+test filter_tables_introduced {bare_tables $filter} {}
+
+# ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 

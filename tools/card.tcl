@@ -22,8 +22,9 @@ proc card::read {path} {
             $interp hide $command
         }
     }
-    set ::card::current [dict create path $path pins {} functions {} peers {}]
-    foreach command {cell sites pin function peer note} {
+    set ::card::current [dict create path $path pins {} functions {} peers {} \
+                             peer_pins {} composites {}]
+    foreach command {cell sites pin function peer composite note} {
         $interp alias $command ::card::command_$command
     }
     set status [catch {$interp eval $text} message]
@@ -52,6 +53,22 @@ proc card::read {path} {
             if {![dict exists [dict get $card pins] $name]} {
                 error "card: $path: function of $output names unknown pin $name"
             }
+        }
+    }
+    dict for {peer map} [dict get $card peer_pins] {
+        dict for {pin name} $map {
+            if {![dict exists [dict get $card pins] $pin]} {
+                error "card: $path: peer $peer maps $pin, which is not a pin of the card"
+            }
+        }
+        set images [dict create]
+        foreach pin [dict keys [dict get $card pins]] {
+            set image [peer_pin $card $peer $pin]
+            if {[dict exists $images $image]} {
+                error "card: $path: peer $peer takes both [dict get $images $image]\
+                    and $pin to its pin $image"
+            }
+            dict set images $image $pin
         }
     }
     return $card
@@ -88,8 +105,45 @@ proc card::command_function {output expression} {
     dict set ::card::current functions $output $expression
 }
 
+# Words PIN=PEER_PIN map a pin of the card to a pin of another name on
+# every peer of the same command. Other pins keep their names.
 proc card::command_peer {args} {
-    dict set ::card::current peers $args
+    set names {}
+    set map [dict create]
+    foreach word $args {
+        if {[string first = $word] < 0} {
+            lappend names $word
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([A-Za-z_][A-Za-z0-9_]*)$} $word -> pin name]} {
+            error "peer: '$word' is not PIN=PEER_PIN"
+        }
+        if {[dict exists $map $pin]} {
+            error "peer: pin $pin is mapped twice"
+        }
+        dict set map $pin $name
+    }
+    if {![llength $names]} {
+        error "peer names no kit cell"
+    }
+    foreach name $names {
+        if {$name in [dict get $::card::current peers]} {
+            error "peer $name given twice"
+        }
+        dict lappend ::card::current peers $name
+        dict set ::card::current peer_pins $name $map
+    }
+}
+
+# Kit cells wired to the same function
+proc card::command_composite {name args} {
+    if {![llength $args]} {
+        error "composite $name names no kit cell"
+    }
+    if {[dict exists $::card::current composites $name]} {
+        error "composite $name given twice"
+    }
+    dict set ::card::current composites $name $args
 }
 
 proc card::command_note {text} {
@@ -108,6 +162,14 @@ proc card::pins {card directions} {
         }
     }
     return $names
+}
+
+# Name of a pin of the card on one of its peers
+proc card::peer_pin {card peer pin} {
+    if {[dict exists $card peer_pins $peer $pin]} {
+        return [dict get $card peer_pins $peer $pin]
+    }
+    return $pin
 }
 
 # Every assignment of 0 and 1 to the names, first name most significant.

@@ -16,6 +16,9 @@ namespace eval datasheet {
     variable kit_folder [file join ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     variable kit_process {tt typ ss slow ff fast}
 
+    # Bench of the sign-off run that simulates the composites of a card
+    variable compare_bench kit_compare
+
     variable usage "usage: tclsh tools/datasheet.tcl -card CARD -lef LEF\
         -lib CORNER=PATH ... \[-kit CORNER=PATH ...\] -limits LIMITS\
         -config CONFIG -out OUTPUT"
@@ -187,6 +190,7 @@ proc datasheet::library {path cells corner} {
 }
 
 proc datasheet::gather {options} {
+    variable compare_bench
     set sources [dict create options $options]
 
     set card [card::read [dict get $options card]]
@@ -211,6 +215,14 @@ proc datasheet::gather {options} {
         }
     }
     set peers [dict get $card peers]
+    set kit_cells $peers
+    foreach cells [dict values [dict get $card composites]] {
+        foreach cell $cells {
+            if {$cell ni $kit_cells} {
+                lappend kit_cells $cell
+            }
+        }
+    }
     dict for {corner values} $corners {
         if {![dict exists $options lib $corner]} {
             error "no -lib $corner=PATH for corner $corner of the limits"
@@ -218,13 +230,15 @@ proc datasheet::gather {options} {
         set path [dict get $options lib $corner]
         dict set sources lib $corner [library $path [list $name] $values]
 
-        if {[llength $peers]} {
+        if {[llength $kit_cells]} {
             if {[dict exists $options kit $corner]} {
                 set path [dict get $options kit $corner]
             } else {
                 set path [kit_path $values]
             }
-            dict set sources kit $corner [library $path $peers $values]
+            set kit [library $path $kit_cells $values]
+            check_peer_pins $card $kit
+            dict set sources kit $corner $kit
         } elseif {[dict exists $options kit $corner]} {
             # A kit file that is named must exist, even with no peer to read.
             set path [dict get $options kit $corner]
@@ -234,10 +248,48 @@ proc datasheet::gather {options} {
         }
     }
 
+    if {[dict size [dict get $card composites]]
+        && ![dict exists [benches $limits $config] $compare_bench]} {
+        error "the card compares $name with composites, but\
+            [file_list [list [dict get $options limits] [dict get $options config]]]\
+            name no bench $compare_bench"
+    }
+
     set macro [macro [dict get $options lef] $name]
     dict set sources macro $macro
     dict set sources site [site $config [dict get $macro site]]
     return $sources
+}
+
+# A pin that the card maps must exist on the peer, so that a misspelt map
+# cannot pass as a peer that lacks the pin.
+proc datasheet::check_peer_pins {card kit} {
+    set file [file tail [dict get $kit path]]
+    dict for {peer map} [dict get $card peer_pins] {
+        set present [liberty::pins [liberty::cell $kit $peer]]
+        dict for {pin name} $map {
+            if {$name ni $present} {
+                error "$file: $peer has no pin $name, to which the card maps $pin"
+            }
+        }
+    }
+}
+
+# Cell of each named bench of the limits and configuration, empty where
+# the bench names none.
+proc datasheet::benches {limits config} {
+    set benches {}
+    foreach document [list $limits $config] {
+        if {[dict exists $document bench]} {
+            foreach bench [dict get $document bench] {
+                if {[dict exists $bench name]} {
+                    dict set benches [dict get $bench name] \
+                        [expr {[dict exists $bench cell] ? [dict get $bench cell] : ""}]
+                }
+            }
+        }
+    }
+    return $benches
 }
 
 # ----------------------------------------------------------------------------
@@ -319,7 +371,7 @@ proc datasheet::series {names} {
 
 proc datasheet::libraries_of {sources corner} {
     set paths [list [dict get $sources options lib $corner]]
-    if {[dict exists $sources kit $corner]} {
+    if {[llength [dict get $sources card peers]]} {
         lappend paths [dict get [dict get $sources kit $corner] path]
     }
     return $paths
@@ -363,21 +415,27 @@ proc datasheet::pin_names {expression} {
     return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
 }
 
-# Each compared cell of a corner as {name cell file role}.
+# Each compared cell of a corner as {name cell file role map}, where map
+# takes the card's pin names to the cell's own.
 proc datasheet::compared {sources corner} {
     set card [dict get $sources card]
     set library [dict get $sources lib $corner]
     set result [list [list [dict get $card name] \
                           [liberty::cell $library [dict get $card name]] \
-                          [file tail [dict get $library path]] cell]]
+                          [file tail [dict get $library path]] cell {}]]
     if {[dict exists $sources kit $corner]} {
         set kit [dict get $sources kit $corner]
         foreach peer [dict get $card peers] {
             lappend result [list $peer [liberty::cell $kit $peer] \
-                                [file tail [dict get $kit path]] peer]
+                                [file tail [dict get $kit path]] peer \
+                                [dict get $card peer_pins $peer]]
         }
     }
     return $result
+}
+
+proc datasheet::renamed {map name} {
+    return [expr {[dict exists $map $name] ? [dict get $map $name] : $name}]
 }
 
 proc datasheet::missing_pin {cell names} {
@@ -424,6 +482,9 @@ proc datasheet::section_function {sources} {
     }
     set header [concat $inputs $outputs]
     lappend lines [table $header [lrepeat [llength $header] r] $rows] ""
+    if {[dict exists $card notes]} {
+        lappend lines [join [dict get $card notes] " "] ""
+    }
     return $lines
 }
 
@@ -529,7 +590,7 @@ proc datasheet::arc_rows {sources corner kind edges notes_name} {
     set inputs [signal_inputs $card]
     set rows {}
     foreach entry [compared $sources $corner] {
-        lassign $entry name cell file role
+        lassign $entry name cell file role map
         set library [expr {$role eq "cell" ? [dict get $sources lib $corner]
                            : [dict get $sources kit $corner]}]
         lassign [point $library] slew load
@@ -538,7 +599,9 @@ proc datasheet::arc_rows {sources corner kind edges notes_name} {
                 if {$input ni [pin_names $expression]} {
                     continue
                 }
-                set missing [missing_pin $cell [list $input $output]]
+                set from [renamed $map $input]
+                set to [renamed $map $output]
+                set missing [missing_pin $cell [list $from $to]]
                 if {$missing ne ""} {
                     if {$role eq "cell"} {
                         error "$file: $name has no pin $missing"
@@ -548,9 +611,9 @@ proc datasheet::arc_rows {sources corner kind edges notes_name} {
                     continue
                 }
                 if {$kind eq "timing"} {
-                    set groups [liberty::timings $cell $output $input]
+                    set groups [liberty::timings $cell $to $from]
                 } else {
-                    set groups [liberty::powers $cell $output $input]
+                    set groups [liberty::powers $cell $to $from]
                 }
                 if {![llength $groups]} {
                     if {$role eq "cell"} {
@@ -697,8 +760,9 @@ proc datasheet::section_leakage {sources} {
         set notes {}
         set columns {}
         foreach entry [compared $sources $corner] {
-            lassign $entry peer cell file role
-            set missing [missing_pin $cell $known]
+            lassign $entry peer cell file role map
+            set names [lmap pin $known {renamed $map $pin}]
+            set missing [missing_pin $cell $names]
             if {$missing ne "" && $role eq "peer"} {
                 lappend notes "$peer has no pin $missing in $file, so it is left out."
                 continue
@@ -706,7 +770,7 @@ proc datasheet::section_leakage {sources} {
             set foreign {}
             foreach pair [liberty::leakage_states $cell] {
                 foreach pin [pin_names [lindex $pair 0]] {
-                    if {$pin ni $known && $pin ni $foreign} {
+                    if {$pin ni $names && $pin ni $foreign} {
                         lappend foreign $pin
                     }
                 }
@@ -733,8 +797,12 @@ proc datasheet::section_leakage {sources} {
                 set state [dict merge $vector [outputs $card $vector]]
                 set row [list [state_label $state]]
                 foreach entry $columns scale $scales {
-                    lassign $entry peer cell file role
-                    set value [state_leakage $peer $cell $file $state]
+                    lassign $entry peer cell file role map
+                    set own [dict create]
+                    dict for {pin level} $state {
+                        dict set own [renamed $map $pin] $level
+                    }
+                    set value [state_leakage $peer $cell $file $own]
                     lappend row [format %.2f [expr {$value * $scale}]]
                 }
                 lappend rows $row
@@ -816,6 +884,23 @@ proc datasheet::section_physical {sources} {
         }
         lappend lines [table {Cell {Area (um2)}} {l r} $rows] ""
     }
+
+    dict for {composite cells} [dict get $card composites] {
+        set corner [lindex [dict keys [dict get $sources corners]] 0]
+        set kit [dict get $sources kit $corner]
+        lappend lines "The areas of the kit cells of $composite and their total come from\
+            [file tail [dict get $kit path]] at [corner_text $sources $corner]."
+        lappend lines ""
+        set rows {}
+        set total 0.0
+        foreach cell $cells {
+            set area [liberty::area [liberty::cell $kit $cell]]
+            lappend rows [list $cell [format %.3f $area]]
+            set total [expr {$total + $area}]
+        }
+        lappend rows [list "$composite, total" [format %.3f $total]]
+        lappend lines [table {Cell {Area (um2)}} {l r} $rows] ""
+    }
     return $lines
 }
 
@@ -824,16 +909,7 @@ proc datasheet::section_limits {sources} {
     set options [dict get $sources options]
     set files [list [dict get $options limits] [dict get $options config]]
 
-    set benches {}
-    foreach document [list [dict get $sources limits] [dict get $sources config]] {
-        if {[dict exists $document bench]} {
-            foreach bench [dict get $document bench] {
-                if {[dict exists $bench name] && [dict exists $bench cell]} {
-                    dict set benches [dict get $bench name] [dict get $bench cell]
-                }
-            }
-        }
-    }
+    set benches [benches [dict get $sources limits] [dict get $sources config]]
 
     set rows {}
     foreach document [list [dict get $sources limits] [dict get $sources config]] path $files {
@@ -890,6 +966,7 @@ proc datasheet::section_limits {sources} {
 # ----------------------------------------------------------------------------
 
 proc datasheet::page {sources} {
+    variable compare_bench
     set card [dict get $sources card]
     set name [dict get $card name]
     check_functions $sources
@@ -900,6 +977,20 @@ proc datasheet::page {sources} {
     set peers [dict get $card peers]
     if {[llength $peers]} {
         append text " It is compared below with [series $peers] from the kit."
+    }
+    foreach peer $peers {
+        set map [dict get $card peer_pins $peer]
+        if {[dict size $map] == 1} {
+            append text " Pin [dict keys $map] is compared with pin [dict values $map] of $peer."
+        } elseif {[dict size $map]} {
+            append text " Pins [series [dict keys $map]] are compared with pins\
+                [series [dict values $map]] of $peer."
+        }
+    }
+    dict for {composite cells} [dict get $card composites] {
+        append text " The $compare_bench bench of the sign-off run compares it with\
+            $composite, the kit cells [series $cells] wired to the same function,\
+            and prints the delay, energy and leakage ratios."
     }
     lappend lines $text ""
     foreach section {function pins timing energy leakage physical limits} {
