@@ -2,7 +2,7 @@
 # Makefile    fuvote views, own tests and sign-off
 # ============================================================================
 
-CELLS    := fuv_inv_2 fuv_tap
+CELLS    := fuv_inv_2 fuv_tap fuv_maj3_1 fuv_tfilt_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -11,16 +11,18 @@ LIMITS   := signoff/fuvote.limits.toml
 CORNERS  := tt ss
 JOBS     ?=
 KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+PEERS    := sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
 
-GDS       := $(CELLS:%=build/gds/%.gds)
-LEF       := $(CELLS:%=build/lef/%.lef)
-VERILOG   := $(CELLS:%=build/verilog/%.v)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LIBERTY   := $(CORNERS:%=build/lib/fuvote_%.lib)
-HEADERS   := $(CORNERS:%=build/char/%/header.spice)
-DATASHEET := $(CELLS:%=build/datasheets/%.md)
-CARDS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).card.tcl)
-CHAR      := $(wildcard char/*.tcl) tools/card.tcl tools/toml.tcl tech/template.tcl
+GDS        := $(CELLS:%=build/gds/%.gds)
+LEF        := $(CELLS:%=build/lef/%.lef)
+VERILOG    := $(CELLS:%=build/verilog/%.v)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+PEER_SPICE := $(PEERS:%=build/extracted/%.spice)
+LIBERTY    := $(CORNERS:%=build/lib/fuvote_%.lib)
+HEADERS    := $(CORNERS:%=build/char/%/header.spice)
+DATASHEET  := $(CELLS:%=build/datasheets/%.md)
+CARDS      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).card.tcl)
+CHAR       := $(wildcard char/*.tcl) tools/card.tcl tools/toml.tcl tech/template.tcl
 
 export PDK_ROOT
 
@@ -45,10 +47,14 @@ build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.mag tools/views.tcl
 # Extraction
 # ----------------------------------------------------------------------------
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(PEER_SPICE)
 
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG) $(CELLS)
+
+# Kit peers of the kit_compare bench, extracted the same way.
+$(PEER_SPICE) &:
+	signoff extract $(CONFIG) $(PEERS)
 
 # ----------------------------------------------------------------------------
 # Liberty
