@@ -32,8 +32,9 @@ proc testing::run_test {child file name body expect} {
     incr passed
 }
 
-# Helpers given to every test file: root, a scratch folder of its own and
-# write_file, which writes text into that folder and returns the path.
+# Helpers given to every test file: root, a scratch folder of its own,
+# write_file, which writes text into that folder and returns the path,
+# need, which fails on a missing build file, and once.
 variable testing::helpers {
     proc write_file {name text} {
         global scratch
@@ -42,6 +43,29 @@ variable testing::helpers {
         puts -nonewline $handle $text
         close $handle
         return $path
+    }
+
+    proc need {path} {
+        if {![file isfile $path] || ![file readable $path]} {
+            error "missing build file $path"
+        }
+        return $path
+    }
+
+    # Run a command once and hand back its result or its error on every
+    # later call, so a failed simulation is reported by each test without
+    # rerunning.
+    proc once {args} {
+        global runs
+        if {![info exists runs($args)]} {
+            set status [catch {uplevel #0 $args} result]
+            set runs($args) [list $status $result]
+        }
+        lassign $runs($args) status result
+        if {$status} {
+            error $result
+        }
+        return $result
     }
 }
 

@@ -41,28 +41,6 @@ set capacitance_limit 0.01
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc need {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "missing build file $path"
-    }
-    return $path
-}
-
-# Run a command once and hand back its result or its error on every later
-# call, so a failed simulation is reported by each test without rerunning.
-proc once {args} {
-    global runs
-    if {![info exists runs($args)]} {
-        set status [catch {uplevel #0 $args} result]
-        set runs($args) [list $status $result]
-    }
-    lassign $runs($args) status result
-    if {$status} {
-        error $result
-    }
-    return $result
-}
-
 proc simulate {name text names} {
     global scratch keep_scratch
     set handle [open [file join $scratch $name] w]
