@@ -77,3 +77,25 @@ The characteriser writes build/lib/fuvote_tt.lib and fuvote_ss.lib, which
 `make update` copies to lib/. Sign-off compares the committed copies with
 the rebuilt ones and simulates their tables again. The Verilog models and
 the datasheets are built from the rebuilt Liberty files.
+
+## 6. Bench figures
+
+Two signoff benches measure what Liberty cannot hold. Both drive the cell
+with straight ramps of 96.6 ps between 20 % and 80 % of the supply into
+23.4 fF, the point of the datasheets, at each corner of the specification.
+The definitions are given below.
+
+| Figure                         | Bench       | Definition |
+|--------------------------------|-------------|------------|
+| tfilt_width.high_ps, low_ps    | tfilt_width | middle of the final bracket of ten halvings between 50 ps (removed) and 2000 ps (passed), pulse width taken at 50 % of the supply; a pulse passes when Y crosses 50 % |
+| tfilt_width.*_under_removed    | tfilt_width | 1 when a pulse of 0.9 times the width leaves Y within 10 % of its resting rail |
+| tfilt_width.*_over_passed      | tfilt_width | 1 when a pulse of 1.1 times the width brings Y within 10 % of the other rail |
+| kit_compare.*_delay_ratio      | kit_compare | mean of the slowest rise and slowest fall delay, over every input and side state that switches the output, fuvote over kit |
+| kit_compare.*_energy_ratio     | kit_compare | energy from VDD over one output rise and fall, less leakage and the load's C V^2, mean over the same cases |
+| kit_compare.*_leakage_ratio    | kit_compare | power at a DC operating point, mean over every input state |
+
+The kit side of kit_compare is sg13g2_inv_1 and sg13g2_inv_2 for
+fuv_inv_2, and sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired as
+Y = C (A + B) + AB for fuv_maj3_1. Every netlist is written by
+`signoff extract`. fuv_inv_2 is the bench's own netlist, and the others
+are read from build/extracted, which `make` writes before the run.
