@@ -415,27 +415,21 @@ proc datasheet::pin_names {expression} {
     return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
 }
 
-# Each compared cell of a corner as {name cell file role map}, where map
-# takes the card's pin names to the cell's own.
+# Each compared cell of a corner as {name cell file role}.
 proc datasheet::compared {sources corner} {
     set card [dict get $sources card]
     set library [dict get $sources lib $corner]
     set result [list [list [dict get $card name] \
                           [liberty::cell $library [dict get $card name]] \
-                          [file tail [dict get $library path]] cell {}]]
+                          [file tail [dict get $library path]] cell]]
     if {[dict exists $sources kit $corner]} {
         set kit [dict get $sources kit $corner]
         foreach peer [dict get $card peers] {
             lappend result [list $peer [liberty::cell $kit $peer] \
-                                [file tail [dict get $kit path]] peer \
-                                [dict get $card peer_pins $peer]]
+                                [file tail [dict get $kit path]] peer]
         }
     }
     return $result
-}
-
-proc datasheet::renamed {map name} {
-    return [expr {[dict exists $map $name] ? [dict get $map $name] : $name}]
 }
 
 proc datasheet::missing_pin {cell names} {
@@ -590,7 +584,7 @@ proc datasheet::arc_rows {sources corner kind edges notes_name} {
     set inputs [signal_inputs $card]
     set rows {}
     foreach entry [compared $sources $corner] {
-        lassign $entry name cell file role map
+        lassign $entry name cell file role
         set library [expr {$role eq "cell" ? [dict get $sources lib $corner]
                            : [dict get $sources kit $corner]}]
         lassign [point $library] slew load
@@ -599,8 +593,8 @@ proc datasheet::arc_rows {sources corner kind edges notes_name} {
                 if {$input ni [pin_names $expression]} {
                     continue
                 }
-                set from [renamed $map $input]
-                set to [renamed $map $output]
+                set from [card::peer_pin $card $name $input]
+                set to [card::peer_pin $card $name $output]
                 set missing [missing_pin $cell [list $from $to]]
                 if {$missing ne ""} {
                     if {$role eq "cell"} {
@@ -760,8 +754,8 @@ proc datasheet::section_leakage {sources} {
         set notes {}
         set columns {}
         foreach entry [compared $sources $corner] {
-            lassign $entry peer cell file role map
-            set names [lmap pin $known {renamed $map $pin}]
+            lassign $entry peer cell file role
+            set names [lmap pin $known {card::peer_pin $card $peer $pin}]
             set missing [missing_pin $cell $names]
             if {$missing ne "" && $role eq "peer"} {
                 lappend notes "$peer has no pin $missing in $file, so it is left out."
@@ -797,10 +791,10 @@ proc datasheet::section_leakage {sources} {
                 set state [dict merge $vector [outputs $card $vector]]
                 set row [list [state_label $state]]
                 foreach entry $columns scale $scales {
-                    lassign $entry peer cell file role map
+                    lassign $entry peer cell file role
                     set own [dict create]
                     dict for {pin level} $state {
-                        dict set own [renamed $map $pin] $level
+                        dict set own [card::peer_pin $card $peer $pin] $level
                     }
                     set value [state_leakage $peer $cell $file $own]
                     lappend row [format %.2f [expr {$value * $scale}]]
