@@ -11,7 +11,8 @@ LIMITS   := signoff/fuvote.limits.toml
 CORNERS  := tt ss
 JOBS     ?=
 KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-PEERS    := sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
+PEERS    := sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1 \
+            sg13g2_dfrbp_1
 
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)

@@ -23,8 +23,8 @@ proc card::read {path} {
         }
     }
     set ::card::current [dict create path $path pins {} functions {} peers {} \
-                             peer_pins {} composites {}]
-    foreach command {cell sites pin function peer composite note} {
+                             peer_pins {} composites {} flipflop {}]
+    foreach command {cell sites pin function peer composite note flipflop} {
         $interp alias $command ::card::command_$command
     }
     set status [catch {$interp eval $text} message]
@@ -42,6 +42,7 @@ proc card::read {path} {
     if {[llength [dict get $card pins]] == 0} {
         error "card: $path: no pins"
     }
+    set states [states $card]
     dict for {output expression} [dict get $card functions] {
         if {[catch {parenthesize $expression} message]} {
             error "card: $path: $message"
@@ -50,10 +51,13 @@ proc card::read {path} {
             error "card: $path: function of unknown pin $output"
         }
         foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
-            if {![dict exists [dict get $card pins] $name]} {
+            if {![dict exists [dict get $card pins] $name] && $name ni $states} {
                 error "card: $path: function of $output names unknown pin $name"
             }
         }
+    }
+    if {[dict size [dict get $card flipflop]]} {
+        check_flipflop $card
     }
     dict for {peer map} [dict get $card peer_pins] {
         dict for {pin name} $map {
@@ -150,6 +154,62 @@ proc card::command_note {text} {
     dict lappend ::card::current notes $text
 }
 
+# Storage of an edge-triggered cell, as Liberty's ff group:
+#   flipflop IQ IQN clocked_on CLK next_state D clear "!RESET_B"
+# The keys are clocked_on and next_state, with clear and preset optional.
+proc card::command_flipflop {state state_n args} {
+    if {[dict size [dict get $::card::current flipflop]]} {
+        error "flipflop given twice"
+    }
+    foreach name [list $state $state_n] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "flipflop: state name '$name' is not a name"
+        }
+    }
+    if {$state eq $state_n} {
+        error "flipflop: both states are named $state"
+    }
+    if {[llength $args] % 2} {
+        error "flipflop: '$args' is not a list of keys and expressions"
+    }
+    set groups [dict create]
+    foreach {key expression} $args {
+        if {$key ni {clocked_on next_state clear preset}} {
+            error "flipflop: unknown key '$key'"
+        }
+        if {[dict exists $groups $key]} {
+            error "flipflop: key $key given twice"
+        }
+        if {![regexp {^[A-Za-z0-9_ !&|^()]+$} $expression]} {
+            error "flipflop: $key '$expression' uses an operator outside ! & | ^ ( )"
+        }
+        dict set groups $key $expression
+    }
+    foreach key {clocked_on next_state} {
+        if {![dict exists $groups $key]} {
+            error "flipflop: no $key given"
+        }
+    }
+    dict set ::card::current flipflop \
+        [dict create state $state state_n $state_n groups $groups]
+}
+
+# Every flipflop expression parses and names input pins only.
+proc card::check_flipflop {card} {
+    set path [dict get $card path]
+    set inputs [pins $card input]
+    dict for {key expression} [dict get $card flipflop groups] {
+        if {[catch {parenthesize $expression} message]} {
+            error "card: $path: flipflop $key: $message"
+        }
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+            if {$name ni $inputs} {
+                error "card: $path: flipflop $key names $name, which is not an input pin"
+            }
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Pin queries
 # ----------------------------------------------------------------------------
@@ -162,6 +222,26 @@ proc card::pins {card directions} {
         }
     }
     return $names
+}
+
+# State names of a sequential card, none for a combinational one
+proc card::states {card} {
+    if {![dict exists $card flipflop] || ![dict size [dict get $card flipflop]]} {
+        return {}
+    }
+    return [list [dict get $card flipflop state] [dict get $card flipflop state_n]]
+}
+
+proc card::is_sequential {card} {
+    return [expr {[llength [states $card]] > 0}]
+}
+
+# One flipflop expression, or "" when the card does not give it
+proc card::flipflop_group {card key} {
+    if {![card::is_sequential $card] || ![dict exists $card flipflop groups $key]} {
+        return ""
+    }
+    return [dict get $card flipflop groups $key]
 }
 
 # Name of a pin of the card on one of its peers
