@@ -124,3 +124,54 @@ test parenthesize_trailing {catch {card::parenthesize "A)"} message; set message
     "card: function 'A)' has ')' where it should end"
 test card_garbled_function {card_error "$good\nfunction Y \"A|\""} \
     {card: CARD: card: function 'A|' ends early}
+
+# ----------------------------------------------------------------------------
+# Flip-flop storage
+# ----------------------------------------------------------------------------
+
+set flop {cell fuv_f "Test flop"
+sites 2
+pin Q output
+pin Q_N output
+pin CLK input
+pin D input
+pin RESET_B input
+function Q "IQ"
+function Q_N "IQN"}
+
+test card_flipflop_cell {
+    set card [card::read [file join $root cells fuv_dfrbp_1 fuv_dfrbp_1.card.tcl]]
+    list [card::is_sequential $card] [card::states $card] \
+        [card::flipflop_group $card clocked_on] [card::flipflop_group $card next_state] \
+        [card::flipflop_group $card clear] [card::flipflop_group $card preset]
+} {1 {IQ IQN} CLK D !RESET_B {}}
+test card_flipflop_combinational {
+    set card [card::read [file join $root cells fuv_inv_2 fuv_inv_2.card.tcl]]
+    list [card::is_sequential $card] [card::states $card] [card::flipflop_group $card clear]
+} {0 {} {}}
+test card_flipflop_state_without_storage {card_error $flop} \
+    {card: CARD: function of Q names unknown pin IQ}
+test card_flipflop_good {
+    set path [file join $scratch flop.tcl]
+    write_file $path "$flop\nflipflop IQ IQN clocked_on CLK next_state D clear \"!RESET_B\""
+    card::states [card::read $path]
+} {IQ IQN}
+test card_flipflop_twice {card_error "$flop
+flipflop IQ IQN clocked_on CLK next_state D
+flipflop IQ IQN clocked_on CLK next_state D"} {card: CARD: flipflop given twice}
+test card_flipflop_no_clock {card_error "$flop\nflipflop IQ IQN next_state D"} \
+    {card: CARD: flipflop: no clocked_on given}
+test card_flipflop_no_next_state {card_error "$flop\nflipflop IQ IQN clocked_on CLK"} \
+    {card: CARD: flipflop: no next_state given}
+test card_flipflop_unknown_key {card_error "$flop\nflipflop IQ IQN clocked_on CLK next_state D reset R"} \
+    {card: CARD: flipflop: unknown key 'reset'}
+test card_flipflop_odd_words {card_error "$flop\nflipflop IQ IQN clocked_on CLK next_state"} \
+    {card: CARD: flipflop: 'clocked_on CLK next_state' is not a list of keys and expressions}
+test card_flipflop_same_states {card_error "$flop\nflipflop IQ IQ clocked_on CLK next_state D"} \
+    {card: CARD: flipflop: both states are named IQ}
+test card_flipflop_output_in_group {card_error "$flop\nflipflop IQ IQN clocked_on CLK next_state Q"} \
+    {card: CARD: flipflop next_state names Q, which is not an input pin}
+test card_flipflop_garbled_group {card_error "$flop\nflipflop IQ IQN clocked_on CLK next_state \"D &\""} \
+    {card: CARD: flipflop next_state: card: function 'D &' ends early}
+test card_flipflop_operator {card_error "$flop\nflipflop IQ IQN clocked_on CLK next_state \"~D\""} \
+    {card: CARD: flipflop: next_state '~D' uses an operator outside ! & | ^ ( )}
