@@ -594,3 +594,197 @@ test command_writes_page {
         lef [file join $root lef fuv_tap.lef] out $output]
     lindex [split [read_file $output] \n] 0
 } {# fuv_tap}
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+# The hand-written sequential libraries, with the kit's own files for the
+# peer sg13g2_dfrbp_1 and a LEF made from that of fuv_inv_2 at the width
+# of the card's sites.
+set flop_card [file join $root cells fuv_dfrbp_1 fuv_dfrbp_1.card.tcl]
+set flop_width [format %.3f [expr {[dict get [card::read $flop_card] sites] * 0.48}]]
+set flop_lef [write_file fuv_dfrbp_1.lef [string map [list \
+    fuv_inv_2 fuv_dfrbp_1 "SIZE 2.400 BY 6.300" "SIZE $flop_width BY 6.300" \
+] [read_file [file join $root lef fuv_inv_2.lef]]]]
+
+proc flop_page {args} {
+    global flop_card flop_lef cases
+    return [page card $flop_card lef $flop_lef tt [file join $cases seq_dfrbp_tt.lib] \
+                ss [file join $cases seq_dfrbp_ss.lib] {*}$args]
+}
+
+# Failures are shown without the peer, so that the kit is not read.
+proc flop_failure {args} {
+    global flop_lone flop_lef cases
+    return [failure card $flop_lone lef $flop_lef tt [file join $cases seq_dfrbp_tt.lib] \
+                ss [file join $cases seq_dfrbp_ss.lib] {*}$args]
+}
+
+# The tt library with its text changed
+proc flop_library {name args} {
+    global cases
+    return [write_file $name [string map $args [read_file [file join $cases seq_dfrbp_tt.lib]]]]
+}
+
+# The timing group of one type from CLK cut out of the text of a library
+proc without_group {text type} {
+    set start [string first "      timing () \{\n        related_pin : \"CLK\";\n        timing_type : $type;" $text]
+    set end [string first "\n      \}\n" $text $start]
+    return [string replace $text $start $end+8 ""]
+}
+
+set flop [flop_page]
+set flop_lone [write_file flop_lone.card.tcl [string map {"peer     sg13g2_dfrbp_1" ""} \
+                                                  [read_file $flop_card]]]
+
+test flop_sections {lsearch -all -inline -glob [split $flop \n] "## *"} \
+    {{## 1. Function} {## 2. Pins} {## 3. Timing} {## 4. Constraints} {## 5. Energy} {## 6. Leakage} {## 7. Physical} {## 8. Limits}}
+test flop_tables_introduced {bare_tables $flop} {}
+test flop_function_text {lindex [paragraphs [section $flop "## 1. Function"]] 0} \
+    {The cell stores IQ, with IQN its complement. On the rising edge of CLK, IQ takes D. While RESET_B is low, IQ is 0 whatever CLK does. The outputs are Q = IQ and Q_N = IQN, in Liberty notation. The table below is computed from fuv_dfrbp_1.card.tcl. A pin marked any can take either level, and held outputs keep their levels.}
+test flop_function_table {
+    lmap line [split [section $flop "## 1. Function"] \n] {
+        if {![string match "|*" $line]} continue
+        lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}
+    }
+} {{CLK D RESET_B Q Q_N} {--------: ----: --------: -----: -----:} {any any 0 0 1} {rise 0 1 0 1} {rise 1 1 1 0} {{no rise} any 1 held held}}
+
+# Delays as worked out in test_liberty.tcl. Transitions: Q from CLK rising
+# (0.030 + 0.050) / 2 + 0.25 * 0.120 = 0.070 ns, Q from RESET_B falling
+# 0.034 + 0.25 * 0.100 = 0.059 ns. The ss library is 1.5 times the tt one.
+test flop_timing_tt {
+    set timing [section $flop "### 3.1 Corner tt"]
+    list [row $timing fuv_dfrbp_1 "CLK to Q" rise] [row $timing fuv_dfrbp_1 "CLK to Q" fall] \
+        [row $timing fuv_dfrbp_1 "RESET_B to Q" fall] [row $timing fuv_dfrbp_1 "RESET_B to Q_N" rise]
+} {{230.0 70.0} {210.0 55.0} {150.0 59.0} {190.0 76.0}}
+test flop_timing_one_edge {
+    set timing [section $flop "### 3.1 Corner tt"]
+    list [row $timing fuv_dfrbp_1 "RESET_B to Q" rise] [row $timing fuv_dfrbp_1 "RESET_B to Q_N" fall]
+} {{no row fuv_dfrbp_1 {RESET_B to Q} rise} {no row fuv_dfrbp_1 {RESET_B to Q_N} fall}}
+test flop_timing_ss {row [section $flop "### 3.2 Corner ss"] fuv_dfrbp_1 "CLK to Q" rise} \
+    {345.0 105.0}
+# The point is a grid point of the kit's table, its second row and column.
+test flop_timing_kit {
+    lindex [row [section $flop "### 3.1 Corner tt"] sg13g2_dfrbp_1 "CLK to Q" rise] 0
+} 286.6
+test flop_timing_text {
+    string match "*Arcs from CLK start at its rising edge. Arcs from RESET_B start at its\
+        falling edge, which clears the cell, so each output moves one way only.*" \
+        [lindex [paragraphs [section $flop "## 3. Timing"]] 0]
+} 1
+
+# Own values as worked out in test_liberty.tcl, kit setup of D rising
+# 0.125782 ns from the hand calculation there.
+test flop_constraints_tt {
+    set checks [section $flop "### 4.1 Corner tt"]
+    list [row $checks setup D rise] [lindex [row $checks setup D fall] 0] \
+        [lindex [row $checks hold D rise] 0] [lindex [row $checks hold D fall] 0] \
+        [lindex [row $checks recovery RESET_B rise] 0] [lindex [row $checks removal RESET_B rise] 0] \
+        [lindex [row $checks "pulse width" CLK high] 0] [lindex [row $checks "pulse width" CLK low] 0] \
+        [lindex [row $checks "pulse width" RESET_B low] 0]
+} {{70.0 125.8} 80.0 -20.0 30.0 60.0 30.0 90.0 70.0 110.0}
+test flop_constraints_ss {
+    set checks [section $flop "### 4.2 Corner ss"]
+    list [lindex [row $checks setup D rise] 0] [lindex [row $checks hold D rise] 0] \
+        [lindex [row $checks "pulse width" RESET_B low] 0]
+} {105.0 -30.0 165.0}
+test flop_constraints_header {lindex [split [section $flop "### 4.1 Corner tt"] \n] 4} \
+    {| Constraint  | Pin     | Edge | fuv_dfrbp_1 | sg13g2_dfrbp_1 |}
+
+# Twelve states: RESET_B low allows Q=0 only. The hand-written values
+# count up by 10 pW from 100 pW in this order, RESET_B low first.
+test flop_leakage_states {
+    set leakage [section $flop "### 6.1 Corner tt"]
+    list [llength [lsearch -all [split $leakage \n] "| CLK=*"]] \
+        [row $leakage "CLK=0, D=0, RESET_B=1, Q=1, Q_N=0"] \
+        [row $leakage "CLK=1, D=1, RESET_B=0, Q=0, Q_N=1"] \
+        [row $leakage "CLK=1, D=1, RESET_B=0, Q=1, Q_N=0"] \
+        [row $leakage cell_leakage_power]
+} {12 {150.00 652.12} {130.00 488.88} {no row {CLK=1, D=1, RESET_B=0, Q=1, Q_N=0}} {155.00 567.01}}
+test flop_leakage_missing_state {
+    flop_failure tt [flop_library no_state.lib "when : \"CLK&D&RESET_B&Q&!Q_N\";" \
+                         "when : \"CLK&D&RESET_B&Q&Q_N\";"]
+} {no_state.lib: no leakage_power group of fuv_dfrbp_1 holds at CLK=1, D=1, RESET_B=1, Q=1, Q_N=0}
+test flop_physical {row [section $flop "## 7. Physical"] sg13g2_dfrbp_1} 52.618
+
+# Energy from the point halfway along index_1 and a quarter along index_2.
+# Q from CLK, rise_power: (0.0040 + 0.0044) / 2 = 0.0042, (0.0060 + 0.0064)
+# / 2 = 0.0062, 0.0042 + 0.25 * 0.0020 = 0.0047 pJ = 4.700 fJ. Q from
+# RESET_B, fall_power: 0.0022 + 0.25 * 0.0020 = 0.0027 pJ. Q_N from
+# RESET_B, rise_power: 0.0028 + 0.25 * 0.0020 = 0.0033 pJ.
+test flop_energy_tt {
+    set energy [section $flop "### 5.1 Corner tt"]
+    list [row $energy fuv_dfrbp_1 "CLK to Q" rise] [row $energy fuv_dfrbp_1 "CLK to Q" fall] \
+        [row $energy fuv_dfrbp_1 "RESET_B to Q" fall] [row $energy fuv_dfrbp_1 "RESET_B to Q_N" rise] \
+        [row $energy fuv_dfrbp_1 "RESET_B to Q" rise]
+} {4.700 3.700 2.700 3.300 {no row fuv_dfrbp_1 {RESET_B to Q} rise}}
+test flop_energy_ss {row [section $flop "### 5.2 Corner ss"] fuv_dfrbp_1 "CLK to Q_N" rise} 8.550
+# The point is a grid point of the kit's table, its second row and column.
+test flop_energy_kit {row [section $flop "### 5.1 Corner tt"] sg13g2_dfrbp_1 "CLK to Q" rise} \
+    46.553
+test flop_power_missing {
+    flop_failure tt [flop_library no_power.lib "        related_pin : \"RESET_B\";\n        fall_power" \
+                         "        related_pin : \"D\";\n        fall_power"]
+} {no_power.lib: fuv_dfrbp_1 has no power arc from RESET_B to Q}
+
+test flop_ff_missing {flop_failure tt [flop_library no_ff.lib "ff (IQ, IQN)" "latch (IQ, IQN)"]} \
+    {no_ff.lib: liberty: cell fuv_dfrbp_1 has 0 ff groups, not one}
+test flop_ff_disagrees {
+    flop_failure ss [flop_library falling.lib "clocked_on : \"CLK\"" "clocked_on : \"!CLK\"" \
+                         "nom_voltage : 1.2" "nom_voltage : 1.08" "nom_temperature : 25" \
+                         "nom_temperature : 125"]
+} {falling.lib: ff group of fuv_dfrbp_1: clocked_on is '!CLK', not 'CLK'}
+test flop_function_disagrees {
+    flop_failure tt [flop_library swapped.lib "function : \"IQ\"" "function : \"IQN\""]
+} {swapped.lib: function of Q is 'IQN', the card gives 'IQ'}
+test flop_setup_missing {
+    flop_failure tt [write_file no_setup.lib [without_group \
+        [read_file [file join $cases seq_dfrbp_tt.lib]] setup_rising]]
+} {no_setup.lib: fuv_dfrbp_1 setup of D: liberty: cell fuv_dfrbp_1 has no setup_rising timing group on pin D related to CLK}
+test flop_clear_arc_missing {
+    flop_failure tt [flop_library no_clear.lib "timing_type : clear;" "timing_type : preset;"]
+} {no_clear.lib: fuv_dfrbp_1 has no timing arc from RESET_B to Q}
+test flop_width_garbled {
+    flop_failure tt [flop_library long_width.lib "\"0.060, 0.080, 0.250\"" "\"0.060, 0.080\""]
+} {liberty: SCRATCH/long_width.lib:120: values row 1 has 2 entries, index_1 has 3}
+
+# A peer that lacks the hold of D shows a dash and a note.
+proc flop_peer_library {corner} {
+    global cases
+    set text [read_file [file join $cases seq_dfrbp_$corner.lib]]
+    set text [string map {"cell (fuv_dfrbp_1)" "cell (kit_flop)"} [without_group $text hold_rising]]
+    return [write_file kit_flop_$corner.lib $text]
+}
+set flop_peer [flop_page card [write_file kit_flop.card.tcl [string map \
+    {"peer     sg13g2_dfrbp_1" "peer     kit_flop"} [read_file $flop_card]]] \
+    kit_tt [flop_peer_library tt] kit_ss [flop_peer_library ss]]
+
+test flop_peer_gap {
+    set checks [section $flop_peer "### 4.1 Corner tt"]
+    list [row $checks setup D rise] [row $checks hold D rise] [row $checks hold D fall] \
+        [lindex [paragraphs $checks] end]
+} {{70.0 70.0} {-20.0 -} {30.0 -} {kit_flop_tt.lib gives no rise hold of D for kit_flop. kit_flop_tt.lib gives no fall hold of D for kit_flop.}}
+test flop_peer_timing {row [section $flop_peer "### 3.2 Corner ss"] kit_flop "RESET_B to Q_N" rise} \
+    {285.0 114.0}
+
+# ----------------------------------------------------------------------------
+# Committed pages
+# ----------------------------------------------------------------------------
+
+# Every committed page comes out again, byte for byte, from the committed
+# views and the kit's own files.
+test committed_pages {
+    set differ {}
+    foreach path [lsort [glob -directory [file join $root doc datasheets] *.md]] {
+        set name [file rootname [file tail $path]]
+        set output [datasheet::write [list -card cells/$name/$name.card.tcl \
+            -lef lef/$name.lef -lib tt=lib/fuvote_tt.lib -lib ss=lib/fuvote_ss.lib \
+            -limits signoff/fuvote.limits.toml -config signoff/fuvote.toml \
+            -out [file join $scratch committed $name.md]]]
+        if {[read_file $output] ne [read_file $path]} {
+            lappend differ $name
+        }
+    }
+    set differ
+} {}

@@ -350,3 +350,277 @@ test evaluate_bad_operator {catch {liberty::evaluate "A'" {A 1}} message; set me
     {liberty: expression 'A'' uses '''}
 test evaluate_malformed {catch {liberty::evaluate "A&" {A 1}} message; set message} \
     {liberty: expression 'A&' is malformed}
+
+# ----------------------------------------------------------------------------
+# Storage
+# ----------------------------------------------------------------------------
+
+set sequential [liberty::cell [liberty::read [file join $root tests cases seq_dfrbp_tt.lib]] \
+                    fuv_dfrbp_1]
+
+# A cell of the 2 by 2 library with its own ff group body.
+proc flipflop_error {body} {
+    set path [write_file flipflop.lib [library_text "  cell (x) {\n$body\n  }"]]
+    catch {liberty::flipflop [liberty::cell [liberty::read $path] x]} message
+    return $message
+}
+
+proc storage_of {args} {
+    return [liberty::storage [dict create state IQ state_n IQN groups $args]]
+}
+
+proc check_rows {args} {
+    lmap check [liberty::checks [dict create state IQ state_n IQN groups $args]] {
+        dict values $check
+    }
+}
+
+test flipflop_group {liberty::flipflop $sequential} \
+    {state IQ state_n IQN groups {clocked_on CLK next_state D clear !RESET_B}}
+test flipflop_missing {catch {liberty::flipflop $inverter} message; set message} \
+    {liberty: cell fuv_inv_2 has 0 ff groups, not one}
+test flipflop_twice {
+    flipflop_error "    ff (IQ, IQN) { clocked_on : CLK; next_state : D; }
+    ff (IQ, IQN) { clocked_on : CLK; next_state : D; }"
+} {liberty: cell x has 2 ff groups, not one}
+test flipflop_one_state {flipflop_error "    ff (IQ) { clocked_on : CLK; next_state : D; }"} \
+    {liberty: cell x: ff (IQ) does not name two states}
+test flipflop_no_next_state {flipflop_error "    ff (IQ, IQN) { clocked_on : CLK; }"} \
+    {liberty: cell x: ff group has no next_state}
+test flipflop_no_clock {flipflop_error "    ff (IQ, IQN) { next_state : D; }"} \
+    {liberty: cell x: ff group has no clocked_on}
+
+test literal_forms {
+    list [liberty::literal CLK clocked_on] [liberty::literal "!RESET_B" clear] \
+        [liberty::literal " ! SET " preset]
+} {{CLK 1} {RESET_B 0} {SET 0}}
+test literal_compound {catch {liberty::literal "CLK&EN" clocked_on} message; set message} \
+    {liberty: clocked_on 'CLK&EN' is not one pin or its inverse}
+test literal_empty {catch {liberty::literal "" clear}} 1
+
+test storage_reset_flipflop {storage_of clocked_on CLK next_state D clear !RESET_B} \
+    {state IQ state_n IQN clock CLK clock_level 1 next_state D asynchronous {{key clear pin RESET_B active 0 value 0}} data D}
+test storage_clear_and_preset {
+    catch {storage_of clocked_on CLK next_state D clear !R preset !S} message
+    set message
+} {liberty: a flipflop with both clear and preset is not supported}
+test storage_data_is_clock {
+    catch {storage_of clocked_on CLK next_state "D&CLK"} message
+    set message
+} {liberty: next_state 'D&CLK' names CLK, which is the clock or asynchronous}
+test storage_clear_is_clock {
+    catch {storage_of clocked_on CLK next_state D clear !CLK} message
+    set message
+} {liberty: clear pin CLK is also the clock}
+test storage_no_data {catch {storage_of clocked_on CLK next_state 1} message; set message} \
+    {liberty: next_state '1' names no pin}
+
+test checks_reset_flipflop {check_rows clocked_on CLK next_state D clear !RESET_B} [list \
+    {setup D CLK setup_rising rise_constraint rise} \
+    {setup D CLK setup_rising fall_constraint fall} \
+    {hold D CLK hold_rising rise_constraint rise} \
+    {hold D CLK hold_rising fall_constraint fall} \
+    {recovery RESET_B CLK recovery_rising rise_constraint rise} \
+    {removal RESET_B CLK removal_rising rise_constraint rise} \
+    {width CLK CLK min_pulse_width rise_constraint high} \
+    {width CLK CLK min_pulse_width fall_constraint low} \
+    {width RESET_B RESET_B min_pulse_width fall_constraint low}]
+# An active-high preset is released on its falling edge and pulses high.
+test checks_falling_preset {check_rows clocked_on !CLK next_state D preset SET} [list \
+    {setup D CLK setup_falling rise_constraint rise} \
+    {setup D CLK setup_falling fall_constraint fall} \
+    {hold D CLK hold_falling rise_constraint rise} \
+    {hold D CLK hold_falling fall_constraint fall} \
+    {recovery SET CLK recovery_falling fall_constraint fall} \
+    {removal SET CLK removal_falling fall_constraint fall} \
+    {width CLK CLK min_pulse_width rise_constraint high} \
+    {width CLK CLK min_pulse_width fall_constraint low} \
+    {width SET SET min_pulse_width rise_constraint high}]
+
+test difference_none {
+    liberty::flipflop_difference [liberty::flipflop $sequential] [liberty::flipflop $sequential]
+} {}
+test difference_same_table {
+    liberty::flipflop_difference \
+        {state IQ state_n IQN groups {clocked_on CLK next_state D clear !RESET_B}} \
+        {state IQ state_n IQN groups {clocked_on CLK next_state "!!D" clear "!(RESET_B)"}}
+} {}
+test difference_clock_edge {
+    liberty::flipflop_difference \
+        {state IQ state_n IQN groups {clocked_on CLK next_state D}} \
+        {state IQ state_n IQN groups {clocked_on !CLK next_state D}}
+} {clocked_on is '!CLK', not 'CLK'}
+test difference_no_clear {
+    liberty::flipflop_difference \
+        {state IQ state_n IQN groups {clocked_on CLK next_state D clear !RESET_B}} \
+        {state IQ state_n IQN groups {clocked_on CLK next_state D}}
+} {clear is '', not '!RESET_B'}
+test difference_state_name {
+    liberty::flipflop_difference \
+        {state IQ state_n IQN groups {clocked_on CLK next_state D}} \
+        {state Q0 state_n IQN groups {clocked_on CLK next_state D}}
+} {state is Q0, not IQ}
+
+# ----------------------------------------------------------------------------
+# Sequential timing groups
+# ----------------------------------------------------------------------------
+
+test timings_by_type {
+    lmap timing [liberty::timings $sequential Q {} {rising_edge clear}] {
+        list [dict get $timing related_pin] [dict get $timing timing_type]
+    }
+} {{CLK rising_edge} {RESET_B clear}}
+test timings_constraint_tables {
+    set timing [lindex [liberty::timings $sequential D CLK setup_rising] 0]
+    list [dict keys $timing] [dict get $timing rise_constraint variable_2]
+} {{related_pin timing_sense timing_type when rise_constraint fall_constraint} related_pin_transition}
+test timings_other_type {liberty::timings $sequential Q CLK clear} {}
+test timings_garbled_type {
+    set path [write_file garbled_type.lib [string map {"timing_type : hold_rising" \
+        "timing_type : hold_risng"} [read [open [file join $root tests cases seq_dfrbp_tt.lib]]]]]
+    set cell [liberty::cell [liberty::read $path] fuv_dfrbp_1]
+    catch {liberty::timings $cell D CLK setup_rising} message
+    set message
+} {liberty: cell fuv_dfrbp_1, pin D: timing_type 'hold_risng' is not a Liberty timing type}
+test required_present {llength [liberty::required_timings $sequential Q_N RESET_B preset]} 1
+test required_missing {
+    catch {liberty::required_timings $sequential Q RESET_B preset} message
+    set message
+} {liberty: cell fuv_dfrbp_1 has no preset timing group on pin Q related to RESET_B}
+
+# Delays of the hand-written library at 0.0966 ns and 0.0234 pF, halfway
+# along index_1 and a quarter along index_2 of every delay table.
+# Q from CLK, cell_rise: (0.200 + 0.220) / 2 = 0.210, (0.280 + 0.300) / 2
+# = 0.290, 0.210 + 0.25 * 0.080 = 0.230 ns.
+# Q from RESET_B, cell_fall: 0.130 + 0.25 * 0.080 = 0.150 ns.
+test sequential_delays {
+    lmap {pin related type key} {
+        Q CLK rising_edge cell_rise  Q RESET_B clear cell_fall  Q_N RESET_B preset cell_rise
+    } {
+        format %.4f [liberty::largest [liberty::required_timings $sequential $pin $related $type] \
+                         $key 0.0966 0.0234]
+    }
+} {0.2300 0.1500 0.1900}
+test sequential_clear_has_no_rise {
+    catch {liberty::largest [liberty::timings $sequential Q RESET_B clear] cell_rise 0.0966 0.0234} \
+        message
+    set message
+} {liberty: no group has a cell_rise table}
+
+# ----------------------------------------------------------------------------
+# Constraint lookup
+# ----------------------------------------------------------------------------
+
+set setup_rise [dict get [lindex [liberty::timings $sequential D CLK setup_rising] 0] \
+                    rise_constraint]
+set clock_width [dict get [lindex [liberty::timings $sequential CLK CLK min_pulse_width] 0] \
+                     rise_constraint]
+
+# 0.0966 ns lies halfway between 0.0186 and 0.1746 on both indices, so the
+# value is the mean of the first two rows and columns:
+# (0.040 + 0.060 + 0.080 + 0.100) / 4 = 0.070 ns.
+test constraint_hand_point {format %.4f [liberty::constraint_lookup $setup_rise 0.0966 0.0966]} \
+    0.0700
+# Constrained slew on index_1, related slew on index_2: 0.040 on the
+# first corner, 0.200 at related 0.5, 0.300 at constrained 0.5.
+test constraint_axes_order {
+    list [liberty::constraint_lookup $setup_rise 0.0186 0.0186] \
+        [liberty::constraint_lookup $setup_rise 0.0186 0.5] \
+        [liberty::constraint_lookup $setup_rise 0.5 0.0186]
+} {0.04 0.2 0.3}
+# With the related slew on index_1, related 0.1 picks the first row and
+# constrained 0.2 the second column.
+test constraint_related_first {
+    liberty::constraint_lookup {variable_1 related_pin_transition
+        variable_2 constrained_pin_transition index_1 {0.1 0.2} index_2 {0.1 0.2}
+        values {{1.0 2.0} {3.0 5.0}}} 0.2 0.1
+} 2.0
+test constraint_constrained_above {
+    catch {liberty::constraint_lookup $setup_rise 0.5000001 0.1} message
+    set message
+} {liberty: index_1 (constrained_pin_transition) 0.5 is outside 0.0186 to 0.5}
+test constraint_constrained_below {catch {liberty::constraint_lookup $setup_rise 0.0185999 0.1}} 1
+test constraint_related_above {
+    catch {liberty::constraint_lookup $setup_rise 0.1 0.5000001} message
+    set message
+} {liberty: index_2 (related_pin_transition) 0.5 is outside 0.0186 to 0.5}
+test constraint_related_below {catch {liberty::constraint_lookup $setup_rise 0.1 0.0185999}} 1
+
+# 1-D width table: (0.080 + 0.100) / 2 = 0.090 ns, whatever the related slew.
+test constraint_width {
+    list [format %.4f [liberty::constraint_lookup $clock_width 0.0966 0]] \
+        [format %.4f [liberty::constraint_lookup $clock_width 0.0966 99]]
+} {0.0900 0.0900}
+test constraint_width_above {catch {liberty::constraint_lookup $clock_width 0.5000001 0}} 1
+test constraint_width_on_edge {liberty::constraint_lookup $clock_width 0.5 0} 0.3
+test constraint_scalar {liberty::constraint_lookup {values {{0.25}}} 1 1} 0.25
+test constraint_delay_table {
+    catch {liberty::constraint_lookup $square 0.15 0.02} message
+    set message
+} {liberty: constraint table is indexed by input_net_transition, not by pin transitions}
+test constraint_no_variable {
+    catch {liberty::constraint_lookup {index_1 {0.1 0.3} values {{1.0 3.0}}} 0.2 0.2} message
+    set message
+} {liberty: constraint table names no variable_1}
+test constraint_same_variable_twice {
+    catch {liberty::constraint_lookup {variable_1 related_pin_transition
+        variable_2 related_pin_transition index_1 {0.1 0.2} index_2 {0.1 0.2}
+        values {{1 2} {3 4}}} 0.15 0.15} message
+    set message
+} {liberty: constraint table is indexed twice by related_pin_transition}
+
+# Two setup groups of D that differ in their when condition, in the order
+# given, each a flat table of its value.
+proc two_setups {first second} {
+    set text ""
+    foreach {when value} [list {*}$first {*}$second] {
+        append text "
+      timing () {
+        related_pin : \"CLK\";
+        timing_type : setup_rising;
+        when : \"$when\";
+        rise_constraint (check_2x2) {
+          values (\"$value, $value\", \"$value, $value\");
+        }
+      }"
+    }
+    set path [write_file setups.lib [library_text "  lu_table_template (check_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 (\"0.1, 0.2\");
+    index_2 (\"0.1, 0.2\");
+  }
+  cell (flop) {
+    pin (D) {
+      direction : input;$text
+    }
+  }"]]
+    set cell [liberty::cell [liberty::read $path] flop]
+    return [liberty::timings $cell D CLK setup_rising]
+}
+
+test constraint_largest_first {
+    liberty::constraint [two_setups {RESET_B 0.09} {!RESET_B 0.04}] rise_constraint 0.15 0.15
+} 0.09
+test constraint_largest_second {
+    liberty::constraint [two_setups {RESET_B 0.04} {!RESET_B 0.09}] rise_constraint 0.15 0.15
+} 0.09
+test constraint_largest_negative {
+    liberty::constraint [two_setups {RESET_B -0.04} {!RESET_B -0.09}] rise_constraint 0.15 0.15
+} -0.04
+test constraint_no_table {
+    catch {liberty::constraint [two_setups {A 0.1} {B 0.2}] fall_constraint 0.15 0.15} message
+    set message
+} {liberty: no group has a fall_constraint table}
+
+# sg13g2_dfrbp_1 setup of D rising, typ file, on its 4 by 4 table.
+# t = (0.0966 - 0.0186) / (0.51636 - 0.0186) = 0.078 / 0.49776 = 0.156702 on
+# both indices, so with s = 1 - t = 0.843298:
+# s s 0.112479 + s t 0.0401797 + t s 0.271798 + t t 0.185892
+# = 0.0799903 + 0.0053096 + 0.0359171 + 0.0045647 = 0.125782 ns.
+test kit_setup_hand {
+    set kit_flop [liberty::cell [liberty::read [file join $kit_folder \
+        sg13g2_stdcell_typ_1p20V_25C.lib] sg13g2_dfrbp_1] sg13g2_dfrbp_1]
+    format %.5f [liberty::constraint [liberty::required_timings $kit_flop D CLK setup_rising] \
+                     rise_constraint 0.0966 0.0966]
+} 0.12578

@@ -146,3 +146,284 @@ test specify_against_liberty {
         [expr {abs($specify_fall - $fall) <= 0.00005}] \
         [expr {abs($rise - $fall) > 0.0001}]
 } {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Flip-flop model
+# ----------------------------------------------------------------------------
+
+set flop_card [card::read [file join $root cells fuv_dfrbp_1 fuv_dfrbp_1.card.tcl]]
+set flop_path [file join $root tests cases seq_dfrbp_tt.lib]
+set flop_lib [liberty::read $flop_path]
+
+proc flop_text {} {
+    global flop_path
+    set handle [open $flop_path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The hand-written library with its text changed, read back.
+proc flop_variant {args} {
+    return [liberty::read [write_file flop_variant.lib [string map $args [flop_text]]]]
+}
+
+proc flop_card_of {flipflop} {
+    global scratch
+    set path [file join $scratch flop.card.tcl]
+    set handle [open $path w]
+    puts $handle "cell fuv_flop \"Test flip-flop\"\nsites 20"
+    foreach {pin direction} {Q output Q_N output CLK input D input SET input VDD power VSS ground} {
+        puts $handle "pin $pin $direction"
+    }
+    puts $handle "flipflop IQ IQN $flipflop\nfunction Q \"IQ\"\nfunction Q_N \"IQN\""
+    close $handle
+    return [card::read $path]
+}
+
+proc storage_text {card} {
+    join [verilog::storage $card] |
+}
+
+# Every value at 0.0966 ns on each slew and 0.0234 pF, worked out in
+# test_liberty.tcl for the same library. Setup of D rising is the mean of
+# (0.040, 0.060, 0.080, 0.100) = 0.070 ns. Hold of D rising is the mean of
+# (-0.020, 0.000, -0.040, -0.020) = -0.020 ns. Pulse widths are the mean
+# of the first two entries: CLK high (0.080 + 0.100) / 2 = 0.090 ns.
+test flop_specify {verilog::sequential_specify $flop_card $flop_lib} [list \
+    {        (posedge CLK => (Q : D)) = (0.2300, 0.2100);} \
+    {        (negedge RESET_B => (Q : 1'b0)) = 0.1500;} \
+    {        (posedge CLK => (Q_N : D)) = (0.2700, 0.2500);} \
+    {        (negedge RESET_B => (Q_N : 1'b1)) = 0.1900;} \
+    {        $setup(posedge D, posedge CLK, 0.0700, notifier);} \
+    {        $setup(negedge D, posedge CLK, 0.0800, notifier);} \
+    {        $hold(posedge CLK, posedge D, -0.0200, notifier);} \
+    {        $hold(posedge CLK, negedge D, 0.0300, notifier);} \
+    {        $recovery(posedge RESET_B, posedge CLK, 0.0600, notifier);} \
+    {        $removal(posedge RESET_B, posedge CLK, 0.0300, notifier);} \
+    {        $width(posedge CLK, 0.0900, 0, notifier);} \
+    {        $width(negedge CLK, 0.0700, 0, notifier);} \
+    {        $width(negedge RESET_B, 0.1100, 0, notifier);}]
+
+test flop_storage {storage_text $flop_card} [join {
+    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {}
+    {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
+    {    always @(posedge CLK or negedge RESET_B)} {        if (~RESET_B)}
+    {            IQ <= 1'b0;} {        else} {            IQ <= D;} {}
+    {    always @(notifier)} {        if (~RESET_B)} {            IQ <= 1'b0;}
+    {        else} {            IQ <= 1'bx;}
+} |]
+test flop_storage_falling_preset {
+    storage_text [flop_card_of {clocked_on "!CLK" next_state "D" preset "SET"}]
+} [join {
+    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {}
+    {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
+    {    always @(negedge CLK or posedge SET)} {        if (SET)}
+    {            IQ <= 1'b1;} {        else} {            IQ <= D;} {}
+    {    always @(notifier)} {        if (SET)} {            IQ <= 1'b1;}
+    {        else} {            IQ <= 1'bx;}
+} |]
+test flop_storage_plain {
+    lrange [verilog::storage [flop_card_of {clocked_on "CLK" next_state "D & SET"}]] 8 end
+} [list {    always @(posedge CLK)} {        IQ <= (D & SET);} {} \
+       {    always @(notifier)} {        IQ <= 1'bx;}]
+test flop_storage_both {
+    catch {verilog::storage [flop_card_of {clocked_on "CLK" next_state "D" clear "!SET" preset "D"}]} \
+        message
+    set message
+} {liberty: a flipflop with both clear and preset is not supported}
+
+# Two setup groups of D rising with different when conditions, the slower
+# one 0.010 ns slower in rise and 0.010 ns faster in fall, so each check
+# takes its own slowest group: rise 0.080, fall 0.080.
+proc two_setup_groups {order} {
+    set text [flop_text]
+    set start [string first "      timing () \{\n        related_pin : \"CLK\";\n        timing_type : setup_rising;" $text]
+    set end [string first "      timing () \{" $text $start+1]
+    set group [string range $text $start $end-1]
+    set other [string map {
+        "setup_rising;" "setup_rising;\n        when : \"!Q\";"
+        "\"0.040, 0.060, 0.200\"" "\"0.050, 0.070, 0.210\""
+        "\"0.080, 0.100, 0.240\"" "\"0.090, 0.110, 0.250\""
+        "\"0.050, 0.070, 0.200\"" "\"0.040, 0.060, 0.190\""
+        "\"0.090, 0.110, 0.250\"" "\"0.080, 0.100, 0.240\""
+    } $group]
+    set group [string map {"setup_rising;" "setup_rising;\n        when : \"Q\";"} $group]
+    set groups [expr {$order eq "slower first" ? "$other$group" : "$group$other"}]
+    set path [write_file two_setups.lib [string replace $text $start $end-1 $groups]]
+    return [lsearch -all -inline [verilog::sequential_specify $::flop_card [liberty::read $path]] \
+                "*setup*"]
+}
+test flop_setup_slower_first {two_setup_groups "slower first"} [list \
+    {        $setup(posedge D, posedge CLK, 0.0800, notifier);} \
+    {        $setup(negedge D, posedge CLK, 0.0800, notifier);}]
+test flop_setup_slower_second {two_setup_groups "slower second"} [list \
+    {        $setup(posedge D, posedge CLK, 0.0800, notifier);} \
+    {        $setup(negedge D, posedge CLK, 0.0800, notifier);}]
+
+test flop_missing_hold {
+    set text [flop_text]
+    set start [string first "      timing () \{\n        related_pin : \"CLK\";\n        timing_type : hold_rising;" $text]
+    set end [string first "    pin (RESET_B)" $text]
+    set path [write_file no_hold.lib [string replace $text $start $end-1 "    \}\n"]]
+    catch {verilog::sequential_specify $flop_card [liberty::read $path]} message
+    set message
+} {liberty: cell fuv_dfrbp_1 has no hold_rising timing group on pin D related to CLK}
+test flop_missing_table {
+    catch {verilog::sequential_specify $flop_card [flop_variant \
+        "fall_constraint (width_3)" "rise_constraint (width_3)"]} message
+    set message
+} {liberty: no group has a fall_constraint table}
+test flop_missing_ff {
+    catch {verilog::sequential_specify $flop_card [flop_variant \
+        "ff (IQ, IQN)" "statetable (IQ, IQN)"]} message
+    set message
+} {liberty: cell fuv_dfrbp_1 has 0 ff groups, not one}
+test flop_ff_disagrees {
+    catch {verilog::sequential_specify $flop_card [flop_variant \
+        "clear : \"!RESET_B\";" "clear : \"RESET_B\";"]} message
+    set message
+} {liberty: flop_variant.lib: ff group of fuv_dfrbp_1: clear is 'RESET_B', not '!RESET_B'}
+test flop_clock_past_table {
+    set saved $verilog::slew
+    set verilog::slew 0.1747
+    set status [catch {verilog::sequential_specify $flop_card $flop_lib} message]
+    set verilog::slew $saved
+    list $status $message
+} {1 {liberty: index_1 (slew) 0.1747 is outside 0.0186 to 0.1746}}
+test flop_function_of_inputs {
+    set path [write_file mixed.card.tcl [string map {"function Q   \"IQ\"" "function Q   \"IQ & D\""} \
+        [read [open [file join $root cells fuv_dfrbp_1 fuv_dfrbp_1.card.tcl]]]]]
+    catch {verilog::sequential_specify [card::read $path] $flop_lib} message
+    set message
+} {function of Q, 'IQ & D', names more than the states}
+
+# ----------------------------------------------------------------------------
+# Flip-flop model in the simulators
+# ----------------------------------------------------------------------------
+
+set flop_model [write_file fuv_dfrbp_1.v \
+                    [verilog::model $flop_card CARD $flop_lib seq_dfrbp_tt.lib]]
+
+# Icarus Verilog does not run timing checks, so the bench drives the
+# notifier itself, as a failed check would.
+write_file flop_bench.v {`timescale 1ns / 1ps
+module flop_bench;
+    reg CLK = 0, D = 0, RESET_B = 1;
+    wire Q, Q_N;
+    fuv_dfrbp_1 dut (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+    task show(input [8*10-1:0] label);
+        $display("%0s %b%b", label, Q, Q_N);
+    endtask
+    initial begin
+        #1 RESET_B = 0;
+        #1 show("cleared");
+        RESET_B = 1; D = 1;
+        #1 show("released");
+        CLK = 1;
+        #1 show("capture1");
+        D = 0;
+        #1 CLK = 0;
+        #1 show("falling");
+        CLK = 1;
+        #1 show("capture0");
+        CLK = 0; D = 1;
+        #1 CLK = 1;
+        #1 RESET_B = 0;
+        #1 show("clear");
+        CLK = 0;
+        #1 CLK = 1;
+        #1 show("clock_low");
+        dut.notifier = 1'b0;
+        #1 show("check_low");
+        RESET_B = 1;
+        #1 CLK = 0;
+        #1 CLK = 1;
+        #1 show("capture1");
+        dut.notifier = 1'b1;
+        #1 show("check");
+        CLK = 0;
+        #1 CLK = 1;
+        #1 show("recaptured");
+        $finish;
+    end
+endmodule
+}
+
+# Q and Q_N 1 ps either side of each path delay after CLK rises and after
+# RESET_B falls: Q rises at 0.230 ns and Q_N falls at 0.250 ns, then Q
+# falls at 0.150 ns and Q_N rises at 0.190 ns.
+write_file flop_delays.v {`timescale 1ns / 1ps
+module flop_delays;
+    reg CLK = 0, D = 1, RESET_B = 1;
+    wire Q, Q_N;
+    fuv_dfrbp_1 dut (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+    initial begin
+        #1 RESET_B = 0;
+        #1 RESET_B = 1;
+        #1 CLK = 1;
+        #0.229 $write("%b%b ", Q, Q_N);
+        #0.002 $write("%b%b ", Q, Q_N);
+        #0.018 $write("%b%b ", Q, Q_N);
+        #0.002 $write("%b%b ", Q, Q_N);
+        #1 RESET_B = 0;
+        #0.149 $write("%b%b ", Q, Q_N);
+        #0.002 $write("%b%b ", Q, Q_N);
+        #0.038 $write("%b%b ", Q, Q_N);
+        #0.002 $display("%b%b", Q, Q_N);
+        $finish;
+    end
+endmodule
+}
+
+proc simulate {top args} {
+    global scratch
+    exec iverilog -g2012 {*}$args -o [file join $scratch $top.vvp] \
+        [file join $scratch $top.v] [file join $scratch fuv_dfrbp_1.v] 2>@1
+    set output [exec vvp -n [file join $scratch $top.vvp]]
+    return [lmap line [split $output \n] {
+        if {[string match "*\$finish*" $line]} continue
+        set line
+    }]
+}
+
+test flop_simulated {once simulate flop_bench} [list \
+    {cleared 01} {released 01} {capture1 10} {falling 10} {capture0 01} {clear 01} \
+    {clock_low 01} {check_low 01} {capture1 10} {check xx} {recaptured 10}]
+test flop_path_delays {once simulate flop_delays -gspecify} {{01 11 11 10 10 00 00 01}}
+
+proc yosys_reads {command} {
+    global flop_model
+    set status [catch {exec yosys -q -p "$command $flop_model; hierarchy -top fuv_dfrbp_1; proc" \
+                           2>@1} output]
+    return [list $status $output]
+}
+
+# read_verilog -specify refuses $width and a notifier in $setup, so the
+# model is read by read_verilog, which skips the specify block, and by
+# read_slang, which checks that block too.
+test flop_yosys_verilog {yosys_reads read_verilog} {0 {}}
+test flop_yosys_slang {yosys_reads read_slang} {0 {}}
+
+# ----------------------------------------------------------------------------
+# Committed models
+# ----------------------------------------------------------------------------
+
+# Every committed model comes out again, byte for byte, from its card and
+# the committed typical Liberty.
+test committed_models {
+    set differ {}
+    foreach path [lsort [glob -directory [file join $root verilog] *.v]] {
+        set name [file rootname [file tail $path]]
+        set card_path cells/$name/$name.card.tcl
+        set card [card::read [file join $root $card_path]]
+        set library [liberty::read [file join $root lib fuvote_tt.lib] [list $name]]
+        set handle [open $path]
+        set committed [read $handle]
+        close $handle
+        if {[verilog::model $card $card_path $library lib/fuvote_tt.lib] ne $committed} {
+            lappend differ $name
+        }
+    }
+    set differ
+} {}

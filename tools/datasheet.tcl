@@ -389,6 +389,51 @@ proc datasheet::outputs {card vector} {
     return $values
 }
 
+# Outputs of a sequential card while it stores the given state
+proc datasheet::stored_outputs {card state} {
+    set storage [liberty::storage [dict get $card flipflop]]
+    return [outputs $card [dict create [dict get $storage state] $state \
+                               [dict get $storage state_n] [expr {!$state}]]]
+}
+
+# Signal arcs of a card as {input output timing_types edges}. A
+# combinational arc takes any timing group and both output edges. A
+# flipflop has arcs from its clock and from each asynchronous pin, and
+# the latter move each output one way only.
+proc datasheet::signal_arcs {card} {
+    set arcs {}
+    if {![card::is_sequential $card]} {
+        dict for {output expression} [dict get $card functions] {
+            foreach input [signal_inputs $card] {
+                if {$input in [pin_names $expression]} {
+                    lappend arcs [list $input $output {} {rise fall}]
+                }
+            }
+        }
+        return $arcs
+    }
+    set storage [liberty::storage [dict get $card flipflop]]
+    set clock_type [expr {[dict get $storage clock_level] ? "rising_edge" : "falling_edge"}]
+    foreach output [dict keys [dict get $card functions]] {
+        lappend arcs [list [dict get $storage clock] $output $clock_type {rise fall}]
+        foreach entry [dict get $storage asynchronous] {
+            set level [dict get [stored_outputs $card [dict get $entry value]] $output]
+            lappend arcs [list [dict get $entry pin] $output \
+                              [expr {$level ? "preset" : "clear"}] \
+                              [expr {$level ? "rise" : "fall"}]]
+        }
+    }
+    return $arcs
+}
+
+proc datasheet::edge_word {level} {
+    return [expr {$level ? "rising" : "falling"}]
+}
+
+proc datasheet::level_word {level} {
+    return [expr {$level ? "high" : "low"}]
+}
+
 proc datasheet::state_label {vector} {
     set parts {}
     dict for {name value} $vector {
@@ -446,10 +491,10 @@ proc datasheet::missing_pin {cell names} {
 # Sections
 # ----------------------------------------------------------------------------
 
-proc datasheet::section_function {sources} {
+proc datasheet::section_function {sources section} {
     set card [dict get $sources card]
     set name [dict get $card name]
-    set lines [list "## 1. Function" ""]
+    set lines [list "## $section. Function" ""]
     set functions [dict get $card functions]
     if {![dict size $functions]} {
         set text "$name has no logic function."
@@ -457,6 +502,14 @@ proc datasheet::section_function {sources} {
             append text " [join [dict get $card notes] { }]"
         }
         lappend lines $text ""
+        return $lines
+    }
+
+    if {[card::is_sequential $card]} {
+        lappend lines {*}[sequential_function $sources]
+        if {[dict exists $card notes]} {
+            lappend lines [join [dict get $card notes] " "] ""
+        }
         return $lines
     }
 
@@ -482,13 +535,101 @@ proc datasheet::section_function {sources} {
     return $lines
 }
 
-# The characterised function of each output must agree with the card.
+# Function table of a flipflop: each asynchronous pin asserted, each
+# data vector at the clock edge, and the clock without its edge.
+proc datasheet::sequential_function {sources} {
+    set card [dict get $sources card]
+    set storage [liberty::storage [dict get $card flipflop]]
+    set state [dict get $storage state]
+    set clock [dict get $storage clock]
+    set clock_level [dict get $storage clock_level]
+    set inputs [signal_inputs $card]
+    set outputs [dict keys [dict get $card functions]]
+
+    set text "The cell stores $state, with [dict get $storage state_n] its complement.\
+        On the [edge_word $clock_level] edge of $clock, $state takes\
+        [dict get $storage next_state]."
+    foreach entry [dict get $storage asynchronous] {
+        append text " While [dict get $entry pin] is [level_word [dict get $entry active]],\
+            $state is [dict get $entry value] whatever $clock does."
+    }
+    set equations {}
+    dict for {output expression} [dict get $card functions] {
+        lappend equations "$output = $expression"
+    }
+    append text " The outputs are [series $equations], in Liberty notation. The table\
+        below is computed from [file tail [dict get $sources options card]]. A pin\
+        marked any can take either level, and held outputs keep their levels."
+    set lines [list $text ""]
+
+    set released [dict create]
+    foreach entry [dict get $storage asynchronous] {
+        dict set released [dict get $entry pin] [expr {![dict get $entry active]}]
+    }
+    set rows {}
+    foreach entry [dict get $storage asynchronous] {
+        set row {}
+        foreach input $inputs {
+            if {$input eq [dict get $entry pin]} {
+                lappend row [dict get $entry active]
+            } else {
+                lappend row any
+            }
+        }
+        lappend rows [concat $row [dict values [stored_outputs $card [dict get $entry value]]]]
+    }
+    set edge [expr {$clock_level ? "rise" : "fall"}]
+    foreach vector [card::vectors [dict get $storage data]] {
+        set row {}
+        foreach input $inputs {
+            if {$input eq $clock} {
+                lappend row $edge
+            } elseif {[dict exists $vector $input]} {
+                lappend row [dict get $vector $input]
+            } elseif {[dict exists $released $input]} {
+                lappend row [dict get $released $input]
+            } else {
+                lappend row any
+            }
+        }
+        set next [liberty::evaluate [dict get $storage next_state] $vector]
+        lappend rows [concat $row [dict values [stored_outputs $card $next]]]
+    }
+    set row {}
+    foreach input $inputs {
+        if {$input eq $clock} {
+            lappend row "no $edge"
+        } elseif {[dict exists $released $input]} {
+            lappend row [dict get $released $input]
+        } else {
+            lappend row any
+        }
+    }
+    lappend rows [concat $row [lrepeat [llength $outputs] held]]
+
+    set header [concat $inputs $outputs]
+    lappend lines [table $header [lrepeat [llength $header] r] $rows] ""
+    return $lines
+}
+
+# The characterised function of each output must agree with the card, and
+# so must the ff group of a sequential card.
 proc datasheet::check_functions {sources} {
     set card [dict get $sources card]
     set inputs [signal_inputs $card]
+    set names [concat $inputs [card::states $card]]
     dict for {corner library} [dict get $sources lib] {
         set cell [liberty::cell $library [dict get $card name]]
         set file [file tail [dict get $library path]]
+        if {[card::is_sequential $card]} {
+            if {[catch {liberty::flipflop $cell} found]} {
+                error "$file: $found"
+            }
+            set difference [liberty::flipflop_difference [dict get $card flipflop] $found]
+            if {$difference ne ""} {
+                error "$file: ff group of [dict get $card name]: $difference"
+            }
+        }
         dict for {output expression} [dict get $card functions] {
             if {[catch {liberty::pin $cell $output} pin]} {
                 error "$file: [dict get $card name] has no pin $output"
@@ -497,7 +638,7 @@ proc datasheet::check_functions {sources} {
             if {$characterised eq ""} {
                 error "$file: pin $output of [dict get $card name] has no function"
             }
-            foreach vector [card::vectors $inputs] {
+            foreach vector [card::vectors $names] {
                 if {[catch {liberty::evaluate $characterised $vector} found]} {
                     error "$file: $found"
                 }
@@ -510,7 +651,7 @@ proc datasheet::check_functions {sources} {
     }
 }
 
-proc datasheet::section_pins {sources} {
+proc datasheet::section_pins {sources section} {
     set card [dict get $sources card]
     set name [dict get $card name]
     set corners [dict keys [dict get $sources corners]]
@@ -519,7 +660,7 @@ proc datasheet::section_pins {sources} {
         lappend paths [dict get $sources options lib $corner]
     }
 
-    set lines [list "## 2. Pins" ""]
+    set lines [list "## $section. Pins" ""]
     set where {}
     foreach corner $corners path $paths {
         lappend where "[file tail $path] at [corner_text $sources $corner]"
@@ -581,57 +722,55 @@ proc datasheet::section_pins {sources} {
 proc datasheet::arc_rows {sources corner kind edges notes_name} {
     upvar 1 $notes_name notes
     set card [dict get $sources card]
-    set inputs [signal_inputs $card]
     set rows {}
     foreach entry [compared $sources $corner] {
         lassign $entry name cell file role
         set library [expr {$role eq "cell" ? [dict get $sources lib $corner]
                            : [dict get $sources kit $corner]}]
         lassign [point $library] slew load
-        dict for {output expression} [dict get $card functions] {
-            foreach input $inputs {
-                if {$input ni [pin_names $expression]} {
+        foreach arc [signal_arcs $card] {
+            lassign $arc input output types wanted
+            set from [card::peer_pin $card $name $input]
+            set to [card::peer_pin $card $name $output]
+            set missing [missing_pin $cell [list $from $to]]
+            if {$missing ne ""} {
+                if {$role eq "cell"} {
+                    error "$file: $name has no pin $missing"
+                }
+                lappend notes "$name has no pin $missing, so $file gives no\
+                    $input to $output figures for it."
+                continue
+            }
+            if {$kind eq "timing"} {
+                set groups [liberty::timings $cell $to $from $types]
+            } else {
+                set groups [liberty::powers $cell $to $from]
+            }
+            if {![llength $groups]} {
+                if {$role eq "cell"} {
+                    error "$file: $name has no $kind arc from $input to $output"
+                }
+                lappend notes "$file has no $kind arc of $name from $input to $output."
+                continue
+            }
+            foreach {edge tables} $edges {
+                if {$edge ni $wanted} {
                     continue
                 }
-                set from [card::peer_pin $card $name $input]
-                set to [card::peer_pin $card $name $output]
-                set missing [missing_pin $cell [list $from $to]]
-                if {$missing ne ""} {
-                    if {$role eq "cell"} {
-                        error "$file: $name has no pin $missing"
+                set row [list $name "$input to $output" $edge]
+                foreach {table quantity} $tables {
+                    if {[catch {liberty::largest $groups $table $slew $load} value]} {
+                        error "$file: $name $input to $output $table: $value"
                     }
-                    lappend notes "$name has no pin $missing, so $file gives no\
-                        $input to $output figures for it."
-                    continue
-                }
-                if {$kind eq "timing"} {
-                    set groups [liberty::timings $cell $to $from]
-                } else {
-                    set groups [liberty::powers $cell $to $from]
-                }
-                if {![llength $groups]} {
-                    if {$role eq "cell"} {
-                        error "$file: $name has no $kind arc from $input to $output"
+                    if {$quantity eq "time"} {
+                        set value [expr {$value * [liberty::scale $library time] / 1e-12}]
+                        lappend row [format %.1f $value]
+                    } else {
+                        set value [expr {$value * [liberty::scale $library energy] / 1e-15}]
+                        lappend row [format %.3f $value]
                     }
-                    lappend notes "$file has no $kind arc of $name from $input to $output."
-                    continue
                 }
-                foreach {edge tables} $edges {
-                    set row [list $name "$input to $output" $edge]
-                    foreach {table quantity} $tables {
-                        if {[catch {liberty::largest $groups $table $slew $load} value]} {
-                            error "$file: $name $input to $output $table: $value"
-                        }
-                        if {$quantity eq "time"} {
-                            set value [expr {$value * [liberty::scale $library time] / 1e-12}]
-                            lappend row [format %.1f $value]
-                        } else {
-                            set value [expr {$value * [liberty::scale $library energy] / 1e-15}]
-                            lappend row [format %.3f $value]
-                        }
-                    }
-                    lappend rows $row
-                }
+                lappend rows $row
             }
         }
     }
@@ -644,18 +783,29 @@ proc datasheet::point_text {} {
     return "an input slew of $slew_ps ps and a load of $load_ff fF"
 }
 
-proc datasheet::section_timing {sources} {
+proc datasheet::section_timing {sources section} {
     set name [dict get $sources card name]
-    set lines [list "## 3. Timing" ""]
+    set lines [list "## $section. Timing" ""]
     if {![dict size [dict get $sources card functions]]} {
         lappend lines "$name has no signal arcs." ""
         return $lines
     }
-    lappend lines "Delay and output transition are read at [point_text],\
-        interpolated bilinearly in each table. The edge is that of the output.\
-        Where an arc has several timing groups with different when conditions,\
-        the largest value at the point is given."
-    lappend lines ""
+    set text "Delay and output transition are read at [point_text],\
+        interpolated bilinearly in each table. The edge is that of the output."
+    if {[card::is_sequential [dict get $sources card]]} {
+        set storage [liberty::storage [dict get $sources card flipflop]]
+        append text " Arcs from [dict get $storage clock] start at its\
+            [edge_word [dict get $storage clock_level]] edge."
+        foreach entry [dict get $storage asynchronous] {
+            append text " Arcs from [dict get $entry pin] start at its\
+                [edge_word [dict get $entry active]] edge, which\
+                [expr {[dict get $entry value] ? "presets" : "clears"}] the cell,\
+                so each output moves one way only."
+        }
+    }
+    append text " Where an arc has several timing groups with different when\
+        conditions, the largest value at the point is given."
+    lappend lines $text ""
     set number 1
     foreach corner [dict keys [dict get $sources corners]] {
         set notes {}
@@ -663,7 +813,7 @@ proc datasheet::section_timing {sources} {
             rise {cell_rise time rise_transition time}
             fall {cell_fall time fall_transition time}
         } notes]
-        lappend lines "### 3.$number Corner $corner" ""
+        lappend lines "### $section.$number Corner $corner" ""
         lappend lines "The figures below are in ps and come from\
             [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
         lappend lines ""
@@ -676,9 +826,113 @@ proc datasheet::section_timing {sources} {
     return $lines
 }
 
-proc datasheet::section_energy {sources} {
+proc datasheet::check_label {check} {
+    if {[dict get $check kind] eq "width"} {
+        return "pulse width"
+    }
+    return [dict get $check kind]
+}
+
+# Timing checks of a flipflop, with the compared cells side by side.
+proc datasheet::section_constraints {sources section} {
+    variable slew_ps
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set storage [liberty::storage [dict get $card flipflop]]
+    set clock [dict get $storage clock]
+    set edge "[edge_word [dict get $storage clock_level]] edge of $clock"
+    set checks [liberty::checks [dict get $card flipflop]]
+
+    set lines [list "## $section. Constraints" ""]
+    set text "Setup, hold, recovery and removal are read at an input slew of\
+        $slew_ps ps on both the constrained pin and $clock, and pulse widths at\
+        $slew_ps ps on their own pin, interpolated in each table. Setup and\
+        recovery are measured before the $edge, and hold and removal after it."
+    foreach entry [dict get $storage asynchronous] {
+        append text " Recovery and removal apply to the\
+            [edge_word [expr {![dict get $entry active]}]] edge of\
+            [dict get $entry pin], which releases the [dict get $entry key]."
+    }
+    append text " The edge column gives the edge of the constrained pin, or the\
+        level of the pulse. Where several timing groups give a constraint,\
+        the largest value at the point is given."
+    lappend lines $text ""
+
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set notes {}
+        set columns {}
+        foreach entry [compared $sources $corner] {
+            lassign $entry peer cell file role
+            set names [lmap check $checks {card::peer_pin $card $peer [dict get $check pin]}]
+            set missing [missing_pin $cell $names]
+            if {$missing ne ""} {
+                if {$role eq "cell"} {
+                    error "$file: $name has no pin $missing"
+                }
+                lappend notes "$peer has no pin $missing in $file, so it is left out."
+                continue
+            }
+            set library [expr {$role eq "cell" ? [dict get $sources lib $corner]
+                               : [dict get $sources kit $corner]}]
+            set slew [lindex [point $library] 0]
+            set values {}
+            foreach check $checks {
+                set pin [card::peer_pin $card $peer [dict get $check pin]]
+                set related [card::peer_pin $card $peer [dict get $check related]]
+                set label "[check_label $check] of [dict get $check pin]"
+                set status [catch {
+                    set groups [liberty::required_timings $cell $pin $related \
+                                    [dict get $check timing_type]]
+                    liberty::constraint $groups [dict get $check table] $slew $slew
+                } value]
+                if {$status && $role eq "cell"} {
+                    error "$file: $name $label: $value"
+                }
+                if {$status} {
+                    lappend notes "$file gives no [dict get $check edge] $label\
+                        for $peer."
+                    lappend values -
+                    continue
+                }
+                set value [expr {$value * [liberty::scale $library time] / 1e-12}]
+                lappend values [format %.1f $value]
+            }
+            lappend columns [list $peer $values]
+        }
+
+        set header {Constraint Pin Edge}
+        set alignments {l l l}
+        foreach column $columns {
+            lappend header [lindex $column 0]
+            lappend alignments r
+        }
+        set rows {}
+        set index 0
+        foreach check $checks {
+            set row [list [check_label $check] [dict get $check pin] [dict get $check edge]]
+            foreach column $columns {
+                lappend row [lindex $column 1 $index]
+            }
+            lappend rows $row
+            incr index
+        }
+        lappend lines "### $section.$number Corner $corner" ""
+        lappend lines "The figures below are in ps and come from\
+            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+        lappend lines ""
+        lappend lines [table $header $alignments $rows] ""
+        if {[llength $notes]} {
+            lappend lines [join $notes " "] ""
+        }
+        incr number
+    }
+    return $lines
+}
+
+proc datasheet::section_energy {sources section} {
     set name [dict get $sources card name]
-    set lines [list "## 4. Energy" ""]
+    set lines [list "## $section. Energy" ""]
     if {![dict size [dict get $sources card functions]]} {
         lappend lines "$name has no signal arcs, so it draws no switching energy." ""
         return $lines
@@ -694,7 +948,7 @@ proc datasheet::section_energy {sources} {
             rise {rise_power energy}
             fall {fall_power energy}
         } notes]
-        lappend lines "### 4.$number Corner $corner" ""
+        lappend lines "### $section.$number Corner $corner" ""
         lappend lines "The figures below are in fJ and come from\
             [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
         lappend lines ""
@@ -733,13 +987,43 @@ proc datasheet::state_leakage {name cell file state} {
     return [lindex $matches 0]
 }
 
-proc datasheet::section_leakage {sources} {
+# Pin levels of every leakage state: each input vector with the outputs
+# of the card, and for a flipflop with each state that the inputs allow.
+proc datasheet::leakage_states {card} {
+    set inputs [signal_inputs $card]
+    if {![card::is_sequential $card]} {
+        return [lmap vector [card::vectors $inputs] {
+            dict merge $vector [outputs $card $vector]
+        }]
+    }
+    set storage [liberty::storage [dict get $card flipflop]]
+    set states {}
+    foreach vector [card::vectors $inputs] {
+        set stored {0 1}
+        foreach entry [dict get $storage asynchronous] {
+            if {[dict get $vector [dict get $entry pin]] == [dict get $entry active]} {
+                set stored [list [dict get $entry value]]
+            }
+        }
+        foreach state $stored {
+            lappend states [dict merge $vector [stored_outputs $card $state]]
+        }
+    }
+    return $states
+}
+
+proc datasheet::section_leakage {sources section} {
     set card [dict get $sources card]
     set name [dict get $card name]
     set inputs [signal_inputs $card]
     set known [concat $inputs [card::pins $card {output}] [card::pins $card {inout}]]
-    set lines [list "## 5. Leakage" ""]
-    if {[llength $inputs]} {
+    set lines [list "## $section. Leakage" ""]
+    if {[card::is_sequential $card]} {
+        lappend lines "Leakage is given in pW for every input state, with each\
+            stored state that the inputs allow. Each state is matched to the\
+            leakage_power group whose when condition holds for the inputs and\
+            the outputs. The last row is the cell_leakage_power of each file."
+    } elseif {[llength $inputs]} {
         lappend lines "Leakage is given in pW for every input state. Each state is\
             matched to the leakage_power group whose when condition holds for\
             the inputs and for the outputs computed from the card.\
@@ -787,8 +1071,7 @@ proc datasheet::section_leakage {sources} {
 
         set rows {}
         if {[llength $inputs]} {
-            foreach vector [card::vectors $inputs] {
-                set state [dict merge $vector [outputs $card $vector]]
+            foreach state [leakage_states $card] {
                 set row [list [state_label $state]]
                 foreach entry $columns scale $scales {
                     lassign $entry peer cell file role
@@ -818,7 +1101,7 @@ proc datasheet::section_leakage {sources} {
             lappend header [lindex $entry 0]
             lappend alignments r
         }
-        lappend lines "### 5.$number Corner $corner" ""
+        lappend lines "### $section.$number Corner $corner" ""
         lappend lines "The figures below are in pW and come from\
             [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
         lappend lines ""
@@ -831,7 +1114,7 @@ proc datasheet::section_leakage {sources} {
     return $lines
 }
 
-proc datasheet::section_physical {sources} {
+proc datasheet::section_physical {sources section} {
     set card [dict get $sources card]
     set name [dict get $card name]
     set macro [dict get $sources macro]
@@ -854,7 +1137,7 @@ proc datasheet::section_physical {sources} {
             [dict get $site height] um of [dict get $macro site]"
     }
 
-    set lines [list "## 6. Physical" ""]
+    set lines [list "## $section. Physical" ""]
     lappend lines "The size comes from the SIZE line of $lef and the site width from\
         [dict get $site file]."
     lappend lines ""
@@ -898,7 +1181,7 @@ proc datasheet::section_physical {sources} {
     return $lines
 }
 
-proc datasheet::section_limits {sources} {
+proc datasheet::section_limits {sources section} {
     set name [dict get $sources card name]
     set options [dict get $sources options]
     set files [list [dict get $options limits] [dict get $options config]]
@@ -940,7 +1223,7 @@ proc datasheet::section_limits {sources} {
         }
     }
 
-    set lines [list "## 7. Limits" ""]
+    set lines [list "## $section. Limits" ""]
     if {[llength $rows]} {
         lappend lines "The specification rows that bear on $name are listed below, from\
             [file_list $files]."
@@ -987,8 +1270,14 @@ proc datasheet::page {sources} {
             and prints the delay, energy and leakage ratios."
     }
     lappend lines $text ""
-    foreach section {function pins timing energy leakage physical limits} {
-        lappend lines {*}[section_$section $sources]
+    set sections {function pins timing energy leakage physical limits}
+    if {[card::is_sequential $card]} {
+        set sections {function pins timing constraints energy leakage physical limits}
+    }
+    set number 1
+    foreach section $sections {
+        lappend lines {*}[section_$section $sources $number]
+        incr number
     }
     lappend lines "<!-- Generated by tools/datasheet.tcl from [dict get $sources options card]. -->"
 

@@ -22,6 +22,20 @@ namespace eval liberty {
     variable capacitance_variables {
         total_output_net_capacitance equal_or_opposite_output_net_capacitance
     }
+    variable constraint_variables {constrained_pin_transition related_pin_transition}
+
+    variable timing_types {
+        combinational combinational_rise combinational_fall
+        three_state_enable three_state_enable_rise three_state_enable_fall
+        three_state_disable three_state_disable_rise three_state_disable_fall
+        rising_edge falling_edge preset clear
+        setup_rising setup_falling hold_rising hold_falling
+        recovery_rising recovery_falling removal_rising removal_falling
+        non_seq_setup_rising non_seq_setup_falling non_seq_hold_rising non_seq_hold_falling
+        skew_rising skew_falling min_pulse_width minimum_period
+        max_clock_tree_path min_clock_tree_path
+        nochange_high_high nochange_high_low nochange_low_high nochange_low_low
+    }
 
     # Parser state
     variable path     ""
@@ -512,9 +526,8 @@ proc liberty::lookup {table slew load} {
     if {![dict exists $table values]} {
         return -code error -errorcode {LIBERTY lookup} "liberty: not a table"
     }
-    set values [dict get $table values]
     if {![dict exists $table index_1]} {
-        return [lindex $values 0 0]
+        return [lindex [dict get $table values] 0 0]
     }
     if {[dict exists $table index_3]} {
         return -code error -errorcode {LIBERTY lookup} \
@@ -524,7 +537,6 @@ proc liberty::lookup {table slew load} {
     if {[lindex $axes 0] eq "unknown"} {
         lset axes 0 slew
     }
-    set point [dict create slew $slew load $load]
 
     if {![dict exists $table index_2]} {
         set axis [lindex $axes 0]
@@ -532,26 +544,73 @@ proc liberty::lookup {table slew load} {
             return -code error -errorcode {LIBERTY lookup} \
                 "liberty: table is indexed by $axis, not by slew or load"
         }
-        lassign [segment [dict get $table index_1] [dict get $point $axis] \
-                     "index_1 ($axis)"] i t
+    } else {
+        set second [axis $table 2]
+        if {$second eq "unknown"} {
+            set second [expr {[lindex $axes 0] eq "load" ? "slew" : "load"}]
+        }
+        lappend axes $second
+        if {$axes ni {{slew load} {load slew}}} {
+            return -code error -errorcode {LIBERTY lookup} \
+                "liberty: table is indexed by [join $axes { and }], not by slew and load"
+        }
+    }
+    return [interpolate $table $axes [dict create slew $slew load $load]]
+}
+
+# Constraint tables are indexed by the transitions of the constrained pin
+# and of the related pin, in either order, or by one of them alone.
+proc liberty::constraint_lookup {table constrained related} {
+    variable constraint_variables
+    if {![dict exists $table values]} {
+        return -code error -errorcode {LIBERTY lookup} "liberty: not a table"
+    }
+    if {![dict exists $table index_1]} {
+        return [lindex [dict get $table values] 0 0]
+    }
+    if {[dict exists $table index_3]} {
+        return -code error -errorcode {LIBERTY lookup} \
+            "liberty: three-dimensional tables are not supported"
+    }
+    set axes {}
+    foreach number {1 2} {
+        if {![dict exists $table index_$number]} {
+            break
+        }
+        if {![dict exists $table variable_$number]} {
+            return -code error -errorcode {LIBERTY lookup} \
+                "liberty: constraint table names no variable_$number"
+        }
+        set variable [dict get $table variable_$number]
+        if {$variable ni $constraint_variables} {
+            return -code error -errorcode {LIBERTY lookup} \
+                "liberty: constraint table is indexed by $variable, not by pin transitions"
+        }
+        if {$variable in $axes} {
+            return -code error -errorcode {LIBERTY lookup} \
+                "liberty: constraint table is indexed twice by $variable"
+        }
+        lappend axes $variable
+    }
+    return [interpolate $table $axes [dict create \
+        constrained_pin_transition $constrained related_pin_transition $related]]
+}
+
+# Axes names the variable of index_1 and, for a 2-D table, of index_2;
+# point holds a value for each.
+proc liberty::interpolate {table axes point} {
+    set values [dict get $table values]
+    set first [lindex $axes 0]
+    lassign [segment [dict get $table index_1] [dict get $point $first] \
+                 "index_1 ($first)"] i t
+    if {[llength $axes] == 1} {
         set row [lindex $values 0]
         set low [lindex $row $i]
         set high [lindex $row [expr {min($i + 1, [llength $row] - 1)}]]
         return [expr {$low + $t * ($high - $low)}]
     }
 
-    set second [axis $table 2]
-    if {$second eq "unknown"} {
-        set second [expr {[lindex $axes 0] eq "load" ? "slew" : "load"}]
-    }
-    lappend axes $second
-    if {$axes ni {{slew load} {load slew}}} {
-        return -code error -errorcode {LIBERTY lookup} \
-            "liberty: table is indexed by [join $axes { and }], not by slew and load"
-    }
-    lassign $axes first second
-    lassign [segment [dict get $table index_1] [dict get $point $first] \
-                 "index_1 ($first)"] i t
+    set second [lindex $axes 1]
     lassign [segment [dict get $table index_2] [dict get $point $second] \
                  "index_2 ($second)"] j u
     set last_i [expr {min($i + 1, [llength $values] - 1)}]
@@ -567,12 +626,21 @@ proc liberty::lookup {table slew load} {
 # Largest value of one table over several groups of an arc, for example
 # the timing groups that differ only in their when condition.
 proc liberty::largest {groups key slew load} {
+    return [greatest $groups $key liberty::lookup $slew $load]
+}
+
+# Largest constraint over several groups, the one that binds hardest.
+proc liberty::constraint {groups key constrained related} {
+    return [greatest $groups $key liberty::constraint_lookup $constrained $related]
+}
+
+proc liberty::greatest {groups key command first second} {
     set largest ""
     foreach group $groups {
         if {![dict exists $group $key]} {
             continue
         }
-        set value [lookup [dict get $group $key] $slew $load]
+        set value [$command [dict get $group $key] $first $second]
         if {$largest eq "" || $value > $largest} {
             set largest $value
         }
@@ -756,15 +824,224 @@ proc liberty::arcs {pin type keys tables related} {
     return $result
 }
 
-proc liberty::timings {cell pin {related ""}} {
-    return [arcs [liberty::pin $cell $pin] timing \
-                {related_pin timing_sense timing_type when} \
-                {cell_rise rise_transition cell_fall fall_transition} $related]
+# With types given, only timing groups of those timing_types. A group
+# without timing_type is combinational.
+proc liberty::timings {cell pin {related ""} {types {}}} {
+    variable timing_types
+    set result {}
+    foreach arc [arcs [liberty::pin $cell $pin] timing \
+                     {related_pin timing_sense timing_type when} \
+                     {cell_rise rise_transition cell_fall fall_transition
+                         rise_constraint fall_constraint} $related] {
+        set type [dict get $arc timing_type]
+        if {$type eq ""} {
+            set type combinational
+        }
+        if {$type ni $timing_types} {
+            return -code error -errorcode {LIBERTY attribute} \
+                "liberty: [label $cell], pin $pin: timing_type '$type'\
+                is not a Liberty timing type"
+        }
+        if {[llength $types] == 0 || $type in $types} {
+            lappend result $arc
+        }
+    }
+    return $result
+}
+
+# As timings, for arcs that must be there: none found is an error.
+proc liberty::required_timings {cell pin related types} {
+    set result [timings $cell $pin $related $types]
+    if {[llength $result] == 0} {
+        return -code error -errorcode {LIBERTY arc} \
+            "liberty: [label $cell] has no [join $types { or }] timing group\
+            on pin $pin related to $related"
+    }
+    return $result
 }
 
 proc liberty::powers {cell pin {related ""}} {
     return [arcs [liberty::pin $cell $pin] internal_power \
                 {related_pin when} {rise_power fall_power} $related]
+}
+
+# ----------------------------------------------------------------------------
+# Storage
+# ----------------------------------------------------------------------------
+
+# The ff group of a cell in the shape of a card's flipflop: state,
+# state_n and groups, which holds clocked_on, next_state and, where
+# given, clear and preset.
+proc liberty::flipflop {cell} {
+    set found [children $cell ff]
+    if {[llength $found] != 1} {
+        return -code error -errorcode {LIBERTY storage} \
+            "liberty: [label $cell] has [llength $found] ff groups, not one"
+    }
+    set group [lindex $found 0]
+    set names [dict get $group names]
+    if {[llength $names] != 2 || "" in $names} {
+        return -code error -errorcode {LIBERTY storage} \
+            "liberty: [label $cell]: ff ([join $names {, }]) does not name two states"
+    }
+    set groups [dict create]
+    foreach key {clocked_on next_state clear preset} {
+        set expression [attribute $group $key ""]
+        if {$expression ne ""} {
+            dict set groups $key $expression
+        }
+    }
+    foreach key {clocked_on next_state} {
+        if {![dict exists $groups $key]} {
+            return -code error -errorcode {LIBERTY storage} \
+                "liberty: [label $cell]: ff group has no $key"
+        }
+    }
+    return [dict create state [lindex $names 0] state_n [lindex $names 1] groups $groups]
+}
+
+# A pin and the level at which an expression of one pin is true:
+# "CLK" is {CLK 1}, "!RESET_B" is {RESET_B 0}.
+proc liberty::literal {expression what} {
+    if {[regexp {^\s*!\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $expression -> pin]} {
+        return [list $pin 0]
+    }
+    if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $expression -> pin]} {
+        return [list $pin 1]
+    }
+    return -code error -errorcode {LIBERTY storage} \
+        "liberty: $what '$expression' is not one pin or its inverse"
+}
+
+# Clock, data and asynchronous pins of a flipflop. The clock level is 1
+# for a rising edge. Each asynchronous entry holds its key, pin, the level
+# that asserts it, and the state it forces.
+proc liberty::storage {flipflop} {
+    set groups [dict get $flipflop groups]
+    lassign [literal [dict get $groups clocked_on] clocked_on] clock level
+    set result [dict create state [dict get $flipflop state] \
+                    state_n [dict get $flipflop state_n] \
+                    clock $clock clock_level $level \
+                    next_state [dict get $groups next_state] asynchronous {}]
+    if {[dict exists $groups clear] && [dict exists $groups preset]} {
+        return -code error -errorcode {LIBERTY storage} \
+            "liberty: a flipflop with both clear and preset is not supported"
+    }
+    set taken [list $clock]
+    foreach key {clear preset} {
+        if {![dict exists $groups $key]} {
+            continue
+        }
+        lassign [literal [dict get $groups $key] $key] pin active
+        if {$pin in $taken} {
+            return -code error -errorcode {LIBERTY storage} \
+                "liberty: $key pin $pin is also the clock"
+        }
+        lappend taken $pin
+        dict lappend result asynchronous [dict create key $key pin $pin active $active \
+                                              value [expr {$key eq "preset"}]]
+    }
+    set data {}
+    foreach pin [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} \
+                                    [dict get $groups next_state]]] {
+        if {$pin in $taken} {
+            return -code error -errorcode {LIBERTY storage} \
+                "liberty: next_state '[dict get $groups next_state]' names\
+                $pin, which is the clock or asynchronous"
+        }
+        lappend data $pin
+    }
+    if {![llength $data]} {
+        return -code error -errorcode {LIBERTY storage} \
+            "liberty: next_state '[dict get $groups next_state]' names no pin"
+    }
+    dict set result data $data
+    return $result
+}
+
+# First difference between two flipflops, or "" when the states have the
+# same names and each expression the same truth table.
+proc liberty::flipflop_difference {expected found} {
+    foreach key {state state_n} {
+        if {[dict get $found $key] ne [dict get $expected $key]} {
+            return "$key is [dict get $found $key], not [dict get $expected $key]"
+        }
+    }
+    foreach key {clocked_on next_state clear preset} {
+        set pair {}
+        foreach flipflop [list $expected $found] {
+            if {[dict exists $flipflop groups $key]} {
+                lappend pair [dict get $flipflop groups $key]
+            } else {
+                lappend pair ""
+            }
+        }
+        lassign $pair want have
+        if {$want eq "" && $have eq ""} {
+            continue
+        }
+        set text "$key is '$have', not '$want'"
+        if {$want eq "" || $have eq ""} {
+            return $text
+        }
+        set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$want $have"]]
+        for {set code 0} {$code < (1 << [llength $names])} {incr code} {
+            set values [dict create]
+            foreach name $names bit [split [format %0*b [llength $names] $code] ""] {
+                dict set values $name $bit
+            }
+            if {[evaluate $want $values] != [evaluate $have $values]} {
+                return $text
+            }
+        }
+    }
+    return ""
+}
+
+# Timing checks of a flipflop, one dict each: kind (setup, hold, recovery,
+# removal or width), pin, related, timing_type, table and edge. The edge
+# is that of the constrained pin, or for a width the level of the pulse.
+# Recovery and removal are taken where the asynchronous pin is released.
+proc liberty::checks {flipflop} {
+    set storage [storage $flipflop]
+    set clock [dict get $storage clock]
+    set suffix [expr {[dict get $storage clock_level] ? "rising" : "falling"}]
+    set checks {}
+    foreach pin [dict get $storage data] {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                lappend checks [dict create kind $kind pin $pin related $clock \
+                                    timing_type ${kind}_$suffix \
+                                    table ${edge}_constraint edge $edge]
+            }
+        }
+    }
+    foreach entry [dict get $storage asynchronous] {
+        set pin [dict get $entry pin]
+        set release [expr {[dict get $entry active] ? "fall" : "rise"}]
+        foreach kind {recovery removal} {
+            lappend checks [dict create kind $kind pin $pin related $clock \
+                                timing_type ${kind}_$suffix \
+                                table ${release}_constraint edge $release]
+        }
+    }
+    foreach level {high low} table {rise_constraint fall_constraint} {
+        lappend checks [dict create kind width pin $clock related $clock \
+                            timing_type min_pulse_width table $table edge $level]
+    }
+    foreach entry [dict get $storage asynchronous] {
+        set pin [dict get $entry pin]
+        if {[dict get $entry active]} {
+            set level high
+            set table rise_constraint
+        } else {
+            set level low
+            set table fall_constraint
+        }
+        lappend checks [dict create kind width pin $pin related $pin \
+                            timing_type min_pulse_width table $table edge $level]
+    }
+    return $checks
 }
 
 # ----------------------------------------------------------------------------

@@ -44,6 +44,127 @@ proc verilog::specify {card library} {
     return $lines
 }
 
+proc verilog::edge {level} {
+    return [expr {$level ? "posedge" : "negedge"}]
+}
+
+# Level of an output when the flipflop holds the given state. Outputs of
+# a sequential card are functions of its states alone.
+proc verilog::state_level {card output state} {
+    set storage [liberty::storage [dict get $card flipflop]]
+    set function [dict get $card functions $output]
+    set levels [dict create [dict get $storage state] $state \
+                    [dict get $storage state_n] [expr {!$state}]]
+    if {[catch {liberty::evaluate $function $levels} level]} {
+        error "function of $output, '$function', names more than the states"
+    }
+    return $level
+}
+
+# Specify lines of a flipflop: the clock and asynchronous paths of each
+# output, then the timing checks. Every value is the largest of its
+# timing groups at the table point, with the input slew on both pins of
+# a check.
+proc verilog::sequential_specify {card library} {
+    variable slew
+    variable load
+    set cell [liberty::cell $library [dict get $card name]]
+    set difference [liberty::flipflop_difference [dict get $card flipflop] \
+                        [liberty::flipflop $cell]]
+    if {$difference ne ""} {
+        error "liberty: [file tail [dict get $library path]]: ff group of\
+            [dict get $card name]: $difference"
+    }
+    set storage [liberty::storage [dict get $card flipflop]]
+    set clock [dict get $storage clock]
+    set clock_level [dict get $storage clock_level]
+    set clock_type [expr {$clock_level ? "rising_edge" : "falling_edge"}]
+    set source [expression [dict get $storage next_state]]
+
+    set lines {}
+    foreach output [card::pins $card {output}] {
+        if {![dict exists [dict get $card functions] $output]} {
+            continue
+        }
+        set groups [liberty::required_timings $cell $output $clock $clock_type]
+        set rise [liberty::largest $groups cell_rise $slew $load]
+        set fall [liberty::largest $groups cell_fall $slew $load]
+        lappend lines "        ([edge $clock_level] $clock => ($output : $source)) =\
+            ([delay $rise], [delay $fall]);"
+        foreach entry [dict get $storage asynchronous] {
+            set pin [dict get $entry pin]
+            set level [state_level $card $output [dict get $entry value]]
+            set type [expr {$level ? "preset" : "clear"}]
+            set table [expr {$level ? "cell_rise" : "cell_fall"}]
+            set groups [liberty::required_timings $cell $output $pin $type]
+            set value [liberty::largest $groups $table $slew $load]
+            set event "[edge [dict get $entry active]] $pin"
+            lappend lines "        ($event => ($output : 1'b$level)) = [delay $value];"
+        }
+    }
+
+    set clock_edge "[edge $clock_level] $clock"
+    foreach check [liberty::checks [dict get $card flipflop]] {
+        set pin [dict get $check pin]
+        set groups [liberty::required_timings $cell $pin [dict get $check related] \
+                        [dict get $check timing_type]]
+        set value [delay [liberty::constraint $groups [dict get $check table] $slew $slew]]
+        set pin_edge "[edge [expr {[dict get $check edge] in {rise high}}]] $pin"
+        switch -- [dict get $check kind] {
+            setup    { set call "\$setup($pin_edge, $clock_edge, $value, notifier)" }
+            hold     { set call "\$hold($clock_edge, $pin_edge, $value, notifier)" }
+            recovery { set call "\$recovery($pin_edge, $clock_edge, $value, notifier)" }
+            removal  { set call "\$removal($pin_edge, $clock_edge, $value, notifier)" }
+            width    { set call "\$width($pin_edge, $value, 0, notifier)" }
+        }
+        lappend lines "        $call;"
+    }
+    return $lines
+}
+
+# State register, outputs and always blocks of a flipflop. The
+# asynchronous pin wins over the clock and over a timing violation.
+proc verilog::storage {card} {
+    set storage [liberty::storage [dict get $card flipflop]]
+    set state [dict get $storage state]
+    set state_n [dict get $storage state_n]
+    set events [list "[edge [dict get $storage clock_level]] [dict get $storage clock]"]
+    set forced {}
+    foreach entry [dict get $storage asynchronous] {
+        lappend events "[edge [dict get $entry active]] [dict get $entry pin]"
+        set condition [expr {[dict get $entry active] ? "" : "~"}][dict get $entry pin]
+        lappend forced "        if ($condition)" \
+            "            $state <= 1'b[dict get $entry value];"
+    }
+
+    set lines {}
+    lappend lines "    reg  $state;"
+    lappend lines "    wire $state_n;"
+    lappend lines "    reg  notifier;"
+    lappend lines ""
+    lappend lines "    assign $state_n = ~$state;"
+    dict for {output function} [dict get $card functions] {
+        lappend lines "    assign $output = [expression $function];"
+    }
+    lappend lines ""
+    lappend lines "    always @([join $events { or }])"
+    if {[llength $forced]} {
+        lappend lines {*}$forced "        else"
+        lappend lines "            $state <= [expression [dict get $storage next_state]];"
+    } else {
+        lappend lines "        $state <= [expression [dict get $storage next_state]];"
+    }
+    lappend lines ""
+    lappend lines "    always @(notifier)"
+    if {[llength $forced]} {
+        lappend lines {*}$forced "        else"
+        lappend lines "            $state <= 1'bx;"
+    } else {
+        lappend lines "        $state <= 1'bx;"
+    }
+    return $lines
+}
+
 proc verilog::model {card source library library_path} {
     variable slew
     variable load
@@ -51,12 +172,16 @@ proc verilog::model {card source library library_path} {
     set signals [card::pins $card {input output inout}]
     set inputs  [card::pins $card {input}]
     set outputs [card::pins $card {output}]
-    set specify [specify $card $library]
+    if {[card::is_sequential $card]} {
+        set specify [sequential_specify $card $library]
+    } else {
+        set specify [specify $card $library]
+    }
 
     set rule [string repeat = 76]
     set lines {}
     lappend lines "// $rule"
-    lappend lines "// $name.v    [string tolower [dict get $card summary]], Verilog model"
+    lappend lines "// $name.v    [string tolower [dict get $card summary] 0 0], Verilog model"
     lappend lines "// $rule"
     if {[llength $specify] > 0} {
         lappend lines "// Generated by tools/verilog.tcl from $source and"
@@ -81,7 +206,10 @@ proc verilog::model {card source library library_path} {
         }
     }
     set functions [dict get $card functions]
-    if {[dict size $functions] > 0} {
+    if {[card::is_sequential $card]} {
+        lappend lines ""
+        lappend lines {*}[storage $card]
+    } elseif {[dict size $functions] > 0} {
         lappend lines ""
         dict for {output liberty} $functions {
             lappend lines "    assign $output = [expression $liberty];"
