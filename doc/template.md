@@ -92,3 +92,41 @@ only, because a cut ring changes no net. The template check
 width and position, the NWell edges, that p-type and n-type diffusion
 stay in their bands, and that every nmos and pmos sits inside a closed
 ring of its tap type with the 0.33 um gap.
+
+## 7. Flip-flop wiring
+
+In the ringed template every gate is split at the rings, so each input
+and each node that joins an NMOS to a PMOS crosses the middle band
+(y = 2.40 to 3.48 um) on a vertical Metal1 line. These lines cut every
+horizontal Metal1 track of the band. fuv_dfrbp_1, which has two latch
+loops and the complementary clocks of four transmission gates, uses the
+five horizontal routes below. The layout was drawn with Magic Tcl
+commands in Magic 8.3, and it passed the kit's DRC, LVS, LEF, abutment,
+original and pex checks of signoff and the own template check.
+
+| Route                         | Where                          | Nets              |
+|-------------------------------|--------------------------------|-------------------|
+| Outer poly bridge, NMOS ring  | y = 0.39 to 0.52 um            | clkn              |
+| Inner poly bridge, NMOS ring  | y = 0.70 to 0.83 um            | clkp              |
+| Inner poly bridge, PMOS ring  | y = 5.28 to 5.41 um            | clkn              |
+| Outer poly bridge, PMOS ring  | y = 5.66 to 5.79 um            | clkp              |
+| Poly in the gap between rings | y = 2.88 to 3.01 um            | m, mfb            |
+| Metal1 over the NMOS ring     | y = 2.43 to 2.59 um            | RESET_B, qb       |
+| Metal2 in the middle band     | y = 2.36 to 2.56, 2.77 to 2.97 and 3.18 to 3.38 um | s_n, m_n, s |
+
+The transmission-gate clocks reach their gates on the rail side of each
+ring. On each ring, the gates driven by clkn lie left of those driven by
+clkp, so that one bridge passes under the other's gates without crossing
+them, and both clock drivers sit to the right of all four transmission
+gates, where one vertical Metal1 line from each driver lands on its two
+bridges. A gate that is not on a bridge ends at least 0.18 um short of
+the bridges that pass it, which limits such devices to 0.71 um (NMOS)
+and 1.00 um (PMOS) between the bridges' ends; the output inverters sit
+right of the clock drivers, past the bridges, and take 0.74 and 1.12 um.
+
+Metal2 carries three internal nets across the middle band of the latches.
+The LEF lists them as obstructions, so a router crosses the cell on Metal2
+only beyond the ends of these tracks. At the x of each pin's M2 track,
+the Metal2 band y = 2.77 to 2.97 um is free, which was read from the
+drawing commands; no router has accessed the pins yet, because the block
+is not routed.
