@@ -20,6 +20,18 @@ source [file join $root char arcs.tcl]
 #   leakage  power from VDD and the inputs at a DC operating point, mean
 #            over all input states
 #   ratio    fuvote figure over kit figure
+#
+# Flip-flops are reset by a pulse on RESET_B and clocked three times,
+# capturing 0, 1 and 0, with D moved halfway through each low phase.
+#   clock to Q   CLK rising at 50 % to Q at 50 %, for the captured 1
+#                (rise) and the captured 0 (fall)
+#   ratio        the greater of the rise and fall ratios
+#   energy       drawn from VDD over the last two cycles, halved, less
+#                the C V^2 of one load. Leakage is left in, and came to
+#                under 0.03 % of the figure at tt and ss.
+#   leakage      power from VDD and the inputs at the end of a long hold,
+#                mean over the eight states of CLK, D and the stored
+#                value with RESET_B high
 
 namespace eval kit_compare {
     # datasheet point: input slew (s) and output load (F)
@@ -81,6 +93,31 @@ namespace eval kit_compare {
             }
         }
     }
+
+    # Flip-flops take the pins of sg13g2_dfrbp_1 and the load on both Q
+    # and Q_N.
+    variable flipflops {
+        dfrbp {
+            designs {
+                fuv_dfrbp_1    {{x1 Q Q_N CLK D RESET_B VDD VSS fuv_dfrbp_1}}
+                sg13g2_dfrbp_1 {{x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1}}
+            }
+            ratios {
+                dfrbp {fuv_dfrbp_1 sg13g2_dfrbp_1}
+            }
+        }
+    }
+
+    # Leakage runs hold each state for 10 us on a coarse step, because
+    # the supply current of sg13g2_dfrbp_1 settles slowly. At tt one of
+    # its states read 7 % above the 10 us value after a hold of 1 us, and
+    # 1.8 % above after 3 us.
+    variable leak_hold   10e-6
+    variable leak_step   10e-9
+    # window at the end of each hold over which power is averaged, and the
+    # largest change from the window before it
+    variable leak_tail   1e-6
+    variable leak_drift  0.005
 }
 
 # ----------------------------------------------------------------------------
@@ -179,6 +216,64 @@ proc kit_compare::report {comparison results} {
     dict for {label pair} [dict get $comparison ratios] {
         lassign $pair fuvote kit
         foreach key {delay energy leakage} {
+            set value [ratio [dict get $summaries $fuvote $key] \
+                           [dict get $summaries $kit $key] ${label}_${key}_ratio]
+            lappend lines [format "%s_%s_ratio = %.4g" $label $key $value]
+        }
+    }
+    return $lines
+}
+
+# Energy of one clock cycle drawn from VDD, in J, from the supply's charge
+# over a number of cycles in which D moved every cycle. Each cycle charges
+# the load of Q or of Q_N once.
+proc kit_compare::clock_energy {vdd load charge cycles} {
+    return [expr {-$vdd * $charge / $cycles - $load * $vdd * $vdd}]
+}
+
+proc kit_compare::flipflop_summary {result name} {
+    foreach key {rise fall energy} {
+        number [dict get $result $key] "$name $key"
+    }
+    return [dict create rise [dict get $result rise] fall [dict get $result fall] \
+                energy [dict get $result energy] \
+                leakage [mean [dict get $result leakage] "$name leakage"]]
+}
+
+# Lines "name = number" as in report. The clock to Q ratio is the greater
+# of the rise and fall ratios, so that a cell slower on one edge alone is
+# not averaged away.
+proc kit_compare::flipflop_report {comparison results} {
+    set lines {}
+    set summaries [dict create]
+    foreach name [dict keys [dict get $comparison designs]] {
+        if {![dict exists $results $name]} {
+            error "kit_compare: no results for $name"
+        }
+        set summary [flipflop_summary [dict get $results $name] $name]
+        dict set summaries $name $summary
+        foreach {figure key unit scale} {
+            clk_q_rise rise    ps 1e12
+            clk_q_fall fall    ps 1e12
+            energy     energy  fJ 1e15
+            leakage    leakage pW 1e12
+        } {
+            lappend lines [format "%s_%s_%s = %.4g" $name $figure $unit \
+                               [expr {[dict get $summary $key] * $scale}]]
+        }
+    }
+    dict for {label pair} [dict get $comparison ratios] {
+        lassign $pair fuvote kit
+        set edges {}
+        foreach edge {rise fall} {
+            set value [ratio [dict get $summaries $fuvote $edge] \
+                           [dict get $summaries $kit $edge] ${label}_clk_q_${edge}_ratio]
+            lappend edges $value
+            lappend lines [format "%s_clk_q_%s_ratio = %.4g" $label $edge $value]
+        }
+        lappend lines [format "%s_clk_q_ratio = %.4g" $label \
+                           [worst $edges ${label}_clk_q_ratio]]
+        foreach key {energy leakage} {
             set value [ratio [dict get $summaries $fuvote $key] \
                            [dict get $summaries $kit $key] ${label}_${key}_ratio]
             lappend lines [format "%s_%s_ratio = %.4g" $label $key $value]
@@ -427,19 +522,23 @@ proc kit_compare::level {value wanted vdd what} {
     }
 }
 
-# Per design, from what the deck printed: cases (pin, side, rise, fall and
-# energy, in s and J) and leakage (W, one value per input state).
-proc kit_compare::results {figures comparison vdd load timing deck} {
+proc kit_compare::supplied {figures vdd deck} {
     variable supply_gap
-    dict with comparison {}
-    set cases  [cases $comparison]
-    set states [card::vectors $inputs]
-
     ngspice::require $figures supply $deck
     set supply [dict get $figures supply]
     if {abs($supply - $vdd) > $supply_gap} {
         error "kit_compare: $deck ran at a supply of $supply V, the corner's is $vdd V"
     }
+}
+
+# Per design, from what the deck printed: cases (pin, side, rise, fall and
+# energy, in s and J) and leakage (W, one value per input state).
+proc kit_compare::results {figures comparison vdd load timing deck} {
+    dict with comparison {}
+    set cases  [cases $comparison]
+    set states [card::vectors $inputs]
+
+    supplied $figures $vdd $deck
 
     set results [dict create]
     set d 0
@@ -495,18 +594,356 @@ proc kit_compare::results {figures comparison vdd load timing deck} {
 # absolute, because ngspice runs inside folder.
 proc kit_compare::measure {folder label comparison header netlists vdd load timing} {
     set deck kit_compare_$label.sp
-    set files {}
-    foreach path $netlists {
-        lappend files [file normalize $path]
+    set text [deck [title $label $comparison] [file normalize $header] [normalized $netlists] \
+                  $comparison $vdd $load $timing]
+    set figures [run_deck $folder $deck $text]
+    return [results $figures $comparison $vdd $load $timing $deck]
+}
+
+proc kit_compare::title {label comparison} {
+    return "kit comparison $label: [join [dict keys [dict get $comparison designs]] {, }]"
+}
+
+proc kit_compare::normalized {paths} {
+    set result {}
+    foreach path $paths {
+        lappend result [file normalize $path]
     }
-    set text [deck "kit comparison $label: [join [dict keys [dict get $comparison designs]] {, }]" \
-                  [file normalize $header] $files $comparison $vdd $load $timing]
+    return $result
+}
+
+proc kit_compare::run_deck {folder deck text} {
     set handle [open [file join $folder $deck] w]
     puts -nonewline $handle $text
     close $handle
-    set figures [ngspice::figures [ngspice::run $folder $deck]]
-    return [results $figures $comparison $vdd $load $timing $deck]
+    return [ngspice::figures [ngspice::run $folder $deck]]
 }
+
+# ----------------------------------------------------------------------------
+# Flip-flop waveforms
+# ----------------------------------------------------------------------------
+
+proc kit_compare::rail {level} {
+    return [expr {$level ? "{vdd}" : 0}]
+}
+
+# Source from an initial logic level through edges {TIME LEVEL}, each a
+# straight ramp starting at TIME. Times carry nine digits, because six
+# would round a ramp at 20 us to a multiple of 100 ps.
+proc kit_compare::waveform {initial edges rise fall} {
+    set level $initial
+    set points [list 0 [rail $level]]
+    foreach edge $edges {
+        lassign $edge time next
+        set ramp [expr {$next ? $rise : $fall}]
+        lappend points [format %.9g $time] [rail $level] \
+            [format %.9g [expr {$time + $ramp}]] [rail $next]
+        set level $next
+    }
+    return "pwl([join $points " "])"
+}
+
+# Edge times of the clocked run. RESET_B falls at start and rises after a
+# hold, then CLK rises at each of clocks. D rises at the first of data
+# and falls at the second, and the run stops at the third, where D would
+# rise again. The energy window runs from the first of data to stop, two
+# whole cycles that start and end with CLK low, D low and Q low.
+proc kit_compare::clocking {slew load thresholds} {
+    variable start
+    variable settle
+    variable settle_per
+    variable ramp_steps
+    variable least_step
+    set rise    [ramp $slew [dict get $thresholds rise]]
+    set fall    [ramp $slew [dict get $thresholds fall]]
+    set hold    [expr {$settle + $settle_per * $load}]
+    set release [expr {$start + $fall + $hold}]
+    set period  [expr {$rise + $hold + $fall + $hold}]
+    set clocks {}
+    set data {}
+    for {set cycle 0} {$cycle < 3} {incr cycle} {
+        set edge [expr {$release + $rise + $hold + $cycle * $period}]
+        lappend clocks $edge
+        lappend data [expr {$edge + $rise + $hold + $fall + $hold / 2}]
+    }
+    set step [expr {max($least_step, min($rise, $fall) / $ramp_steps)}]
+    return [dict create rise $rise fall $fall hold $hold start $start release $release \
+                clocks $clocks data $data window [lindex $data 0] stop [lindex $data 2] \
+                cycles 2 step $step]
+}
+
+# Edge times of the leakage run. After the reset pulse D takes the stored
+# value and CLK rises, and four long holds follow, named in states by CLK
+# and by D against the stored value: CLK high and D the same, CLK high
+# and D moved, CLK low and D moved, CLK low and D back. ends holds the
+# end of each hold, ticks the CLK edges and moves the D edges for each
+# stored value.
+proc kit_compare::holding {clocking} {
+    variable leak_hold
+    variable leak_step
+    dict with clocking {}
+    set ramp [expr {max($rise, $fall)}]
+    set loaded [expr {$release + $rise + $hold}]
+    set clock [expr {$loaded + $ramp + $hold}]
+    set ends {}
+    set time $clock
+    foreach state {0 1 2 3} {
+        set time [expr {$time + $ramp + $leak_hold}]
+        lappend ends $time
+    }
+    lassign $ends moved low back
+    set moves [dict create \
+        0 [list [list $moved 1] [list $back 0]] \
+        1 [list [list $loaded 1] [list $moved 0] [list $back 1]]]
+    return [dict create rise $rise fall $fall start $start release $release \
+                ticks [list [list $clock 1] [list $low 0]] moves $moves ends $ends \
+                states {"CLK high, D the same" "CLK high, D moved" "CLK low, D moved"
+                    "CLK low, D back"} \
+                stop [lindex $ends end] step $leak_step]
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop decks
+# ----------------------------------------------------------------------------
+
+proc kit_compare::deck_head {title header netlists} {
+    set lines [list "* $title" ".include \"$header\""]
+    foreach path $netlists {
+        lappend lines ".include \"$path\""
+    }
+    return $lines
+}
+
+# One copy of a flip-flop on nets suffixed by tag, with sources of its
+# own from a dict of lower-case pin and waveform.
+proc kit_compare::flipflop_copy {body tag sources load} {
+    set lines [list "vvdd_$tag vdd_$tag 0 {vdd}"]
+    dict for {pin wave} $sources {
+        lappend lines "v${pin}_$tag ${pin}_$tag 0 $wave"
+    }
+    lappend lines {*}[place $body $tag]
+    foreach pin {q q_n} {
+        lappend lines "cload_${pin}_$tag ${pin}_$tag 0 [format %.6g $load]"
+    }
+    return $lines
+}
+
+# Copy dD of each design runs the clocking. The run prints supply and,
+# for each copy, dD.rise and dD.fall (clock to Q of the captured 1 and
+# 0), dD.charge (VDD charge over the energy window) and dD.P.q and
+# dD.P.q_n, the outputs at point P: reset (before the first clock), one
+# (before the third) and zero (at the end).
+proc kit_compare::clocked_deck {title header netlists comparison vdd load clocking} {
+    dict with clocking {}
+    set half [expr {$vdd * 0.5}]
+    set lines [deck_head $title $header $netlists]
+
+    # Sources
+    set ticks {}
+    foreach edge $clocks {
+        lappend ticks [list $edge 1] [list [expr {$edge + $rise + $hold}] 0]
+    }
+    set sources [dict create \
+        clk     [waveform 0 $ticks $rise $fall] \
+        d       [waveform 0 [list [list [lindex $data 0] 1] [list [lindex $data 1] 0]] \
+                     $rise $fall] \
+        reset_b [waveform 1 [list [list $start 0] [list $release 1]] $rise $fall]]
+
+    # Copies
+    set d 0
+    dict for {name body} [dict get $comparison designs] {
+        incr d
+        lappend lines "" "* $name, clocked"
+        lappend lines {*}[flipflop_copy $body d$d $sources $load]
+    }
+    set designs $d
+
+    # Run and measures
+    set step [format %.6g $step]
+    lappend lines "" ".control" "set num_threads=1" "tran $step [format %.6g $stop] 0 $step" \
+        "let supply = v(vdd_d1)\[0\]" "echo \"supply = \$&supply\"" "let last = length(time) - 1"
+    lassign [lmap edge $clocks {format %.6g $edge}] first second third
+    for {set d 1} {$d <= $designs} {incr d} {
+        lappend lines \
+            "meas tran rise_d$d trig v(clk_d$d) val=$half rise=1 td=$second\
+                targ v(q_d$d) val=$half rise=1 td=$second" \
+            "meas tran fall_d$d trig v(clk_d$d) val=$half rise=1 td=$third\
+                targ v(q_d$d) val=$half fall=1 td=$third" \
+            "meas tran charge_d$d integ i(vvdd_d$d) from=[format %.6g $window]\
+                to=[format %.6g $stop]"
+        set keys {rise fall charge}
+        foreach pin {q q_n} {
+            lappend lines \
+                "meas tran reset_${pin}_d$d find v(${pin}_d$d) at=$first" \
+                "meas tran one_${pin}_d$d find v(${pin}_d$d) at=$third" \
+                "let zero_${pin}_d$d = v(${pin}_d$d)\[last\]"
+            lappend keys reset_$pin one_$pin zero_$pin
+        }
+        foreach key $keys {
+            set shown [regsub {_(q|q_n)$} $key {.\1}]
+            lappend lines "echo \"d$d.$shown = \$&${key}_d$d\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Copy dDhV of each design stores V through the holding. The run prints
+# supply and, for each copy and hold S, dD.hV.sS.power (from VDD and the
+# inputs, over the last tail of the hold), dD.hV.sS.before (over the tail
+# before it) and dD.hV.sS.q and .q_n (outputs where the last tail starts).
+proc kit_compare::leakage_deck {title header netlists comparison load holding} {
+    variable leak_tail
+    dict with holding {}
+    set lines [deck_head $title $header $netlists]
+
+    # Copies
+    set d 0
+    dict for {name body} [dict get $comparison designs] {
+        incr d
+        foreach value {0 1} {
+            set sources [dict create \
+                clk     [waveform 0 $ticks $rise $fall] \
+                d       [waveform 0 [dict get $moves $value] $rise $fall] \
+                reset_b [waveform 1 [list [list $start 0] [list $release 1]] $rise $fall]]
+            lappend lines "" "* $name, holding $value"
+            lappend lines {*}[flipflop_copy $body d${d}h$value $sources $load]
+        }
+    }
+    set designs $d
+
+    # Run and measures. Gear integration, because trapezoidal steps of
+    # 10 ns rang on the source currents and moved the averages by up to
+    # 9 %. Gear agreed with trapezoidal steps of 1 ns within 0.1 %.
+    lappend lines "" ".control" "set num_threads=1" "option method=gear" \
+        "tran [format %.9g $step] [format %.9g $stop]" \
+        "let supply = v(vdd_d1h0)\[0\]" "echo \"supply = \$&supply\""
+    for {set d 1} {$d <= $designs} {incr d} {
+        foreach value {0 1} {
+            set tag d${d}h$value
+            set terms {}
+            foreach pin {vdd clk d reset_b} {
+                lappend terms "v(${pin}_$tag) * i(v${pin}_$tag)"
+            }
+            lappend lines "let power_$tag = -([join $terms { + }])"
+            set s 0
+            foreach end $ends {
+                set late  [format %.9g [expr {$end - $leak_tail}]]
+                set early [format %.9g [expr {$end - 2 * $leak_tail}]]
+                lappend lines \
+                    "meas tran power_${tag}s$s avg power_$tag from=$late to=[format %.9g $end]" \
+                    "meas tran before_${tag}s$s avg power_$tag from=$early to=$late" \
+                    "meas tran q_${tag}s$s find v(q_$tag) at=$late" \
+                    "meas tran q_n_${tag}s$s find v(q_n_$tag) at=$late"
+                foreach key {power before q q_n} {
+                    lappend lines "echo \"d$d.h$value.s$s.$key = \$&${key}_${tag}s$s\""
+                }
+                incr s
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop results
+# ----------------------------------------------------------------------------
+
+# Per design, from what the clocked deck printed: rise and fall (clock to
+# Q, s) and energy (J per cycle).
+proc kit_compare::clocked_results {figures comparison vdd load clocking deck} {
+    supplied $figures $vdd $deck
+    set results [dict create]
+    set d 0
+    foreach name [dict keys [dict get $comparison designs]] {
+        incr d
+        set values [dict create]
+        foreach key {rise fall charge reset.q reset.q_n one.q one.q_n zero.q zero.q_n} {
+            ngspice::require $figures d$d.$key $deck
+            dict set values $key [dict get $figures d$d.$key]
+        }
+        foreach {point stored what} {
+            reset 0 "after the reset pulse"
+            one   1 "after capturing 1"
+            zero  0 "after capturing 0"
+        } {
+            level [dict get $values $point.q] $stored $vdd "$name Q $what"
+            level [dict get $values $point.q_n] [expr {!$stored}] $vdd "$name Q_N $what"
+        }
+        foreach edge {rise fall} {
+            if {[dict get $values $edge] <= 0} {
+                error "kit_compare: $name has a clock to Q $edge of [dict get $values $edge] s"
+            }
+        }
+        dict set results $name [dict create rise [dict get $values rise] \
+            fall [dict get $values fall] \
+            energy [clock_energy $vdd $load [dict get $values charge] [dict get $clocking cycles]]]
+    }
+    return $results
+}
+
+# Per design, the leakage power (W) of each stored value and hold. A hold
+# whose power moved by more than leak_drift over its last two tails has
+# not settled and fails.
+proc kit_compare::leakage_results {figures comparison vdd holding deck} {
+    variable leak_drift
+    supplied $figures $vdd $deck
+    set results [dict create]
+    set d 0
+    foreach name [dict keys [dict get $comparison designs]] {
+        incr d
+        set powers {}
+        foreach value {0 1} {
+            set s 0
+            foreach state [dict get $holding states] {
+                set prefix d$d.h$value.s$s
+                ngspice::require $figures [list $prefix.power $prefix.before $prefix.q \
+                                               $prefix.q_n] $deck
+                set what "$name storing $value, $state"
+                level [dict get $figures $prefix.q] $value $vdd "$what, Q"
+                level [dict get $figures $prefix.q_n] [expr {!$value}] $vdd "$what, Q_N"
+                set power  [dict get $figures $prefix.power]
+                set before [dict get $figures $prefix.before]
+                if {abs($power - $before) > $leak_drift * abs($power)} {
+                    error [format "kit_compare: %s drew %.4g W and then %.4g W, not settled" \
+                               $what $before $power]
+                }
+                lappend powers $power
+                incr s
+            }
+        }
+        dict set results $name $powers
+    }
+    return $results
+}
+
+# Run both decks of one flip-flop comparison in folder and hand back, per
+# design, rise, fall, energy and leakage (one power per hold).
+proc kit_compare::flipflop_measure {folder label comparison header netlists vdd load clocking} {
+    set header [file normalize $header]
+    set files [normalized $netlists]
+    set title [title $label $comparison]
+
+    set deck kit_compare_$label.sp
+    set text [clocked_deck $title $header $files $comparison $vdd $load $clocking]
+    set results [clocked_results [run_deck $folder $deck $text] $comparison $vdd $load \
+                     $clocking $deck]
+
+    set deck kit_compare_${label}_leakage.sp
+    set holding [holding $clocking]
+    set text [leakage_deck "$title, leakage" $header $files $comparison $load $holding]
+    set leakage [leakage_results [run_deck $folder $deck $text] $comparison $vdd $holding $deck]
+
+    dict for {name powers} $leakage {
+        dict set results $name leakage $powers
+    }
+    return $results
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
 # Netlist of each cell: the bench's own cell from signoff, every other
 # from the extracted folder. Every missing file is named at once.
@@ -533,6 +970,7 @@ proc kit_compare::netlists {cells folder own} {
 proc kit_compare::main {} {
     global env
     variable comparisons
+    variable flipflops
     variable extracted
     variable own_cell
     variable kit_liberty
@@ -554,14 +992,15 @@ proc kit_compare::main {} {
     }
 
     set cells {}
-    foreach {label comparison} $comparisons {
+    foreach {label comparison} [concat $comparisons $flipflops] {
         lappend cells {*}[cells $comparison]
     }
     set paths [netlists [lsort -unique $cells] $extracted \
                    [dict create $own_cell $env(SIGNOFF_NETLIST)]]
     set library [liberty::read [file join [ngspice::pdk_root] {*}$kit_liberty] \
                      [lsearch -all -inline -glob [lsort -unique $cells] sg13g2_*]]
-    set timing [timing $slew $load [thresholds $library]]
+    set thresholds [thresholds $library]
+    set timing [timing $slew $load $thresholds]
 
     set lines {}
     foreach {label comparison} $comparisons {
@@ -572,6 +1011,17 @@ proc kit_compare::main {} {
         set results [measure $env(SIGNOFF_DIR) "${label}_$env(SIGNOFF_CORNER)" $comparison \
                          $env(SIGNOFF_HEADER) $files $vdd $load $timing]
         lappend lines {*}[report $comparison $results]
+    }
+
+    set clocking [clocking $slew $load $thresholds]
+    foreach {label comparison} $flipflops {
+        set files {}
+        foreach cell [cells $comparison] {
+            lappend files [dict get $paths $cell]
+        }
+        set results [flipflop_measure $env(SIGNOFF_DIR) "${label}_$env(SIGNOFF_CORNER)" \
+                         $comparison $env(SIGNOFF_HEADER) $files $vdd $load $clocking]
+        lappend lines {*}[flipflop_report $comparison $results]
     }
     puts [join $lines \n]
 }

@@ -4,14 +4,18 @@
 
 source [file join $root benches kit_compare.tcl]
 
-set bench     [file join $root benches kit_compare.tcl]
 set header    [file join $root build char tt header.spice]
 set extracted [file join $root build extracted]
 set kit_path  [file join [ngspice::pdk_root] {*}$kit_compare::kit_liberty]
+set standin   [file join $root tests cases kit_fuv_dfrbp_1_schematic.spice]
 
 # relative limits against the kit Liberty
 set delay_limit      0.15
 set rise_fall_limit  0.05
+set leakage_limit    0.15
+# relative limits against the plain flip-flop deck
+set plain_delay_limit   0.01
+set plain_energy_limit  0.02
 
 proc message {script} {
     global scratch
@@ -329,6 +333,285 @@ test results_negative_delay {
 } "kit_compare: fuv_inv_2 output with A pulsed and no side inputs has a rise delay of -1E-12 s"
 
 # ----------------------------------------------------------------------------
+# Flip-flop figures
+# ----------------------------------------------------------------------------
+
+# 1.2 V * 100 fC over two cycles is 60 fJ a cycle. Less 10 fF * 1.44 V2
+# = 14.4 fJ, 45.6 fJ is left.
+test clock_energy_hand {format %.6g [kit_compare::clock_energy 1.2 10e-15 -100e-15 2]} 4.56e-14
+
+set dfrbp [dict get $kit_compare::flipflops dfrbp]
+
+proc flipflop_results {fuvote kit} {
+    lassign $fuvote rise fall
+    lassign $kit kit_rise kit_fall
+    dict create \
+        fuv_dfrbp_1    [dict create rise $rise fall $fall energy 40e-15 \
+                            leakage {400e-12 600e-12}] \
+        sg13g2_dfrbp_1 [dict create rise $kit_rise fall $kit_fall energy 50e-15 \
+                            leakage {500e-12 500e-12}]
+}
+
+proc clock_lines {fuvote kit} {
+    global dfrbp
+    lsearch -all -inline -glob [kit_compare::flipflop_report $dfrbp \
+                                    [flipflop_results $fuvote $kit]] dfrbp_clk_q_*
+}
+
+test flipflop_report_all {
+    kit_compare::flipflop_report $dfrbp [flipflop_results {300e-12 200e-12} {200e-12 200e-12}]
+} [list \
+    "fuv_dfrbp_1_clk_q_rise_ps = 300" "fuv_dfrbp_1_clk_q_fall_ps = 200" \
+    "fuv_dfrbp_1_energy_fJ = 40" "fuv_dfrbp_1_leakage_pW = 500" \
+    "sg13g2_dfrbp_1_clk_q_rise_ps = 200" "sg13g2_dfrbp_1_clk_q_fall_ps = 200" \
+    "sg13g2_dfrbp_1_energy_fJ = 50" "sg13g2_dfrbp_1_leakage_pW = 500" \
+    "dfrbp_clk_q_rise_ratio = 1.5" "dfrbp_clk_q_fall_ratio = 1" "dfrbp_clk_q_ratio = 1.5" \
+    "dfrbp_energy_ratio = 0.8" "dfrbp_leakage_ratio = 1"]
+# fuv_dfrbp_1 is 1.5 times slower on one edge alone, so the ratio is 1.5
+# in either order, where mean delays would give 1.25.
+test flipflop_report_slow_rise {clock_lines {300e-12 200e-12} {200e-12 200e-12}} \
+    {{dfrbp_clk_q_rise_ratio = 1.5} {dfrbp_clk_q_fall_ratio = 1} {dfrbp_clk_q_ratio = 1.5}}
+test flipflop_report_slow_fall {clock_lines {200e-12 300e-12} {200e-12 200e-12}} \
+    {{dfrbp_clk_q_rise_ratio = 1} {dfrbp_clk_q_fall_ratio = 1.5} {dfrbp_clk_q_ratio = 1.5}}
+test flipflop_report_faster_rise {clock_lines {150e-12 180e-12} {200e-12 200e-12}} \
+    {{dfrbp_clk_q_rise_ratio = 0.75} {dfrbp_clk_q_fall_ratio = 0.9} {dfrbp_clk_q_ratio = 0.9}}
+test flipflop_report_faster_fall {clock_lines {180e-12 150e-12} {200e-12 200e-12}} \
+    {{dfrbp_clk_q_rise_ratio = 0.9} {dfrbp_clk_q_fall_ratio = 0.75} {dfrbp_clk_q_ratio = 0.9}}
+test flipflop_report_missing_design {
+    message {kit_compare::flipflop_report $dfrbp \
+                 [dict remove [flipflop_results {1e-10 1e-10} {1e-10 1e-10}] sg13g2_dfrbp_1]}
+} "kit_compare: no results for sg13g2_dfrbp_1"
+test flipflop_report_zero_kit_fall {
+    message {clock_lines {200e-12 200e-12} {200e-12 0}}
+} "kit_compare: the kit figure of dfrbp_clk_q_fall_ratio is 0, not positive"
+test flipflop_report_garbled_rise {
+    message {clock_lines {nan 200e-12} {200e-12 200e-12}}
+} "kit_compare: fuv_dfrbp_1 rise is 'nan', not a number"
+test flipflop_report_no_leakage {
+    set results [flipflop_results {1e-10 1e-10} {1e-10 1e-10}]
+    dict set results fuv_dfrbp_1 leakage {}
+    message {kit_compare::flipflop_report $dfrbp $results}
+} "kit_compare: no values for fuv_dfrbp_1 leakage"
+
+# ----------------------------------------------------------------------------
+# Flip-flop waveforms and decks
+# ----------------------------------------------------------------------------
+
+# A rise of 161 ps and a fall of 150 ps, so that a swap shows.
+test waveform_edges {kit_compare::waveform 1 {{1e-10 0} {2e-9 1}} 161e-12 150e-12} \
+    "pwl(0 {vdd} 1e-10 {vdd} 2.5e-10 0 2e-09 0 2.161e-09 {vdd})"
+test waveform_held {kit_compare::waveform 0 {} 161e-12 150e-12} "pwl(0 0)"
+
+# Hold 1702 ps, period 161 + 1702 + 161 + 1702 = 3726 ps. RESET_B rises
+# at 100 + 161 + 1702 = 1963 ps, the first clock at 1963 + 161 + 1702 =
+# 3826 ps, and D moves 161 + 1702 + 161 + 851 = 2875 ps after each clock.
+set clocking [kit_compare::clocking 96.6e-12 23.4e-15 {rise {20 80} fall {20 80}}]
+test clocking_datasheet_point {
+    dict map {key value} [dict remove $clocking cycles] {
+        lmap item $value {format %.6g [expr {$item * 1e12}]}
+    }
+} {rise 161 fall 161 hold 1702 start 100 release 1963 clocks {3826 7552 11278}\
+   data {6701 10427 14153} window 6701 stop 14153 step 3.22}
+test clocking_cycles {dict get $clocking cycles} 2
+# A fall between 10 % and 90 % ramps in 120.75 ps, 40.25 ps less than a
+# rise, so each edge moves 40.25 ps earlier for every fall before it.
+test clocking_uneven_ramps {
+    set uneven [kit_compare::clocking 96.6e-12 23.4e-15 {rise {20 80} fall {10 90}}]
+    lmap key {fall release clocks stop} {
+        lmap item [dict get $uneven $key] {format %.7g [expr {$item * 1e12}]}
+    }
+} {120.75 1922.75 {3785.75 7471.5 11157.25} 13992}
+
+# D loads at 3826 ps and CLK rises at 3826 + 161 + 1702 = 5689 ps. Each
+# hold adds 161 ps and 10 us.
+set holding [kit_compare::holding $clocking]
+proc nanoseconds {edges} {
+    lmap edge $edges {format "%.9g %d" [expr {[lindex $edge 0] * 1e9}] [lindex $edge 1]}
+}
+test holding_ends {
+    lmap end [dict get $holding ends] {format %.9g [expr {$end * 1e9}]}
+} {10005.85 20006.011 30006.172 40006.333}
+test holding_ticks {nanoseconds [dict get $holding ticks]} {{5.689 1} {20006.011 0}}
+test holding_moves_0 {nanoseconds [dict get $holding moves 0]} {{10005.85 1} {30006.172 0}}
+test holding_moves_1 {nanoseconds [dict get $holding moves 1]} \
+    {{3.826 1} {10005.85 0} {30006.172 1}}
+
+set clocked_lines [split [kit_compare::clocked_deck "kit comparison dfrbp" /h.spice \
+                              {/a.spice /b.spice} $dfrbp 1.2 23.4e-15 $clocking] \n]
+
+test clocked_deck_head {lrange $clocked_lines 0 3} \
+    {{* kit comparison dfrbp} {.include "/h.spice"} {.include "/a.spice"} {.include "/b.spice"}}
+test clocked_deck_copy {
+    set start [lsearch -exact $clocked_lines "* sg13g2_dfrbp_1, clocked"]
+    lrange $clocked_lines $start+1 $start+7
+} {{vvdd_d2 vdd_d2 0 {vdd}}\
+   {vclk_d2 clk_d2 0 pwl(0 0 3.826e-09 0 3.987e-09 {vdd} 5.689e-09 {vdd} 5.85e-09 0\
+ 7.552e-09 0 7.713e-09 {vdd} 9.415e-09 {vdd} 9.576e-09 0 1.1278e-08 0 1.1439e-08 {vdd}\
+ 1.3141e-08 {vdd} 1.3302e-08 0)}\
+   {vd_d2 d_d2 0 pwl(0 0 6.701e-09 0 6.862e-09 {vdd} 1.0427e-08 {vdd} 1.0588e-08 0)}\
+   {vreset_b_d2 reset_b_d2 0 pwl(0 {vdd} 1e-10 {vdd} 2.61e-10 0 1.963e-09 0 2.124e-09 {vdd})}\
+   {x1_d2 q_d2 q_n_d2 clk_d2 d_d2 reset_b_d2 vdd_d2 0 sg13g2_dfrbp_1}\
+   {cload_q_d2 q_d2 0 2.34e-14} {cload_q_n_d2 q_n_d2 0 2.34e-14}}
+test clocked_deck_run {lindex $clocked_lines [lsearch -regexp $clocked_lines {^tran }]} \
+    "tran 3.22e-12 1.4153e-08 0 3.22e-12"
+test clocked_deck_measures {
+    set first [lsearch -regexp $clocked_lines {^meas tran rise_d2 }]
+    lrange $clocked_lines $first $first+4
+} [list \
+    "meas tran rise_d2 trig v(clk_d2) val=0.6 rise=1 td=7.552e-09\
+        targ v(q_d2) val=0.6 rise=1 td=7.552e-09" \
+    "meas tran fall_d2 trig v(clk_d2) val=0.6 rise=1 td=1.1278e-08\
+        targ v(q_d2) val=0.6 fall=1 td=1.1278e-08" \
+    "meas tran charge_d2 integ i(vvdd_d2) from=6.701e-09 to=1.4153e-08" \
+    "meas tran reset_q_d2 find v(q_d2) at=3.826e-09" \
+    "meas tran one_q_d2 find v(q_d2) at=1.1278e-08"]
+test clocked_deck_echoes {
+    lsearch -all -inline -regexp $clocked_lines {^echo "d1\.}
+} [list {echo "d1.rise = $&rise_d1"} {echo "d1.fall = $&fall_d1"} \
+       {echo "d1.charge = $&charge_d1"} \
+       {echo "d1.reset.q = $&reset_q_d1"} {echo "d1.one.q = $&one_q_d1"} \
+       {echo "d1.zero.q = $&zero_q_d1"} {echo "d1.reset.q_n = $&reset_q_n_d1"} \
+       {echo "d1.one.q_n = $&one_q_n_d1"} {echo "d1.zero.q_n = $&zero_q_n_d1"}]
+
+set leakage_lines [split [kit_compare::leakage_deck "kit comparison dfrbp, leakage" /h.spice \
+                              {/a.spice /b.spice} $dfrbp 23.4e-15 $holding] \n]
+
+test leakage_deck_copy {
+    set start [lsearch -exact $leakage_lines "* fuv_dfrbp_1, holding 1"]
+    lrange $leakage_lines $start+2 $start+3
+} {{vclk_d1h1 clk_d1h1 0 pwl(0 0 5.689e-09 0 5.85e-09 {vdd} 2.0006011e-05 {vdd}\
+ 2.0006172e-05 0)}\
+   {vd_d1h1 d_d1h1 0 pwl(0 0 3.826e-09 0 3.987e-09 {vdd} 1.000585e-05 {vdd} 1.0006011e-05 0\
+ 3.0006172e-05 0 3.0006333e-05 {vdd})}}
+test leakage_deck_run {
+    set first [lsearch -exact $leakage_lines .control]
+    lrange $leakage_lines $first+1 $first+3
+} {{set num_threads=1} {option method=gear} {tran 1e-08 4.0006333e-05}}
+# Four holds of two stored values in two designs, four measures each.
+test leakage_deck_counts {
+    list [llength [lsearch -all -regexp $leakage_lines {^meas tran }]] \
+        [llength [lsearch -all -regexp $leakage_lines {^echo "d\d\.h}]] \
+        [llength [lsearch -all -regexp $leakage_lines {^x1_}]]
+} {64 64 4}
+test leakage_deck_measures {
+    set first [lsearch -regexp $leakage_lines {^let power_d2h0 }]
+    lrange $leakage_lines $first $first+4
+} [list \
+    "let power_d2h0 = -(v(vdd_d2h0) * i(vvdd_d2h0) + v(clk_d2h0) * i(vclk_d2h0)\
+ + v(d_d2h0) * i(vd_d2h0) + v(reset_b_d2h0) * i(vreset_b_d2h0))" \
+    "meas tran power_d2h0s0 avg power_d2h0 from=9.00585e-06 to=1.000585e-05" \
+    "meas tran before_d2h0s0 avg power_d2h0 from=8.00585e-06 to=9.00585e-06" \
+    "meas tran q_d2h0s0 find v(q_d2h0) at=9.00585e-06" \
+    "meas tran q_n_d2h0s0 find v(q_n_d2h0) at=9.00585e-06"]
+
+# ----------------------------------------------------------------------------
+# Flip-flop results from printed figures
+# ----------------------------------------------------------------------------
+
+set one_flipflop [dict create designs [dict create \
+    fuv_dfrbp_1 {{x1 Q Q_N CLK D RESET_B VDD VSS fuv_dfrbp_1}}] ratios {}]
+set clocked_printed {
+supply = 1.2
+d1.rise = 2.94407E-10
+d1.fall = 2.73521E-10
+d1.charge = -1.29948E-13
+d1.reset.q = 5.28677E-08
+d1.one.q = 1.2
+d1.zero.q = 5.27681E-08
+d1.reset.q_n = 1.2
+d1.one.q_n = 5.89022E-08
+d1.zero.q_n = 1.2
+}
+
+proc clocked {printed} {
+    global one_flipflop clocking
+    kit_compare::clocked_results [ngspice::figures $printed] $one_flipflop 1.2 23.4e-15 \
+        $clocking DECK
+}
+
+# A run of the stand-in at tt. 1.2 V * 129.948 fC / 2 = 77.969 fJ, less
+# 23.4 fF * 1.44 V2 = 33.696 fJ, leaves 44.273 fJ.
+test clocked_good {
+    dict map {key value} [dict get [clocked $clocked_printed] fuv_dfrbp_1] {format %.5g $value}
+} {rise 2.9441e-10 fall 2.7352e-10 energy 4.4273e-14}
+test clocked_missing_figure {
+    message {clocked [regsub -line {^d1\.fall.*$} $clocked_printed ""]}
+} "ngspice: DECK printed no d1.fall"
+test clocked_garbled_figure {
+    message {clocked [string map {"d1.charge = -1.29948E-13" "d1.charge = -1.2.9E-13"} \
+                          $clocked_printed]}
+} "ngspice: DECK printed no d1.charge"
+test clocked_wrong_supply {
+    message {clocked [string map {"supply = 1.2" "supply = 1.08"} $clocked_printed]}
+} "kit_compare: DECK ran at a supply of 1.08 V, the corner's is 1.2 V"
+test clocked_level_inside {
+    llength [clocked [string map {"d1.one.q = 1.2" "d1.one.q = 1.1881"} $clocked_printed]]
+} 2
+test clocked_level_past {
+    message {clocked [string map {"d1.one.q = 1.2" "d1.one.q = 1.1879"} $clocked_printed]}
+} "kit_compare: fuv_dfrbp_1 Q after capturing 1 is at 1.188 V, not at logic 1"
+test clocked_not_reset {
+    message {clocked [string map {"d1.reset.q = 5.28677E-08" "d1.reset.q = 1.2"} \
+                          $clocked_printed]}
+} "kit_compare: fuv_dfrbp_1 Q after the reset pulse is at 1.2 V, not at logic 0"
+test clocked_stuck_q_n {
+    message {clocked [string map {"d1.zero.q_n = 1.2" "d1.zero.q_n = 0"} $clocked_printed]}
+} "kit_compare: fuv_dfrbp_1 Q_N after capturing 0 is at 0 V, not at logic 1"
+test clocked_negative_delay {
+    message {clocked [string map {"d1.rise = 2.94407E-10" "d1.rise = -1E-12"} \
+                          $clocked_printed]}
+} "kit_compare: fuv_dfrbp_1 has a clock to Q rise of -1E-12 s"
+
+# Powers of 1 nW to 8 nW, the same over both tails.
+proc held_printed {} {
+    set lines [list "supply = 1.2"]
+    set power 0
+    foreach value {0 1} {
+        foreach hold {0 1 2 3} {
+            incr power
+            lappend lines "d1.h$value.s$hold.power = ${power}E-09" \
+                "d1.h$value.s$hold.before = ${power}E-09" \
+                "d1.h$value.s$hold.q = [expr {$value ? 1.2 : 0}]" \
+                "d1.h$value.s$hold.q_n = [expr {$value ? 0 : 1.2}]"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc held {printed} {
+    global one_flipflop holding
+    kit_compare::leakage_results [ngspice::figures $printed] $one_flipflop 1.2 $holding DECK
+}
+
+test held_good {held [held_printed]} \
+    {fuv_dfrbp_1 {1E-09 2E-09 3E-09 4E-09 5E-09 6E-09 7E-09 8E-09}}
+test held_missing_figure {
+    message {held [regsub -line {^d1\.h1\.s2\.before.*$} [held_printed] ""]}
+} "ngspice: DECK printed no d1.h1.s2.before"
+test held_garbled_figure {
+    message {held [string map {"d1.h0.s3.power = 4E-09" "d1.h0.s3.power = 4E-0.9"} \
+                       [held_printed]]}
+} "ngspice: DECK printed no d1.h0.s3.power"
+# The drift limit is 0.5 % of the last tail, 20 pW on 4 nW.
+test held_drift_inside {
+    llength [held [string map {"d1.h0.s3.before = 4E-09" "d1.h0.s3.before = 4.0199E-09"} \
+                       [held_printed]]]
+} 2
+test held_drift_falling_past {
+    message {held [string map {"d1.h0.s3.before = 4E-09" "d1.h0.s3.before = 4.0201E-09"} \
+                       [held_printed]]}
+} "kit_compare: fuv_dfrbp_1 storing 0, CLK low, D back drew 4.02e-09 W and then 4e-09 W,\
+   not settled"
+test held_drift_rising_past {
+    message {held [string map {"d1.h1.s0.before = 5E-09" "d1.h1.s0.before = 4.9749E-09"} \
+                       [held_printed]]}
+} "kit_compare: fuv_dfrbp_1 storing 1, CLK high, D the same drew 4.975e-09 W and then\
+   5e-09 W, not settled"
+test held_lost_state {
+    message {held [string map {"d1.h1.s1.q = 1.2" "d1.h1.s1.q = 0"} [held_printed]]}
+} "kit_compare: fuv_dfrbp_1 storing 1, CLK high, D moved, Q is at 0 V, not at logic 1"
+
+# ----------------------------------------------------------------------------
 # Failed runs
 # ----------------------------------------------------------------------------
 
@@ -356,12 +639,41 @@ test measure_unknown_models {
 # Bench as a script
 # ----------------------------------------------------------------------------
 
+# A copy of the project for the bench to run in, with the schematic
+# stand-in as the extracted fuv_dfrbp_1, so that these tests do not wait
+# on its layout and the plain deck below runs the same netlist. The bench
+# is copied, because it finds the project from its own path, and tools,
+# char and the other extracted netlists are linked. Without the stand-in
+# fuv_dfrbp_1 has no netlist.
+proc project {name with_standin} {
+    global root scratch extracted standin
+    set top [file join $scratch $name]
+    if {[file exists $top]} {
+        return [file join $top benches kit_compare.tcl]
+    }
+    file mkdir [file join $top benches] [file join $top build extracted]
+    file copy [file join $root benches kit_compare.tcl] [file join $top benches]
+    foreach folder {tools char} {
+        file link -symbolic [file join $top $folder] [file join $root $folder]
+    }
+    foreach path [glob -directory $extracted *.spice] {
+        if {[file tail $path] ne "fuv_dfrbp_1.spice"} {
+            file link -symbolic [file join $top build extracted [file tail $path]] $path
+        }
+    }
+    if {$with_standin} {
+        file link -symbolic [file join $top build extracted fuv_dfrbp_1.spice] [need $standin]
+    }
+    return [file join $top benches kit_compare.tcl]
+}
+
 # Run the bench as signoff does, with the settings given over those of a
 # tt run. A setting of "" leaves the variable out. The settings go through
 # env(1), because ngspice::with_environment leaves this interpreter's env
 # array cut off from the process environment.
-proc run_bench {folder settings} {
-    global bench header extracted scratch
+proc run_bench {folder settings {copy project}} {
+    global header extracted scratch
+    set bench [project $copy [expr {$copy eq "project"}]]
     set path [file join $scratch $folder]
     file mkdir $path
     set values [dict create SIGNOFF_DIR $path SIGNOFF_HEADER $header \
@@ -402,6 +714,11 @@ test script_missing_netlist {
     list $status [string match "kit_compare: no extracted netlist for fuv_inv_2\
         (SCRATCH/none.spice)*" $output]
 } {1 1}
+test script_missing_flipflop {
+    lassign [run_bench missing_flipflop {} no_standin] status output
+    list $status [string match "kit_compare: no extracted netlist for fuv_dfrbp_1\
+        (SCRATCH/no_standin/build/extracted/fuv_dfrbp_1.spice)*" $output]
+} {1 1}
 test script_unknown_models {
     lassign [run_bench unknown_models [list SIGNOFF_NETLIST $nokit_netlist]] status output
     list $status [string match "ngspice: kit_compare_inv_tt.sp*" $output]
@@ -418,6 +735,7 @@ test script_wrong_supply {
 
 proc bench_figures {} {
     need [file join $::extracted fuv_maj3_1.spice]
+    need [file join $::extracted sg13g2_dfrbp_1.spice]
     lassign [run_bench tt {}] status output
     if {$status} {
         error "bench failed: $output"
@@ -448,7 +766,7 @@ proc printed_ratio {label key fuvote kit unit} {
     return ok
 }
 
-test script_figure_count {dict size [once bench_figures]} 34
+test script_figure_count {dict size [once bench_figures]} 47
 foreach {label fuvote kit} {
     inv_2 fuv_inv_2  sg13g2_inv_2
     inv_1 fuv_inv_2  sg13g2_inv_1
@@ -458,6 +776,14 @@ foreach {label fuvote kit} {
         test script_${label}_${key}_ratio [list printed_ratio $label $key $fuvote $kit $unit] ok
     }
 }
+foreach {key unit} {clk_q_rise ps clk_q_fall ps energy fJ leakage pW} {
+    test script_dfrbp_${key}_ratio \
+        [list printed_ratio dfrbp $key fuv_dfrbp_1 sg13g2_dfrbp_1 $unit] ok
+}
+test script_dfrbp_clk_q_is_greater {
+    expr {[printed dfrbp_clk_q_ratio]
+          == max([printed dfrbp_clk_q_rise_ratio], [printed dfrbp_clk_q_fall_ratio])}
+} 1
 foreach design {fuv_inv_2 sg13g2_inv_1 sg13g2_inv_2 fuv_maj3_1 kit_maj3} {
     test script_${design}_delay_is_mean [list apply {{design} {
         set mean [expr {([printed ${design}_rise_ps] + [printed ${design}_fall_ps]) / 2}]
@@ -505,7 +831,7 @@ proc simulated {design pin} {
 
 proc kit_library {} {
     global kit_path
-    liberty::read [need $kit_path] {sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1}
+    liberty::read [need $kit_path] {sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_dfrbp_1}
 }
 
 # Kit table delays in s at the datasheet point, as {rise fall}. The
@@ -521,17 +847,17 @@ proc stated {cell output pin} {
                 [expr {[liberty::largest $timings cell_fall $slew $load] * $scale}]]
 }
 
-proc agree {what simulated stated limit} {
+proc agree {what simulated stated limit {source "kit Liberty"}} {
     set apart [expr {abs($simulated - $stated) / $stated}]
     if {$apart > $limit} {
-        error [format "%s: simulated %.4g, kit Liberty %.4g, %.1f %% apart, limit %g %%" \
-                   $what $simulated $stated [expr {100 * $apart}] [expr {100 * $limit}]]
+        error [format "%s: simulated %.4g, %s %.4g, %.1f %% apart, limit %g %%" \
+                   $what $simulated $source $stated [expr {100 * $apart}] [expr {100 * $limit}]]
     }
     return ok
 }
 
-proc rejected {what simulated stated limit} {
-    if {![catch {agree $what $simulated $stated $limit} message]} {
+proc rejected {args} {
+    if {![catch {agree {*}$args} message]} {
         return passed
     }
     return caught
@@ -595,3 +921,151 @@ test kit_inverter_figures_printed {
     }
     set result
 } {1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Flip-flop second sources
+# ----------------------------------------------------------------------------
+
+# The stand-in alone in a deck of its own: pulse sources with a 4 ns
+# period, D moved while CLK is high, RESET_B low from the start, and the
+# energy taken over four cycles from 4.8 ns to 20.8 ns, less one 23.4 fF
+# C V^2 a cycle. A step of 2 ps stopped on a time step too small at a D
+# edge, and 1 ps ran.
+proc plain {} {
+    global scratch header standin
+    file mkdir [file join $scratch plain]
+    write_file plain/plain_dfrbp.sp [join [list \
+        "* fuv_dfrbp_1 stand-in, clock to Q and energy" \
+        ".include \"[need $header]\"" \
+        ".include \"[need $standin]\"" \
+        "vvdd vdd 0 1.2" \
+        "vreset reset_b 0 pwl(0 0 1n 0 1.161n 1.2)" \
+        "vclk clk 0 pulse(0 1.2 3n 161p 161p 1.839n 4n)" \
+        "vd d 0 pulse(0 1.2 4.9n 161p 161p 3.839n 8n)" \
+        "x1 q q_n clk d reset_b vdd 0 fuv_dfrbp_1" \
+        "cq q 0 23.4f" \
+        "cqn q_n 0 23.4f" \
+        ".tran 1p 21n" \
+        ".measure tran rise trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 rise=1" \
+        ".measure tran fall trig v(clk) val=0.6 rise=3 targ v(q) val=0.6 fall=1" \
+        ".measure tran charge integ i(vvdd) from=4.8n to=20.8n" \
+        ".end" ""] \n]
+    set output [ngspice::run [file join $scratch plain] plain_dfrbp.sp]
+    set figures [dict create]
+    foreach key {rise fall charge} {
+        if {![regexp -line "^$key\\s+=\\s+(\\S+)" $output -> value]
+            || ![string is double -strict $value]} {
+            error "the plain deck printed no $key"
+        }
+        dict set figures $key $value
+    }
+    dict set figures energy [expr {-1.2 * [dict get $figures charge] / 4 - 23.4e-15 * 1.44}]
+    return $figures
+}
+
+proc plain_figure {key} {
+    dict get [once plain] $key
+}
+
+proc bench_seconds {name} {
+    expr {[printed $name] * 1e-12}
+}
+
+# Both decks ran the stand-in within 0.02 % on delay and 0.5 % on energy.
+# Its rise and fall differ by 7.6 %, so a swap fails the 1 % limit.
+test plain_dfrbp_rise {
+    agree "fuv_dfrbp_1 clock to Q rise" [bench_seconds fuv_dfrbp_1_clk_q_rise_ps] \
+        [plain_figure rise] $plain_delay_limit "plain deck"
+} ok
+test plain_dfrbp_fall {
+    agree "fuv_dfrbp_1 clock to Q fall" [bench_seconds fuv_dfrbp_1_clk_q_fall_ps] \
+        [plain_figure fall] $plain_delay_limit "plain deck"
+} ok
+test plain_dfrbp_swapped {
+    list [rejected rise [bench_seconds fuv_dfrbp_1_clk_q_fall_ps] [plain_figure rise] \
+              $plain_delay_limit] \
+        [rejected fall [bench_seconds fuv_dfrbp_1_clk_q_rise_ps] [plain_figure fall] \
+             $plain_delay_limit]
+} {caught caught}
+test plain_dfrbp_doubled {
+    list [rejected rise [expr {2 * [bench_seconds fuv_dfrbp_1_clk_q_rise_ps]}] \
+              [plain_figure rise] $plain_delay_limit] \
+        [rejected fall [expr {[bench_seconds fuv_dfrbp_1_clk_q_fall_ps] / 2}] \
+             [plain_figure fall] $plain_delay_limit]
+} {caught caught}
+test plain_dfrbp_energy {
+    agree "fuv_dfrbp_1 energy" [expr {[printed fuv_dfrbp_1_energy_fJ] * 1e-15}] \
+        [plain_figure energy] $plain_energy_limit "plain deck"
+} ok
+test plain_dfrbp_energy_doubled {
+    set energy [expr {[printed fuv_dfrbp_1_energy_fJ] * 1e-15}]
+    list [rejected energy [expr {2 * $energy}] [plain_figure energy] $plain_energy_limit] \
+        [rejected energy [expr {$energy / 2}] [plain_figure energy] $plain_energy_limit]
+} {caught caught}
+
+# Kit table clock to Q of sg13g2_dfrbp_1 in s, as {rise fall}.
+proc stated_flipflop {} {
+    set library [once kit_library]
+    set timings [liberty::required_timings [liberty::cell $library sg13g2_dfrbp_1] Q CLK \
+                     rising_edge]
+    set scale [liberty::scale $library time]
+    set slew [expr {$kit_compare::slew * 1e9}]
+    set load [expr {$kit_compare::load * 1e12}]
+    return [list [expr {[liberty::largest $timings cell_rise $slew $load] * $scale}] \
+                [expr {[liberty::largest $timings cell_fall $slew $load] * $scale}]]
+}
+
+# Mean of the kit's leakage_power groups over the eight states of CLK, D
+# and Q with RESET_B high, in W. Each state must match exactly one group.
+proc stated_flipflop_leakage {} {
+    set library [once kit_library]
+    set groups [liberty::leakage_states [liberty::cell $library sg13g2_dfrbp_1]]
+    set sum 0.0
+    foreach clk {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                set state [dict create CLK $clk D $data RESET_B 1 Q $stored Q_N [expr {!$stored}]]
+                set found {}
+                foreach group $groups {
+                    lassign $group when value
+                    if {$when ne "" && [liberty::evaluate $when $state]} {
+                        lappend found $value
+                    }
+                }
+                if {[llength $found] != 1} {
+                    error "kit Liberty has [llength $found] leakage groups for $state"
+                }
+                set sum [expr {$sum + [lindex $found 0]}]
+            }
+        }
+    }
+    return [expr {$sum / 8 * [liberty::scale $library leakage_power]}]
+}
+
+# At tt the run was 12 % below the tables on rise, 7 % on fall and 10 %
+# on leakage, in the same sense as the inverters above. Rise and fall of
+# sg13g2_dfrbp_1 differ by only 3.6 % in these runs, so the swap check is
+# the one on the stand-in, which runs through the same measures.
+test kit_dfrbp_rise {
+    agree "sg13g2_dfrbp_1 clock to Q rise" [bench_seconds sg13g2_dfrbp_1_clk_q_rise_ps] \
+        [lindex [once stated_flipflop] 0] $delay_limit
+} ok
+test kit_dfrbp_fall {
+    agree "sg13g2_dfrbp_1 clock to Q fall" [bench_seconds sg13g2_dfrbp_1_clk_q_fall_ps] \
+        [lindex [once stated_flipflop] 1] $delay_limit
+} ok
+test kit_dfrbp_doubled {
+    list [rejected rise [expr {2 * [bench_seconds sg13g2_dfrbp_1_clk_q_rise_ps]}] \
+              [lindex [once stated_flipflop] 0] $delay_limit] \
+        [rejected fall [expr {[bench_seconds sg13g2_dfrbp_1_clk_q_fall_ps] / 2}] \
+             [lindex [once stated_flipflop] 1] $delay_limit]
+} {caught caught}
+test kit_dfrbp_leakage {
+    agree "sg13g2_dfrbp_1 leakage" [expr {[printed sg13g2_dfrbp_1_leakage_pW] * 1e-12}] \
+        [once stated_flipflop_leakage] $leakage_limit
+} ok
+test kit_dfrbp_leakage_doubled {
+    set leakage [expr {[printed sg13g2_dfrbp_1_leakage_pW] * 1e-12}]
+    list [rejected leakage [expr {2 * $leakage}] [once stated_flipflop_leakage] $leakage_limit] \
+        [rejected leakage [expr {$leakage / 2}] [once stated_flipflop_leakage] $leakage_limit]
+} {caught caught}
