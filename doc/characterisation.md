@@ -93,9 +93,25 @@ The definitions are given below.
 | kit_compare.*_delay_ratio      | kit_compare | mean of the slowest rise and slowest fall delay, over every input and side state that switches the output, fuvote over kit |
 | kit_compare.*_energy_ratio     | kit_compare | energy from VDD over one output rise and fall, less leakage and the load's C V^2, mean over the same cases |
 | kit_compare.*_leakage_ratio    | kit_compare | power at a DC operating point, mean over every input state |
+| kit_compare.*_clk_q_rise_ps, *_clk_q_fall_ps | kit_compare | CLK rising through 50 % of the supply to Q crossing 50 %, when a 1 is captured (rise) and when a 0 is captured (fall) |
+| kit_compare.dfrbp_clk_q_ratio  | kit_compare | the greater of the rise and fall ratios of clock to Q, fuvote over kit |
+| kit_compare.dfrbp_energy_ratio | kit_compare | energy from VDD per clock cycle with D moved every cycle, taken over two cycles that start and end in the same state, less the C V^2 of one load, with leakage left in |
+| kit_compare.dfrbp_leakage_ratio | kit_compare | power from VDD and the inputs over the last 1 us of a 10 us hold, mean over the eight states of CLK, D and the stored value with RESET_B high |
+
+The flip-flop comparison runs fuv_dfrbp_1 and sg13g2_dfrbp_1 on the same
+waveforms, with 23.4 fF on both Q and Q_N. RESET_B is pulsed low, and three
+clocks then capture 0, 1 and 0. D moves halfway through each low phase of
+CLK, and every phase lasts 1 ns + 30 ns/pF times the load. No internal node
+is set by .ic. Leakage is taken in a separate run with gear integration, in
+which each state is held for 10 us, because the supply current of
+sg13g2_dfrbp_1 takes microseconds to settle at tt. A run fails when Q or
+Q_N is not within 1 % of the expected rail after the reset pulse, after
+each capture or at the end of a hold, or when the power of a hold changes
+by more than 0.5 % between its last two 1 us windows.
 
 The kit side of kit_compare is sg13g2_inv_1 and sg13g2_inv_2 for
-fuv_inv_2, and sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired as
-Y = C (A + B) + AB for fuv_maj3_1. Every netlist is written by
-`signoff extract`. fuv_inv_2 is the bench's own netlist, and the others
-are read from build/extracted, which `make` writes before the run.
+fuv_inv_2, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired as
+Y = C (A + B) + AB for fuv_maj3_1, and sg13g2_dfrbp_1 for fuv_dfrbp_1.
+Every netlist is written by `signoff extract`. fuv_inv_2 is the bench's
+own netlist, and the others, fuv_dfrbp_1 among them, are read from
+build/extracted, which `make` writes before the run.
