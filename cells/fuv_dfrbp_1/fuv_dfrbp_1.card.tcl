@@ -3,7 +3,7 @@
 # ============================================================================
 
 cell     fuv_dfrbp_1 "Rising-edge D flip-flop, active-low reset, drive 1"
-sites    33
+sites    34
 
 pin      Q       output
 pin      Q_N     output

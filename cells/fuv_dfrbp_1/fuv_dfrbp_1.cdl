@@ -11,9 +11,11 @@ MP1 clkn CLK VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 MN2 clkp clkn VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MP2 clkp clkn VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 
-* input inverter
-MN3 d_n D VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
-MP3 d_n D VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+* input nand of D and RESET_B, which clears the master while CLK is low
+MN3 d_n D din VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 din RESET_B VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP3 d_n D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MP4 d_n RESET_B VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 
 * master input gate, open while CLK is low
 MN5 d_n clkn m VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

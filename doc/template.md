@@ -110,9 +110,10 @@ original and pex checks of signoff and the own template check.
 | Inner poly bridge, NMOS ring  | y = 0.70 to 0.83 um            | clkp              |
 | Inner poly bridge, PMOS ring  | y = 5.28 to 5.41 um            | clkn              |
 | Outer poly bridge, PMOS ring  | y = 5.66 to 5.79 um            | clkp              |
-| Poly in the gap between rings | y = 2.88 to 3.01 um            | m, mfb            |
+| Poly in the gap between rings | y = 2.88 to 3.01 um            | d_n, m, mfb       |
 | Metal1 over the NMOS ring     | y = 2.43 to 2.59 um            | RESET_B, qb       |
 | Metal2 in the middle band     | y = 2.36 to 2.56, 2.77 to 2.97 and 3.18 to 3.38 um | s_n, m_n, s |
+| Metal2 over the PMOS gate contacts | y = 3.59 to 3.79 um       | RESET_B           |
 
 The transmission-gate clocks reach their gates on the rail side of each
 ring. On each ring, the gates driven by clkn lie left of those driven by
@@ -124,7 +125,7 @@ the bridges that pass it, which limits such devices to 0.71 um (NMOS)
 and 1.00 um (PMOS) between the bridges' ends; the output inverters sit
 right of the clock drivers, past the bridges, and take 0.74 and 1.12 um.
 
-Metal2 carries three internal nets across the middle band of the latches.
+Metal2 carries four internal nets across the latches.
 The LEF lists them as obstructions, so a router crosses the cell on Metal2
 only beyond the ends of these tracks. At the x of each pin's M2 track,
 the Metal2 band y = 2.77 to 2.97 um is free, which was read from the
