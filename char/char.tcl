@@ -12,6 +12,7 @@ source [file join $root tech template.tcl]
 source [file join $char_folder arcs.tcl]
 source [file join $char_folder decks.tcl]
 source [file join $char_folder pool.tcl]
+source [file join $char_folder flipflop.tcl]
 source [file join $char_folder library.tcl]
 
 namespace eval char {
@@ -106,6 +107,9 @@ proc char::jobs {cell card corner header netlist ports run} {
                     header [file normalize $header] netlist [file normalize $netlist] \
                     ports $ports vdd $vdd \
                     powers [card::pins $card power] grounds [card::pins $card ground]]
+    if {[card::is_sequential $card]} {
+        return [flipflop::jobs $cell $card $common $run]
+    }
     set inputs [card::pins $card input]
     set jobs {}
 
@@ -246,14 +250,15 @@ proc char::leakage_states {output job vectors} {
 }
 
 # Largest value at the stated point, and least and largest over the grid,
-# of the input capacitance of one pin and edge over its side states.
+# of the input capacitance of one pin and edge over its side states. A
+# grid of one column holds slews alone.
 proc char::capacitance {grids} {
     variable point
     lassign $point i j
     set at {}
     set all {}
     foreach grid $grids {
-        lappend at [lindex $grid $i $j]
+        lappend at [lindex $grid $i [expr {min($j, [llength [lindex $grid 0]] - 1)}]]
         foreach row $grid {
             lappend all {*}$row
         }
@@ -264,6 +269,9 @@ proc char::capacitance {grids} {
 
 # Gather one cell's figures from its finished jobs.
 proc char::cell_figures {cell card jobs outputs} {
+    if {[card::is_sequential $card]} {
+        return [flipflop::figures $cell $card $jobs $outputs]
+    }
     set inputs [card::pins $card input]
     set figures [dict create name $cell card $card inputs $inputs \
                      area [expr {[dict get $card sites] * $template::site_width

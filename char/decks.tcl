@@ -187,3 +187,511 @@ proc decks::leakage {job} {
     lappend lines ".end"
     return "[join $lines \n]\n"
 }
+
+# ----------------------------------------------------------------------------
+# Flip-flop stimulus
+# ----------------------------------------------------------------------------
+
+namespace eval decks {
+    # edges that set up a flip-flop deck: slew, and times at 50 % (s);
+    # at ss the extracted fuv_dfrbp_1 took 0.17 ns from release to a
+    # master that follows D, and 0.41 ns from capture to Q within 1 %
+    variable quick        50e-12
+    variable release      0.05e-9
+    variable capture      0.45e-9
+    variable reopen       0.95e-9
+    variable arrange      1.15e-9
+    # no measured edge starts before ready
+    variable ready        1.5e-9
+    # settling after the last edge of a trial
+    variable trial_settle 1.5e-9
+    # event decks: wait before the edge and longest time step, each a
+    # fixed part and a part per farad of load
+    variable wait_per     30e3
+    variable event_step   5e-12
+    variable step_per     100
+    # longest time step of a trial and of a quiet run
+    variable trial_step   20e-12
+    # share of the supply within which a trial's outputs must end
+    variable resolved     0.1
+    # end and longest step of a leakage run
+    variable leakage_stop 1e-3
+    variable leakage_step 1e-5
+}
+
+# A PWL time point: a number, or an expression in deck parameters.
+proc decks::time_text {expression} {
+    if {[string is double -strict $expression]} {
+        return [format %.9g $expression]
+    }
+    return "'$expression'"
+}
+
+proc decks::volts {level} {
+    return [expr {$level ? "{vdd}" : 0}]
+}
+
+# Edges that leave the flip-flop storing stored with its inputs at the
+# levels of before. The clear pin starts asserted and is released, then
+# the clock captures stored, so that no deck leans on an initial
+# condition of the latch nodes. Returns a dict from each input to its
+# level at time 0 and its edges, each {time ramp} at 50 %.
+proc decks::arrange {ff stored before} {
+    variable quick
+    variable release
+    variable capture
+    variable reopen
+    variable arrange
+    set clock  [dict get $ff clock]
+    set data   [dict get $ff data]
+    set clear  [dict get $ff clear]
+    set active [dict get $ff clear_active]
+    set ramp [expr {$quick / 0.6}]
+    if {[dict get $before $clear] == $active && $stored} {
+        error "decks: $clear asserted cannot leave a stored 1"
+    }
+
+    set edges [list [list $release $ramp]]
+    if {[dict get $before $clear] == $active} {
+        lappend edges [list $arrange $ramp]
+    }
+    set waves [dict create $clear [list $active $edges]]
+    set edges [list [list $capture $ramp]]
+    if {[dict get $before $clock] == 0} {
+        lappend edges [list $reopen $ramp]
+    }
+    dict set waves $clock [list 0 $edges]
+    set edges {}
+    if {[dict get $before $data] != $stored} {
+        lappend edges [list $arrange $ramp]
+    }
+    dict set waves $data [list $stored $edges]
+    return $waves
+}
+
+# Add one edge, {time ramp} or the pulse {time ramp width}, to a pin.
+proc decks::add_edge {waves pin edge} {
+    lassign [dict get $waves $pin] level edges
+    lappend edges $edge
+    dict set waves $pin [list $level $edges]
+    return $waves
+}
+
+# PWL source of a pin from its level at time 0 and its edges. An edge
+# {time ramp} turns the pin over with its 50 % point at time, and
+# {time ramp width} is a pulse of that width at 50 %. A pulse narrower
+# than its ramp is cut to a triangle that peaks midway between its 50 %
+# points; the 1 fs keeps the time points increasing.
+proc decks::pwl {node level edges} {
+    set points [list 0 [volts $level]]
+    foreach edge $edges {
+        lassign $edge time ramp width
+        if {[string is double -strict $ramp]} {
+            set ramp [format %.9g $ramp]
+        }
+        set start "($time)-($ramp)/2"
+        if {[string is double -strict $time] && [string is double -strict $ramp]} {
+            set start [format %.9g [expr {$time - $ramp / 2.0}]]
+        }
+        if {$width eq ""} {
+            set end "($time)+($ramp)/2"
+            if {[string is double -strict $start]} {
+                set end [expr {$time + $ramp / 2.0}]
+            }
+            lappend points [time_text $start] [volts $level] [time_text $end] [volts [expr {!$level}]]
+            set level [expr {!$level}]
+            continue
+        }
+        set peak  "($start)+(($ramp)+($width))/2"
+        set share "min(1,0.5+($width)/(2*($ramp)))"
+        set top [expr {$level ? "'vdd*(1-$share)'" : "'vdd*$share'"}]
+        lappend points [time_text $start] [volts $level] \
+            [time_text "min(($start)+($ramp),$peak)"] $top \
+            [time_text "max(($start)+($width),$peak)+1e-15"] $top \
+            [time_text "($start)+($width)+($ramp)"] [volts $level]
+    }
+    return "v[string tolower $node] $node 0 pwl([join $points { }])"
+}
+
+# One flip-flop with its supplies, inputs and output loads. The nodes
+# of a copy are its port names with the suffix.
+proc decks::flipflop {job waves load {suffix ""}} {
+    dict with job {}
+    set nodes {}
+    foreach port $ports {
+        lappend nodes $port$suffix
+    }
+    set lines [list "xdut$suffix [join $nodes { }] $cell"]
+    foreach pin $powers {
+        lappend lines "v[string tolower $pin$suffix] $pin$suffix 0 {vdd}"
+    }
+    foreach pin $grounds {
+        lappend lines "v[string tolower $pin$suffix] $pin$suffix 0 0"
+    }
+    dict for {pin wave} $waves {
+        lappend lines [pwl $pin$suffix {*}$wave]
+    }
+    foreach pin [list [dict get $ff output] [dict get $ff output_n]] {
+        lappend lines "c[string tolower $pin$suffix] $pin$suffix 0 $load"
+    }
+    return $lines
+}
+
+proc decks::header {job title} {
+    dict with job {}
+    return [list "* $title, $corner" ".include \"$header\"" ".include \"$netlist\"" ""]
+}
+
+# Levels of the two outputs of a flip-flop that stores stored.
+proc decks::levels {ff stored} {
+    return [dict create [dict get $ff output] $stored [dict get $ff output_n] [expr {!$stored}]]
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop event deck
+# ----------------------------------------------------------------------------
+
+# One deck for one event of a flip-flop, the clock taking a new value or
+# the clear pin clearing it, over every slew and load. Both outputs carry
+# the load, so the edge starts later by wait_per times the load, which
+# lets the outputs settle after the set-up edges, and the time step grows
+# with the load as the output edges slow down. Each point prints one line:
+#   point SLEW LOAD DELAY TRANSITION DELAY_N TRANSITION_N QVDD QVSS QIN
+#         I1VDD I1VSS I1IN VSTART VSTART_N VEND VEND_N START TSTOP
+# with charges integrated from START, when the edge begins, currents
+# averaged at the end (I1), and the outputs at the start and the end. The
+# fields _N are those of the inverted output.
+proc decks::event {job} {
+    variable ready
+    variable wait_per
+    variable settle
+    variable settle_per
+    variable event_step
+    variable step_per
+    variable tail
+
+    dict with job {}
+    set half [expr {$vdd * 0.5}]
+    set low  [expr {$vdd * 0.2}]
+    set high [expr {$vdd * 0.8}]
+    set node [string tolower $pin]
+    set power [string tolower [lindex $powers 0]]
+    set ground [string tolower [lindex $grounds 0]]
+    set input_edge [expr {[dict get $before $pin] ? "fall" : "rise"}]
+    set waves [add_edge [arrange $ff $stored $before] $pin \
+                   [list "$ready+$wait_per*load+ramp/2" ramp]]
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    set ends [levels $ff $after]
+
+    set lines [header $job "$cell $pin $input_edge, [side_text $before], stored $stored"]
+    lappend lines ".param slew=[lindex $slews 0] load=[lindex $loads 0]"
+    lappend lines ".param ramp='slew/0.6'"
+    lappend lines {*}[flipflop $job $waves {{load}}]
+    lappend lines ""
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    set saved [list v($node) i(v$power) i(v$ground) i(v$node)]
+    foreach output $outputs {
+        lappend saved "v([string tolower $output])"
+    }
+    lappend lines "save [join $saved { }]"
+    lappend lines "foreach slew [join $slews { }]"
+    lappend lines "  foreach load [join $loads { }]"
+    lappend lines "    alterparam slew = \$slew"
+    lappend lines "    alterparam load = \$load"
+    lappend lines "    reset"
+    lappend lines "    let ramp = \$slew / 0.6"
+    lappend lines "    let start = $ready + $wait_per * \$load"
+    lappend lines "    let tstop = start + ramp + $settle + $settle_per * \$load"
+    lappend lines "    let tstep = $event_step + $step_per * \$load"
+    lappend lines "    tran \$&tstep \$&tstop"
+    foreach output $outputs name {delay delay_n} slope {transition transition_n} {
+        set out [string tolower $output]
+        set edge [expr {[dict get $ends $output] ? "rise" : "fall"}]
+        lappend lines "    meas tran $name trig v($node) val=$half td=\$&start $input_edge=1\
+                       targ v($out) val=$half td=\$&start $edge=1"
+        if {$edge eq "rise"} {
+            lappend lines "    meas tran $slope trig v($out) val=$low td=\$&start rise=1\
+                           targ v($out) val=$high td=\$&start rise=1"
+        } else {
+            lappend lines "    meas tran $slope trig v($out) val=$high td=\$&start fall=1\
+                           targ v($out) val=$low td=\$&start fall=1"
+        }
+    }
+    lappend lines "    meas tran qvdd integ i(v$power) from=\$&start to=\$&tstop"
+    lappend lines "    meas tran qvss integ i(v$ground) from=\$&start to=\$&tstop"
+    lappend lines "    meas tran qin integ i(v$node) from=\$&start to=\$&tstop"
+    lappend lines "    let tail = tstop - $tail"
+    lappend lines "    meas tran i1vdd avg i(v$power) from=\$&tail to=\$&tstop"
+    lappend lines "    meas tran i1vss avg i(v$ground) from=\$&tail to=\$&tstop"
+    lappend lines "    meas tran i1in avg i(v$node) from=\$&tail to=\$&tstop"
+    lappend lines "    meas tran vstart find v([string tolower [lindex $outputs 0]]) at=\$&start"
+    lappend lines "    meas tran vstart_n find v([string tolower [lindex $outputs 1]]) at=\$&start"
+    lappend lines "    let last = length(time) - 1"
+    lappend lines "    let vend = v([string tolower [lindex $outputs 0]])\[last\]"
+    lappend lines "    let vend_n = v([string tolower [lindex $outputs 1]])\[last\]"
+    lappend lines "    echo \"point \$slew \$load \$&delay \$&transition \$&delay_n \$&transition_n\
+\$&qvdd \$&qvss \$&qin \$&i1vdd \$&i1vss \$&i1in \$&vstart \$&vstart_n \$&vend \$&vend_n\
+\$&start \$&tstop\""
+    lappend lines "  end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop timing check deck
+# ----------------------------------------------------------------------------
+
+# One bisection of a timing check. The parameter gap is the time from the
+# first event to the second at 50 % (for a width check the pulse width),
+# and a longer gap is the easier one. The parameter reference is the 50 %
+# time of the related pin's edge, or of the pulse's first edge; each
+# trial sets it so that the earlier ramp starts at ready, and ends the run
+# trial_settle after the later ramp. The .control part tries the passing
+# end of the bracket and then the failing end, and when the first passes
+# and the second fails it halves the bracket steps times. Each trial
+# prints
+#   trial GAP PASS START START_N END END_N LOW HIGH LOW_N HIGH_N
+# with the outputs at ready and at the end, and their extremes after
+# ready.
+proc decks::check {job} {
+    variable ready
+    variable trial_settle
+    variable trial_step
+    variable resolved
+
+    dict with job {}
+    lassign $slews pin_slew related_slew
+    set pin_ramp [format %.9g [expr {$pin_slew / 0.6}]]
+    set related_ramp [format %.9g [expr {$related_slew / 0.6}]]
+    set pin_half [format %.9g [expr {$pin_ramp / 2}]]
+    set related_half [format %.9g [expr {$related_ramp / 2}]]
+    lassign [lmap value $bracket {format %.9g $value}] fail pass
+    set waves [arrange $ff $stored $before]
+    switch -- $check {
+        setup - recovery {
+            set waves [add_edge $waves $pin [list "reference-gap" $pin_ramp]]
+            set waves [add_edge $waves $related [list reference $related_ramp]]
+            set offset "0-(\$gap)"
+        }
+        hold - removal {
+            set waves [add_edge $waves $related [list reference $related_ramp]]
+            set waves [add_edge $waves $pin [list "reference+gap" $pin_ramp]]
+            set offset "\$gap"
+        }
+        width {
+            set waves [add_edge $waves $pin [list reference $pin_ramp gap]]
+            set related_half $pin_half
+            set offset "\$gap"
+        }
+        default {
+            error "decks: unknown timing check '$check'"
+        }
+    }
+
+    set title [format "%s %s of %s %s against %s, slews %.4g and %.4g ns" $cell $check \
+                   $pin $edge $related [expr {$pin_slew * 1e9}] [expr {$related_slew * 1e9}]]
+    set lines [header $job $title]
+    lappend lines ".param gap=$pass reference=$ready"
+    lappend lines {*}[flipflop $job $waves $load]
+    lappend lines ""
+
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    set terms {}
+    foreach output $outputs number {1 2} {
+        set level [dict get $expected $output]
+        set standing [expr {[dict get [levels $ff $stored] $output] == $level}]
+        if {$level} {
+            lappend terms "(end$number gt [expr {(1 - $resolved) * $vdd}])"
+            if {$standing} {
+                lappend terms "(low$number gt [expr {0.5 * $vdd}])"
+            }
+        } else {
+            lappend terms "(end$number lt [expr {$resolved * $vdd}])"
+            if {$standing} {
+                lappend terms "(high$number lt [expr {0.5 * $vdd}])"
+            }
+        }
+    }
+    set trial {}
+    lappend trial "let offset = $offset"
+    lappend trial "let lead = $related_half"
+    lappend trial "if lead lt ($pin_half - offset)"
+    lappend trial "  let lead = $pin_half - offset"
+    lappend trial "end"
+    lappend trial "let trailing = $related_half"
+    lappend trial "if trailing lt (offset + $pin_half)"
+    lappend trial "  let trailing = offset + $pin_half"
+    lappend trial "end"
+    lappend trial "let reference = $ready + lead"
+    lappend trial "let tstop = reference + trailing + $trial_settle"
+    lappend trial "alterparam gap = \$gap"
+    lappend trial "alterparam reference = \$&reference"
+    lappend trial "reset"
+    lappend trial "tran $trial_step \$&tstop"
+    foreach output $outputs number {1 2} {
+        set out [string tolower $output]
+        lappend trial "meas tran start$number find v($out) at=$ready"
+        lappend trial "meas tran low$number min v($out) from=$ready to=\$&tstop"
+        lappend trial "meas tran high$number max v($out) from=$ready to=\$&tstop"
+    }
+    lappend trial "let last = length(time) - 1"
+    foreach output $outputs number {1 2} {
+        lappend trial "let end$number = v([string tolower $output])\[last\]"
+    }
+    lappend trial "let pass = [join $terms { and }]"
+    lappend trial "echo \"trial \$gap \$&pass \$&start1 \$&start2 \$&end1 \$&end2\
+\$&low1 \$&high1 \$&low2 \$&high2\""
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    set saved {}
+    foreach output $outputs {
+        lappend saved "v([string tolower $output])"
+    }
+    lappend lines "save [join $saved { }]"
+    lappend lines "set passing = $pass"
+    lappend lines "set failing = $fail"
+    lappend lines "set gap = $pass"
+    lappend lines {*}$trial
+    lappend lines "set upper = 0"
+    lappend lines "if pass"
+    lappend lines "  set upper = 1"
+    lappend lines "end"
+    lappend lines "set gap = $fail"
+    lappend lines {*}$trial
+    lappend lines "let bracketed = (\$upper gt 0.5) and (pass lt 0.5)"
+    lappend lines "if bracketed"
+    lappend lines "  repeat $steps"
+    lappend lines "    let middle = (\$passing + \$failing) / 2"
+    lappend lines "    set gap = \"\$&middle\""
+    foreach line $trial {
+        lappend lines "    $line"
+    }
+    lappend lines "    if pass"
+    lappend lines "      set passing = \"\$gap\""
+    lappend lines "    else"
+    lappend lines "      set failing = \"\$gap\""
+    lappend lines "    end"
+    lappend lines "  end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop quiet edge and leakage decks
+# ----------------------------------------------------------------------------
+
+# Input charge of an edge that moves no output, one flip-flop for each
+# state in the same circuit, over every slew. Each state is {stored
+# before}. Each state and slew prints
+#   quiet STATE SLEW QIN I1IN VEND VEND_N TSTOP
+# with the pin's charge from ready and its current averaged at the end.
+proc decks::quiet {job} {
+    variable ready
+    variable settle
+    variable trial_step
+    variable tail
+
+    dict with job {}
+    set node [string tolower $pin]
+    set lines [header $job "$cell $pin $edge in [llength $states] states, no output moving"]
+    lappend lines ".param slew=[lindex $slews 0]"
+    lappend lines ".param ramp='slew/0.6'"
+    set index 0
+    foreach state $states {
+        lassign $state stored before
+        if {[dict get $before $pin] != ($edge eq "fall")} {
+            error "decks: $pin is not [expr {$edge eq "rise" ? "low" : "high"}] before a $edge"
+        }
+        set waves [add_edge [arrange $ff $stored $before] $pin [list "$ready+ramp/2" ramp]]
+        lappend lines {*}[flipflop $job $waves $load _$index]
+        incr index
+    }
+    lappend lines ""
+
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    set saved {}
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        lappend saved "i(v${node}_$index)"
+        foreach output $outputs {
+            lappend saved "v([string tolower $output]_$index)"
+        }
+    }
+    lappend lines "save [join $saved { }]"
+    lappend lines "foreach slew [join $slews { }]"
+    lappend lines "  alterparam slew = \$slew"
+    lappend lines "  reset"
+    lappend lines "  let tstop = $ready + \$slew / 0.6 + $settle"
+    lappend lines "  let tail = tstop - $tail"
+    lappend lines "  tran $trial_step \$&tstop"
+    lappend lines "  let last = length(time) - 1"
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        lappend lines "  meas tran qin integ i(v${node}_$index) from=$ready to=\$&tstop"
+        lappend lines "  meas tran i1in avg i(v${node}_$index) from=\$&tail to=\$&tstop"
+        lappend lines "  let vend = v([string tolower [lindex $outputs 0]]_$index)\[last\]"
+        lappend lines "  let vend_n = v([string tolower [lindex $outputs 1]]_$index)\[last\]"
+        lappend lines "  echo \"quiet $index \$slew \$&qin \$&i1in \$&vend \$&vend_n \$&tstop\""
+    }
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Leakage in every state, one flip-flop for each state, each set by its
+# own edges. A node between two transistors that are both off is held by
+# leakage alone and settles over microseconds, so the run goes on long
+# after the last edge, and the powers are those of its last point. Gear
+# integration is used because the trapezoidal rule rings from step to
+# step on currents at such long steps. Each state prints
+#   state BITS POWER VEND VEND_N
+# with the power, in W, that the supplies and inputs deliver to that
+# flip-flop. States are {bits stored before}.
+proc decks::flipflop_leakage {job} {
+    variable leakage_stop
+    variable leakage_step
+    variable quick
+
+    dict with job {}
+    set lines [header $job "$cell leakage in [llength $states] states"]
+    lappend lines ".option method=gear"
+    set index 0
+    foreach state $states {
+        lassign $state bits stored before
+        lappend lines {*}[flipflop $job [arrange $ff $stored $before] $load _$index]
+        incr index
+    }
+    lappend lines ""
+
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    set sources [concat $powers [dict keys [lindex $states 0 2]]]
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "tran $quick $leakage_stop 0 $leakage_step"
+    lappend lines "let last = length(time) - 1"
+    set index 0
+    foreach state $states {
+        lassign $state bits stored before
+        set terms {}
+        foreach pin $sources {
+            set node [string tolower $pin]_$index
+            lappend terms "v($node)\[last\] * i(v$node)\[last\]"
+        }
+        lappend lines "let power = -([join $terms { + }])"
+        lappend lines "let vend = v([string tolower [lindex $outputs 0]]_$index)\[last\]"
+        lappend lines "let vend_n = v([string tolower [lindex $outputs 1]]_$index)\[last\]"
+        lappend lines "echo \"state $bits \$&power \$&vend \$&vend_n\""
+        incr index
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}

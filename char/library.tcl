@@ -109,8 +109,31 @@ proc library::text {corner cells file} {
         lappend lines "    index_2 (\"[numbers $char::loads]\");"
         lappend lines "  \}"
     }
+    set sequential 0
     foreach cell $cells {
-        lappend lines {*}[cell $cell]
+        if {[dict exists $cell ff]} {
+            set sequential 1
+        }
+    }
+    set count [llength $flipflop::slews]
+    if {$sequential} {
+        lappend lines "  lu_table_template (constraint_${count}x$count) \{"
+        lappend lines "    variable_1 : constrained_pin_transition;"
+        lappend lines "    variable_2 : related_pin_transition;"
+        lappend lines "    index_1 (\"[numbers $flipflop::slews]\");"
+        lappend lines "    index_2 (\"[numbers $flipflop::slews]\");"
+        lappend lines "  \}"
+        lappend lines "  lu_table_template (width_$count) \{"
+        lappend lines "    variable_1 : related_pin_transition;"
+        lappend lines "    index_1 (\"[numbers $flipflop::slews]\");"
+        lappend lines "  \}"
+    }
+    foreach cell $cells {
+        if {[dict exists $cell ff]} {
+            lappend lines {*}[flipflop_cell $cell]
+        } else {
+            lappend lines {*}[cell $cell]
+        }
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
@@ -200,6 +223,179 @@ proc library::cell {figures} {
             lappend lines {*}[table 8 fall_power energy_7x7 [dict get $fall energy]]
             lappend lines "      \}"
         }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop cell
+# ----------------------------------------------------------------------------
+
+# One table of a timing check, rows over the constrained pin's slew and
+# columns over the related pin's, or one row for a width.
+proc library::check_table {indent name rows} {
+    set pad [string repeat " " $indent]
+    set count [llength [lindex $rows 0]]
+    set template [expr {[llength $rows] == 1 ? "width_$count" : "constraint_${count}x$count"}]
+    set lines [list "$pad$name ($template) \{"]
+    set texts {}
+    foreach row $rows {
+        lappend texts "$pad    \"[numbers $row]\""
+    }
+    lappend lines "$pad  values ( \\" "[join $texts ", \\\n"] \\" "$pad  );" "$pad\}"
+    return $lines
+}
+
+proc library::input_pin {figures pin attributes timing} {
+    set card [dict get $figures card]
+    lassign [dict get $figures pins $pin rise] rise rise_least rise_most
+    lassign [dict get $figures pins $pin fall] fall fall_least fall_most
+    set lines {}
+    lappend lines "    pin ($pin) \{"
+    lappend lines "      direction : input;"
+    foreach attribute $attributes {
+        lappend lines "      $attribute;"
+    }
+    lappend lines "      related_power_pin : [lindex [card::pins $card power] 0];"
+    lappend lines "      related_ground_pin : [lindex [card::pins $card ground] 0];"
+    lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+    lappend lines "      rise_capacitance : [number $rise];"
+    lappend lines "      rise_capacitance_range ([number $rise_least], [number $rise_most]);"
+    lappend lines "      fall_capacitance : [number $fall];"
+    lappend lines "      fall_capacitance_range ([number $fall_least], [number $fall_most]);"
+    lappend lines "      max_transition : [number [lindex $char::slews end]];"
+    lappend lines {*}$timing
+    lappend lines "    \}"
+    return $lines
+}
+
+# Timing groups of the checks on one pin, one group for each related pin
+# and timing_type, in the order of the checks.
+proc library::check_groups {checks pin} {
+    set groups [dict create]
+    dict for {key rows} $checks {
+        lassign $key constrained related type table
+        if {$constrained eq $pin} {
+            dict lappend groups [list $related $type] $table $rows
+        }
+    }
+    set lines {}
+    dict for {group tables} $groups {
+        lassign $group related type
+        lappend lines "      timing () \{"
+        lappend lines "        related_pin : \"$related\";"
+        lappend lines "        timing_type : $type;"
+        foreach {table rows} $tables {
+            lappend lines {*}[check_table 8 $table $rows]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+proc library::flipflop_cell {figures} {
+    set card [dict get $figures card]
+    set ff [dict get $figures ff]
+    set inputs [dict get $figures inputs]
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    set lines {}
+    lappend lines "  cell ([dict get $figures name]) \{"
+    lappend lines "    area : [number [dict get $figures area]];"
+
+    # Each leakage state names the stored value by the outputs.
+    set leakage [dict get $figures leakage]
+    set total 0.0
+    dict for {bits power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
+    set names [concat $inputs $outputs]
+    dict for {bits power} $leakage {
+        set vector [dict create]
+        foreach name $names bit [split $bits ""] {
+            dict set vector $name $bit
+        }
+        lappend lines "    leakage_power () \{"
+        lappend lines "      when : \"[condition $vector]\";"
+        lappend lines "      value : [number $power];"
+        lappend lines "    \}"
+    }
+
+    foreach pin [card::pins $card {power ground}] {
+        set type [expr {[dict get $card pins $pin] eq "power" ? "primary_power" : "primary_ground"}]
+        lappend lines "    pg_pin ($pin) \{"
+        lappend lines "      pg_type : $type;"
+        lappend lines "      voltage_name : $pin;"
+        lappend lines "    \}"
+    }
+    lassign [card::states $card] state state_n
+    lappend lines "    ff ($state, $state_n) \{"
+    foreach key {clocked_on next_state clear preset} {
+        set expression [card::flipflop_group $card $key]
+        if {$expression ne ""} {
+            lappend lines "      $key : \"$expression\";"
+        }
+    }
+    lappend lines "    \}"
+
+    set checks [dict get $figures checks]
+    foreach pin $inputs {
+        set attributes {}
+        if {$pin eq [dict get $ff clock]} {
+            lappend attributes "clock : true"
+        }
+        if {$pin eq [dict get $ff data]} {
+            lappend attributes "nextstate_type : data"
+        }
+        lappend lines {*}[input_pin $figures $pin $attributes [check_groups $checks $pin]]
+    }
+
+    # The clear pin moves the state low and its inverse high, the first
+    # as Liberty's clear arc and the second as its preset arc.
+    set clock [dict get $ff clock]
+    set clear [dict get $ff clear]
+    set active [dict get $ff clear_active]
+    set timing [dict get $figures timing]
+    foreach output $outputs function [list $state $state_n] \
+        type {clear preset} edge {fall rise} \
+        sense [list [expr {$active ? "negative_unate" : "positive_unate"}] \
+                   [expr {$active ? "positive_unate" : "negative_unate"}]] {
+        set rise [dict get $timing $output clock rise]
+        set fall [dict get $timing $output clock fall]
+        set cleared [dict get $timing $output clear $edge]
+        lappend lines "    pin ($output) \{"
+        lappend lines "      direction : output;"
+        lappend lines "      related_power_pin : [lindex [card::pins $card power] 0];"
+        lappend lines "      related_ground_pin : [lindex [card::pins $card ground] 0];"
+        lappend lines "      function : \"$function\";"
+        lappend lines "      max_capacitance : [number [lindex $char::loads end]];"
+        lappend lines "      timing () \{"
+        lappend lines "        related_pin : \"$clock\";"
+        lappend lines "        timing_sense : non_unate;"
+        lappend lines "        timing_type : rising_edge;"
+        lappend lines {*}[table 8 cell_rise delay_7x7 [dict get $rise delay]]
+        lappend lines {*}[table 8 rise_transition delay_7x7 [dict get $rise transition]]
+        lappend lines {*}[table 8 cell_fall delay_7x7 [dict get $fall delay]]
+        lappend lines {*}[table 8 fall_transition delay_7x7 [dict get $fall transition]]
+        lappend lines "      \}"
+        lappend lines "      timing () \{"
+        lappend lines "        related_pin : \"$clear\";"
+        lappend lines "        timing_sense : $sense;"
+        lappend lines "        timing_type : $type;"
+        lappend lines {*}[table 8 cell_$edge delay_7x7 [dict get $cleared delay]]
+        lappend lines {*}[table 8 ${edge}_transition delay_7x7 [dict get $cleared transition]]
+        lappend lines "      \}"
+        lappend lines "      internal_power () \{"
+        lappend lines "        related_pin : \"$clock\";"
+        lappend lines {*}[table 8 rise_power energy_7x7 [dict get $rise energy]]
+        lappend lines {*}[table 8 fall_power energy_7x7 [dict get $fall energy]]
+        lappend lines "      \}"
+        lappend lines "      internal_power () \{"
+        lappend lines "        related_pin : \"$clear\";"
+        lappend lines {*}[table 8 ${edge}_power energy_7x7 [dict get $cleared energy]]
+        lappend lines "      \}"
         lappend lines "    \}"
     }
     lappend lines "  \}"
