@@ -71,14 +71,50 @@ delay or transition is not positive. Each run ends at a fixed time of
 100 ps + slew / 0.6 + 1 ns + 30 ns/pF times the load. The time step is
 capped at 1/200 of the ramp or at 1 ps, whichever is larger.
 
-## 5. Files
+## 5. Flip-flops
+
+A card with a flipflop line (fuv_dfrbp_1) gets Liberty's ff group, the
+edge and clear arcs, and the timing checks below. char/flipflop.tcl writes
+the decks. Every deck first asserts RESET_B, releases it and clocks in the
+stored value, so that no latch node is set by an initial condition, and a
+deck fails unless Q and Q_N lie within 1 % of their rails before the
+measured edge and at the end of the run.
+
+| Liberty group               | Pin     | Related | Table                    | Measured |
+|-----------------------------|---------|---------|--------------------------|----------|
+| rising_edge                 | Q, Q_N  | CLK     | 7 by 7 delay, transition, energy | CLK 50 % to the output 50 %, D set long before |
+| clear, preset               | Q, Q_N  | RESET_B | 7 by 7, one edge         | slowest of CLK and D high and low |
+| setup_rising, hold_rising   | D       | CLK     | 3 by 3, rise and fall    | bisection |
+| recovery_rising, removal_rising | RESET_B | CLK | 3 by 3, RESET_B rising   | bisection |
+| min_pulse_width             | CLK     | CLK     | 1 by 3, high and low     | bisection, larger of storing 0 and 1 |
+| min_pulse_width             | RESET_B | RESET_B | 1 by 3, low              | bisection, largest over CLK and D |
+
+The constraint tables use the slews 0.01, 0.3294 and 1.3 ns, rows for the
+constrained pin and columns for CLK; the widths use the slew of their own
+pin. Each table point is one deck in which ngspice runs ten halvings of a
+bracket of plus or minus (half of both ramps + 1 ns), or 0 to ramp + 1 ns
+for a width, after a first run of each end: the passing end must pass and
+the failing end must fail, or the characteriser stops and writes no
+Liberty. The table holds the passing end of the last bracket. A trial
+passes when both outputs end within 10 % of the right rail and an output
+that should hold never reaches half the supply; no push-out of clock to Q
+is used, because sign-off requires the cell to be disturbed when a check is
+cut 30 % short. Times are taken between 50 % points: setup and recovery
+before the rising edge of CLK, hold and removal after it, so a negative
+hold lets D change before the edge. Leakage is the mean of a 1 ms gear run
+in each of the 12 states of CLK, D, RESET_B and the stored value, the
+cleared states with Q low only. The energy of an edge that moves both Q and
+Q_N is split evenly between their tables, and CLK edges that move no output
+carry no internal power.
+
+## 6. Files
 
 The characteriser writes build/lib/fuvote_tt.lib and fuvote_ss.lib, which
 `make update` copies to lib/. Sign-off compares the committed copies with
 the rebuilt ones and simulates their tables again. The Verilog models and
 the datasheets are built from the rebuilt Liberty files.
 
-## 6. Bench figures
+## 7. Bench figures
 
 Two signoff benches measure what Liberty cannot hold. Both drive the cell
 with straight ramps of 96.6 ps between 20 % and 80 % of the supply into
