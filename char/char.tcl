@@ -161,6 +161,26 @@ proc char::write_deck {folder name text} {
 # Results
 # ----------------------------------------------------------------------------
 
+# Fields of the lines that start with key, each checked to be a number.
+proc char::numbered_lines {output key count job} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[string match "$key *" [string trimleft $line]]} {
+            set values [lrange [string trim $line] 1 end]
+            if {[llength $values] != $count} {
+                error "char: [dict get $job folder]: unparsed line '[string trim $line]'"
+            }
+            foreach value $values {
+                if {![regexp $char::number $value]} {
+                    error "char: [dict get $job folder]: unparsed line '[string trim $line]'"
+                }
+            }
+            lappend rows $values
+        }
+    }
+    return $rows
+}
+
 # Grids of one arc deck: delay and transition in ns, internal energy in
 # pJ and input capacitance in pF, each a list of rows over slew and load.
 proc char::arc_grids {output job} {
@@ -169,21 +189,7 @@ proc char::arc_grids {output job} {
     variable fields
     set vdd [dict get $job vdd]
     set start $decks::start
-    set points {}
-    foreach line [split $output \n] {
-        if {[string match "point *" [string trimleft $line]]} {
-            set values [lrange [string trim $line] 1 end]
-            if {[llength $values] != $fields} {
-                error "char: [dict get $job folder]: unparsed line '$line'"
-            }
-            foreach value $values {
-                if {![regexp $char::number $value]} {
-                    error "char: [dict get $job folder]: unparsed line '$line'"
-                }
-            }
-            lappend points $values
-        }
-    }
+    set points [numbered_lines $output point $fields $job]
     set expected [expr {[llength $slews] * [llength $loads]}]
     if {[llength $points] != $expected} {
         error "char: [dict get $job folder]: [llength $points] points, not $expected"

@@ -261,25 +261,6 @@ proc flipflop::quiet_states {ff pin edge} {
 # Deck output
 # ----------------------------------------------------------------------------
 
-# Fields of the lines that start with key, each checked to be a number.
-proc flipflop::lines {output key count job} {
-    set rows {}
-    foreach line [split $output \n] {
-        if {[string match "$key *" [string trimleft $line]]} {
-            set values [lrange [string trim $line] 1 end]
-            if {[llength $values] != $count} {
-                error "char: [dict get $job folder]: unparsed line '[string trim $line]'"
-            }
-            foreach value $values {
-                if {![regexp $char::number $value]} {
-                    error "char: [dict get $job folder]: unparsed line '[string trim $line]'"
-                }
-            }
-            lappend rows $values
-        }
-    }
-    return $rows
-}
 
 # Reasons why a trial's outputs do not show the value expected, none
 # when they do. Each output must end within the resolved share of its
@@ -324,7 +305,7 @@ proc flipflop::bisection {output job} {
     variable trial_fields
     set folder [dict get $job folder]
     set steps [dict get $job steps]
-    set trials [lines $output trial [expr {2 + [llength $trial_fields]}] $job]
+    set trials [char::numbered_lines $output trial [expr {2 + [llength $trial_fields]}] $job]
     lassign [dict get $job bracket] failing passing
     set width [expr {abs($passing - $failing)}]
 
@@ -393,7 +374,7 @@ proc flipflop::bisection {output job} {
 proc flipflop::event_grids {output job} {
     set folder [dict get $job folder]
     set vdd [dict get $job vdd]
-    set points [lines $output point 18 $job]
+    set points [char::numbered_lines $output point 18 $job]
     set expected [expr {[llength $char::slews] * [llength $char::loads]}]
     if {[llength $points] != $expected} {
         error "char: $folder: [llength $points] points, not $expected"
@@ -475,7 +456,7 @@ proc flipflop::quiet_grids {output job} {
     set folder [dict get $job folder]
     set vdd [dict get $job vdd]
     set states [dict get $job states]
-    set rows [lines $output quiet 7 $job]
+    set rows [char::numbered_lines $output quiet 7 $job]
     set expected [expr {[llength $char::slews] * [llength $states]}]
     if {[llength $rows] != $expected} {
         error "char: $folder: [llength $rows] quiet lines, not $expected"

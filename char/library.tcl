@@ -48,6 +48,25 @@ proc library::condition {vector} {
     return [join $terms &]
 }
 
+# Leakage group of one state
+proc library::leakage_group {vector power} {
+    return [list "    leakage_power () \{" \
+                "      when : \"[condition $vector]\";" \
+                "      value : [number $power];" \
+                "    \}"]
+}
+
+# Supply pins of a card
+proc library::pg_pins {card} {
+    set lines {}
+    foreach pin [card::pins $card {power ground}] {
+        set type [expr {[dict get $card pins $pin] eq "power" ? "primary_power" : "primary_ground"}]
+        lappend lines "    pg_pin ($pin) \{" "      pg_type : $type;" \
+            "      voltage_name : $pin;" "    \}"
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Library
 # ----------------------------------------------------------------------------
@@ -159,20 +178,11 @@ proc library::cell {figures} {
     if {[llength $inputs] > 0} {
         foreach vector [card::vectors $inputs] {
             set bits [join [dict values $vector] ""]
-            lappend lines "    leakage_power () \{"
-            lappend lines "      when : \"[condition $vector]\";"
-            lappend lines "      value : [number [dict get $leakage $bits]];"
-            lappend lines "    \}"
+            lappend lines {*}[leakage_group $vector [dict get $leakage $bits]]
         }
     }
 
-    foreach pin [card::pins $card {power ground}] {
-        set type [expr {[dict get $card pins $pin] eq "power" ? "primary_power" : "primary_ground"}]
-        lappend lines "    pg_pin ($pin) \{"
-        lappend lines "      pg_type : $type;"
-        lappend lines "      voltage_name : $pin;"
-        lappend lines "    \}"
-    }
+    lappend lines {*}[pg_pins $card]
     set power [lindex [card::pins $card power] 0]
     set ground [lindex [card::pins $card ground] 0]
 
@@ -317,19 +327,10 @@ proc library::flipflop_cell {figures} {
         foreach name $names bit [split $bits ""] {
             dict set vector $name $bit
         }
-        lappend lines "    leakage_power () \{"
-        lappend lines "      when : \"[condition $vector]\";"
-        lappend lines "      value : [number $power];"
-        lappend lines "    \}"
+        lappend lines {*}[leakage_group $vector $power]
     }
 
-    foreach pin [card::pins $card {power ground}] {
-        set type [expr {[dict get $card pins $pin] eq "power" ? "primary_power" : "primary_ground"}]
-        lappend lines "    pg_pin ($pin) \{"
-        lappend lines "      pg_type : $type;"
-        lappend lines "      voltage_name : $pin;"
-        lappend lines "    \}"
-    }
+    lappend lines {*}[pg_pins $card]
     lassign [card::states $card] state state_n
     lappend lines "    ff ($state, $state_n) \{"
     foreach key {clocked_on next_state clear preset} {
