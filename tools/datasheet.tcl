@@ -354,6 +354,19 @@ proc datasheet::corner_text {sources corner} {
         [dict get $values temp] C)"
 }
 
+# One corner's subsection: heading, source sentence, table and notes
+proc datasheet::corner_block {sources number corner unit header alignments rows notes} {
+    set lines [list "### $number Corner $corner" ""]
+    lappend lines "The figures below are in $unit and come from\
+        [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+    lappend lines ""
+    lappend lines [table $header $alignments $rows] ""
+    if {[llength $notes]} {
+        lappend lines [join $notes " "] ""
+    }
+    return $lines
+}
+
 proc datasheet::file_list {paths} {
     set names {}
     foreach path $paths {
@@ -813,14 +826,8 @@ proc datasheet::section_timing {sources section} {
             rise {cell_rise time rise_transition time}
             fall {cell_fall time fall_transition time}
         } notes]
-        lappend lines "### $section.$number Corner $corner" ""
-        lappend lines "The figures below are in ps and come from\
-            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
-        lappend lines ""
-        lappend lines [table {Cell Arc Edge {Delay (ps)} {Transition (ps)}} {l l l r r} $rows] ""
-        if {[llength $notes]} {
-            lappend lines [join $notes " "] ""
-        }
+        lappend lines {*}[corner_block $sources "$section.$number" $corner ps \
+                              {Cell Arc Edge {Delay (ps)} {Transition (ps)}} {l l l r r} $rows $notes]
         incr number
     }
     return $lines
@@ -917,14 +924,8 @@ proc datasheet::section_constraints {sources section} {
             lappend rows $row
             incr index
         }
-        lappend lines "### $section.$number Corner $corner" ""
-        lappend lines "The figures below are in ps and come from\
-            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
-        lappend lines ""
-        lappend lines [table $header $alignments $rows] ""
-        if {[llength $notes]} {
-            lappend lines [join $notes " "] ""
-        }
+        lappend lines {*}[corner_block $sources "$section.$number" $corner ps \
+                              $header $alignments $rows $notes]
         incr number
     }
     return $lines
@@ -948,14 +949,8 @@ proc datasheet::section_energy {sources section} {
             rise {rise_power energy}
             fall {fall_power energy}
         } notes]
-        lappend lines "### $section.$number Corner $corner" ""
-        lappend lines "The figures below are in fJ and come from\
-            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
-        lappend lines ""
-        lappend lines [table {Cell Arc Edge {Energy (fJ)}} {l l l r} $rows] ""
-        if {[llength $notes]} {
-            lappend lines [join $notes " "] ""
-        }
+        lappend lines {*}[corner_block $sources "$section.$number" $corner fJ \
+                              {Cell Arc Edge {Energy (fJ)}} {l l l r} $rows $notes]
         incr number
     }
     return $lines
@@ -1101,14 +1096,8 @@ proc datasheet::section_leakage {sources section} {
             lappend header [lindex $entry 0]
             lappend alignments r
         }
-        lappend lines "### $section.$number Corner $corner" ""
-        lappend lines "The figures below are in pW and come from\
-            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
-        lappend lines ""
-        lappend lines [table $header $alignments $rows] ""
-        if {[llength $notes]} {
-            lappend lines [join $notes " "] ""
-        }
+        lappend lines {*}[corner_block $sources "$section.$number" $corner pW \
+                              $header $alignments $rows $notes]
         incr number
     }
     return $lines
