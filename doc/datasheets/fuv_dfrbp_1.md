@@ -20,7 +20,11 @@ outputs keep their levels.
 
 RESET_B low clears both latches at once, whatever CLK does: Q goes low and
 Q_N high. The four latch nodes m, m_n, s and s_n keep their schematic names
-in the extracted netlist.
+in the extracted netlist. The energy tables split the energy of a clock edge
+evenly between Q and Q_N, and clock edges that move no output carry none.
+The kit's library books clock energy in its own groups, so its energy rows
+here are not the same measure; the kit_compare figure dfrbp_energy_ratio,
+taken on the same waveforms over whole cycles, is the comparison.
 
 ## 2. Pins
 
