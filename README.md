@@ -61,6 +61,8 @@ is read from $PDK_ROOT (default /opt/pdk).
 | Netgen   | 1.5          | LVS, run by signoff                           |
 | KLayout  | 0.30         | the kit's DRC deck, run by signoff            |
 | ngspice  | 45           | benches and characterisation                  |
+| Icarus Verilog | 13.0   | simulation of the Verilog models in the own tests |
+| Yosys    | 0.69         | reading of the Verilog models in the own tests |
 | tclsh    | 8.6          | build scripts, own checks and tests           |
 | tcllib   | 2.0          | JSON reader for the characteriser             |
 | python3  | 3.11         | tomllib, which reads the limits for the characteriser |
@@ -69,8 +71,8 @@ is read from $PDK_ROOT (default /opt/pdk).
 `signoff` is the project's sign-off. Its last line is the verdict, and
 only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on signoff/pending. .ci/run installs the Debian
-packages that the scripts use, runs `make test` and prints the pending
-list.
+packages that the scripts use (Icarus Verilog too, when the machine lacks
+it), runs `make test` and prints the pending list.
 
 ## 5. Folders
 
