@@ -56,6 +56,19 @@ proc library::leakage_group {vector power} {
                 "    \}"]
 }
 
+# Cell name, area and mean leakage
+proc library::cell_head {figures} {
+    set lines [list "  cell ([dict get $figures name]) \{" \
+                   "    area : [number [dict get $figures area]];"]
+    set leakage [dict get $figures leakage]
+    set total 0.0
+    dict for {bits power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
+    return $lines
+}
+
 # Supply pins of a card
 proc library::pg_pins {card} {
     set lines {}
@@ -165,16 +178,8 @@ proc library::text {corner cells file} {
 proc library::cell {figures} {
     set card [dict get $figures card]
     set inputs [dict get $figures inputs]
-    set lines {}
-    lappend lines "  cell ([dict get $figures name]) \{"
-    lappend lines "    area : [number [dict get $figures area]];"
-
+    set lines [cell_head $figures]
     set leakage [dict get $figures leakage]
-    set total 0.0
-    dict for {bits power} $leakage {
-        set total [expr {$total + $power}]
-    }
-    lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
     if {[llength $inputs] > 0} {
         foreach vector [card::vectors $inputs] {
             set bits [join [dict values $vector] ""]
@@ -310,17 +315,10 @@ proc library::flipflop_cell {figures} {
     set ff [dict get $figures ff]
     set inputs [dict get $figures inputs]
     set outputs [list [dict get $ff output] [dict get $ff output_n]]
-    set lines {}
-    lappend lines "  cell ([dict get $figures name]) \{"
-    lappend lines "    area : [number [dict get $figures area]];"
+    set lines [cell_head $figures]
 
     # Each leakage state names the stored value by the outputs.
     set leakage [dict get $figures leakage]
-    set total 0.0
-    dict for {bits power} $leakage {
-        set total [expr {$total + $power}]
-    }
-    lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
     set names [concat $inputs $outputs]
     dict for {bits power} $leakage {
         set vector [dict create]
