@@ -5,6 +5,7 @@
 namespace eval testing {
     variable passed 0
     variable failed 0
+    variable misses {}
 }
 
 proc testing::one_line {text} {
@@ -30,6 +31,27 @@ proc testing::run_test {child file name body expect} {
         return
     }
     incr passed
+}
+
+# A listed miss is a case that the project fails today, kept with its
+# reason and a pattern of today's wrong result. It is printed and does not
+# fail the run while it fails that way. It fails the run once it passes,
+# so that the list stays true, and when it goes wrong in another way,
+# such as a missing tool.
+proc testing::run_miss {child file name reason body expect failure} {
+    variable misses
+    if {[catch {$child eval $body} result]} {
+        set result "error: $result"
+    }
+    if {$result eq $expect} {
+        record_failure $file "$name: listed as a miss, but it passes now"
+        return
+    }
+    if {![string match $failure $result]} {
+        record_failure $file "$name: listed as a miss, but got \"$result\""
+        return
+    }
+    lappend misses "MISS [file tail $file]: $name: $reason: got \"[one_line $result]\""
 }
 
 # Helpers given to every test file: root, a scratch folder of its own,
@@ -83,6 +105,7 @@ proc testing::run_file {file} {
 
     set child [interp create]
     $child alias test testing::run_test $child $file
+    $child alias miss testing::run_miss $child $file
     $child eval [list set root [pwd]]
     $child eval [list set scratch $scratch]
     $child eval $helpers
@@ -113,5 +136,9 @@ foreach file $files {
     }
     testing::run_file $file
 }
+foreach line $testing::misses {
+    puts $line
+}
+puts "[llength $testing::misses] listed misses"
 puts "$testing::passed passed, $testing::failed failed"
 exit [expr {$testing::failed > 0}]

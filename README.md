@@ -49,6 +49,11 @@ committed LEF, Liberty and Verilog views with the rebuilt ones on every
 run. After a deliberate change, `make update` copies the rebuilt views
 and datasheets over the committed ones.
 
+The own tests end with the line "N passed, N failed". Above it they print
+every listed miss, a case that the project fails today, with its reason
+and its result. A listed miss does not fail the run while it fails as
+listed, and it fails the run once it passes or fails in another way.
+
 ## 4. Tools
 
 The project needs the tools below, as installed on the machine. The kit
