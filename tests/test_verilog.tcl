@@ -195,37 +195,36 @@ test flop_specify {verilog::sequential_specify $flop_card $flop_lib} [list \
     {        (negedge RESET_B => (Q : 1'b0)) = 0.1500;} \
     {        (posedge CLK => (Q_N : D)) = (0.2700, 0.2500);} \
     {        (negedge RESET_B => (Q_N : 1'b1)) = 0.1900;} \
-    {        $setup(posedge D, posedge CLK, 0.0700, notifier);} \
-    {        $setup(negedge D, posedge CLK, 0.0800, notifier);} \
-    {        $hold(posedge CLK, posedge D, -0.0200, notifier);} \
-    {        $hold(posedge CLK, negedge D, 0.0300, notifier);} \
-    {        $recovery(posedge RESET_B, posedge CLK, 0.0600, notifier);} \
-    {        $removal(posedge RESET_B, posedge CLK, 0.0300, notifier);} \
+    {        $setuphold(posedge CLK, posedge D, 0.0700, -0.0200, notifier,,, delayed_CLK, delayed_D);} \
+    {        $setuphold(posedge CLK, negedge D, 0.0800, 0.0300, notifier,,, delayed_CLK, delayed_D);} \
+    {        $recrem(posedge RESET_B, posedge CLK, 0.0600, 0.0300, notifier,,, delayed_RESET_B, delayed_CLK);} \
     {        $width(posedge CLK, 0.0900, 0, notifier);} \
     {        $width(negedge CLK, 0.0700, 0, notifier);} \
     {        $width(negedge RESET_B, 0.1100, 0, notifier);}]
 
 test flop_storage {storage_text $flop_card} [join {
-    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {}
-    {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
-    {    always @(posedge CLK or negedge RESET_B)} {        if (~RESET_B)}
-    {            IQ <= 1'b0;} {        else} {            IQ <= D;} {}
-    {    always @(notifier)} {        if (~RESET_B)} {            IQ <= 1'b0;}
+    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {    wire delayed_CLK, delayed_RESET_B, delayed_D;}
+    {} {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
+    {    always @(posedge delayed_CLK or negedge delayed_RESET_B)} {        if (~delayed_RESET_B)}
+    {            IQ <= 1'b0;} {        else} {            IQ <= delayed_D;} {}
+    {    always @(notifier)} {        if (~delayed_RESET_B)} {            IQ <= 1'b0;}
     {        else} {            IQ <= 1'bx;}
 } |]
 test flop_storage_falling_preset {
     storage_text [flop_card_of {clocked_on "!CLK" next_state "D" preset "SET"}]
 } [join {
-    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {}
-    {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
-    {    always @(negedge CLK or posedge SET)} {        if (SET)}
-    {            IQ <= 1'b1;} {        else} {            IQ <= D;} {}
-    {    always @(notifier)} {        if (SET)} {            IQ <= 1'b1;}
+    {    reg  IQ;} {    wire IQN;} {    reg  notifier;} {    wire delayed_CLK, delayed_SET, delayed_D;}
+    {} {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {}
+    {    always @(negedge delayed_CLK or posedge delayed_SET)} {        if (delayed_SET)}
+    {            IQ <= 1'b1;} {        else} {            IQ <= delayed_D;} {}
+    {    always @(notifier)} {        if (delayed_SET)} {            IQ <= 1'b1;}
     {        else} {            IQ <= 1'bx;}
 } |]
 test flop_storage_plain {
-    lrange [verilog::storage [flop_card_of {clocked_on "CLK" next_state "D & SET"}]] 8 end
-} [list {    always @(posedge CLK)} {        IQ <= (D & SET);} {} \
+    lrange [verilog::storage [flop_card_of {clocked_on "CLK" next_state "D & !SET"}]] 3 end
+} [list {    wire delayed_CLK, delayed_D, delayed_SET;} {} \
+       {    assign IQN = ~IQ;} {    assign Q = IQ;} {    assign Q_N = IQN;} {} \
+       {    always @(posedge delayed_CLK)} {        IQ <= (delayed_D & ~delayed_SET);} {} \
        {    always @(notifier)} {        IQ <= 1'bx;}]
 test flop_storage_both {
     catch {verilog::storage [flop_card_of {clocked_on "CLK" next_state "D" clear "!SET" preset "D"}]} \
@@ -255,11 +254,11 @@ proc two_setup_groups {order} {
                 "*setup*"]
 }
 test flop_setup_slower_first {two_setup_groups "slower first"} [list \
-    {        $setup(posedge D, posedge CLK, 0.0800, notifier);} \
-    {        $setup(negedge D, posedge CLK, 0.0800, notifier);}]
+    {        $setuphold(posedge CLK, posedge D, 0.0800, -0.0200, notifier,,, delayed_CLK, delayed_D);} \
+    {        $setuphold(posedge CLK, negedge D, 0.0800, 0.0300, notifier,,, delayed_CLK, delayed_D);}]
 test flop_setup_slower_second {two_setup_groups "slower second"} [list \
-    {        $setup(posedge D, posedge CLK, 0.0800, notifier);} \
-    {        $setup(negedge D, posedge CLK, 0.0800, notifier);}]
+    {        $setuphold(posedge CLK, posedge D, 0.0800, -0.0200, notifier,,, delayed_CLK, delayed_D);} \
+    {        $setuphold(posedge CLK, negedge D, 0.0800, 0.0300, notifier,,, delayed_CLK, delayed_D);}]
 
 test flop_missing_hold {
     set text [flop_text]
@@ -392,18 +391,22 @@ test flop_simulated {once simulate flop_bench} [list \
     {clock_low 01} {check_low 01} {capture1 10} {check xx} {recaptured 10}]
 test flop_path_delays {once simulate flop_delays -gspecify} {{01 11 11 10 10 00 00 01}}
 
-proc yosys_reads {command} {
-    global flop_model
-    set status [catch {exec yosys -q -p "$command $flop_model; hierarchy -top fuv_dfrbp_1; proc" \
-                           2>@1} output]
+proc yosys_reads {command path top} {
+    set status [catch {exec yosys -q -p "$command $path; hierarchy -top $top; proc" 2>@1} output]
     return [list $status $output]
 }
 
-# read_verilog -specify refuses $width and a notifier in $setup, so the
-# model is read by read_verilog, which skips the specify block, and by
-# read_slang, which checks that block too.
-test flop_yosys_verilog {yosys_reads read_verilog} {0 {}}
-test flop_yosys_slang {yosys_reads read_slang} {0 {}}
+test flop_yosys_slang {yosys_reads read_slang $flop_model fuv_dfrbp_1} {0 {}}
+
+# Yosys's own Verilog reader stops at the empty notifier arguments of
+# $setuphold and $recrem, with or without -specify. It stops on the kit's
+# sg13g2_dfrbp_1 model too, whose timing checks have the same form.
+miss flop_yosys_verilog_specify "Yosys read_verilog -specify refuses \$setuphold with delayed signals" \
+    {yosys_reads "read_verilog -specify" $flop_model fuv_dfrbp_1} {0 {}} \
+    "1 {*fuv_dfrbp_1.v:43: ERROR: syntax error, unexpected ','*"
+miss flop_yosys_verilog "Yosys read_verilog refuses \$setuphold with delayed signals" \
+    {yosys_reads read_verilog $flop_model fuv_dfrbp_1} {0 {}} \
+    "1 {*fuv_dfrbp_1.v:43: ERROR: syntax error, unexpected ','*"
 
 # ----------------------------------------------------------------------------
 # Committed models
@@ -427,3 +430,18 @@ test committed_models {
     }
     set differ
 } {}
+
+# Every committed model compiles in Icarus Verilog with its specify block
+# and is read by read_slang, which also checks that block.
+proc compiles {path} {
+    global scratch
+    set status [catch {exec iverilog -g2012 -gspecify -o [file join $scratch model.vvp] $path \
+                           2>@1} output]
+    set errors [lsearch -all -inline -nocase [split $output \n] *error*]
+    return [list $status $errors]
+}
+foreach path [lsort [glob -directory [file join $root verilog] *.v]] {
+    set name [file rootname [file tail $path]]
+    test committed_${name}_icarus [list compiles $path] {0 {}}
+    test committed_${name}_slang [list yosys_reads read_slang $path $name] {0 {}}
+}

@@ -48,6 +48,15 @@ proc verilog::edge {level} {
     return [expr {$level ? "posedge" : "negedge"}]
 }
 
+proc verilog::delayed {pin} {
+    return delayed_$pin
+}
+
+# Expression with every pin named in it replaced by its delayed copy.
+proc verilog::delayed_expression {liberty} {
+    return [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [expression $liberty] {delayed_&}]
+}
+
 # Level of an output when the flipflop holds the given state. Outputs of
 # a sequential card are functions of its states alone.
 proc verilog::state_level {card output state} {
@@ -64,7 +73,9 @@ proc verilog::state_level {card output state} {
 # Specify lines of a flipflop: the clock and asynchronous paths of each
 # output, then the timing checks. Every value is the largest of its
 # timing groups at the table point, with the input slew on both pins of
-# a check.
+# a check. Hold and removal limits are often negative, which IEEE 1364
+# allows only in $setuphold and $recrem, so the checks come in those
+# pairs and hand the always blocks delayed copies of the pins.
 proc verilog::sequential_specify {card library} {
     variable slew
     variable load
@@ -104,43 +115,69 @@ proc verilog::sequential_specify {card library} {
     }
 
     set clock_edge "[edge $clock_level] $clock"
+    set values [dict create]
     foreach check [liberty::checks [dict get $card flipflop]] {
         set pin [dict get $check pin]
         set groups [liberty::required_timings $cell $pin [dict get $check related] \
                         [dict get $check timing_type]]
         set value [delay [liberty::constraint $groups [dict get $check table] $slew $slew]]
-        set pin_edge "[edge [expr {[dict get $check edge] in {rise high}}]] $pin"
-        switch -- [dict get $check kind] {
-            setup    { set call "\$setup($pin_edge, $clock_edge, $value, notifier)" }
-            hold     { set call "\$hold($clock_edge, $pin_edge, $value, notifier)" }
-            recovery { set call "\$recovery($pin_edge, $clock_edge, $value, notifier)" }
-            removal  { set call "\$removal($pin_edge, $clock_edge, $value, notifier)" }
-            width    { set call "\$width($pin_edge, $value, 0, notifier)" }
+        dict set values [dict get $check kind] $pin [dict get $check edge] $value
+    }
+
+    # Setup and hold pairs
+    foreach pin [dict get $storage data] {
+        foreach edge {rise fall} {
+            lappend lines "        \$setuphold($clock_edge, [edge [expr {$edge eq "rise"}]] $pin,\
+                [dict get $values setup $pin $edge], [dict get $values hold $pin $edge],\
+                notifier,,, [delayed $clock], [delayed $pin]);"
         }
-        lappend lines "        $call;"
+    }
+
+    # Recovery and removal pairs
+    foreach entry [dict get $storage asynchronous] {
+        set pin [dict get $entry pin]
+        set release [expr {[dict get $entry active] ? "fall" : "rise"}]
+        lappend lines "        \$recrem([edge [expr {$release eq "rise"}]] $pin, $clock_edge,\
+            [dict get $values recovery $pin $release], [dict get $values removal $pin $release],\
+            notifier,,, [delayed $pin], [delayed $clock]);"
+    }
+
+    # Pulse widths
+    dict for {pin levels} [dict get $values width] {
+        dict for {level value} $levels {
+            lappend lines "        \$width([edge [expr {$level eq "high"}]] $pin, $value, 0, notifier);"
+        }
     }
     return $lines
 }
 
 # State register, outputs and always blocks of a flipflop. The
-# asynchronous pin wins over the clock and over a timing violation.
+# asynchronous pin wins over the clock and over a timing violation. The
+# blocks read the delayed pins, which the timing checks drive.
 proc verilog::storage {card} {
     set storage [liberty::storage [dict get $card flipflop]]
     set state [dict get $storage state]
     set state_n [dict get $storage state_n]
-    set events [list "[edge [dict get $storage clock_level]] [dict get $storage clock]"]
+    set clock [dict get $storage clock]
+    set pins [list $clock]
+    set events [list "[edge [dict get $storage clock_level]] [delayed $clock]"]
     set forced {}
     foreach entry [dict get $storage asynchronous] {
-        lappend events "[edge [dict get $entry active]] [dict get $entry pin]"
-        set condition [expr {[dict get $entry active] ? "" : "~"}][dict get $entry pin]
+        set pin [dict get $entry pin]
+        lappend pins $pin
+        lappend events "[edge [dict get $entry active]] [delayed $pin]"
+        set condition [expr {[dict get $entry active] ? "" : "~"}][delayed $pin]
         lappend forced "        if ($condition)" \
             "            $state <= 1'b[dict get $entry value];"
     }
+    lappend pins {*}[dict get $storage data]
+    set next_state [delayed_expression [dict get $storage next_state]]
 
     set lines {}
     lappend lines "    reg  $state;"
     lappend lines "    wire $state_n;"
     lappend lines "    reg  notifier;"
+    lappend lines "    wire [join [lmap pin $pins {delayed $pin}] {, }];"
     lappend lines ""
     lappend lines "    assign $state_n = ~$state;"
     dict for {output function} [dict get $card functions] {
@@ -150,9 +187,9 @@ proc verilog::storage {card} {
     lappend lines "    always @([join $events { or }])"
     if {[llength $forced]} {
         lappend lines {*}$forced "        else"
-        lappend lines "            $state <= [expression [dict get $storage next_state]];"
+        lappend lines "            $state <= $next_state;"
     } else {
-        lappend lines "        $state <= [expression [dict get $storage next_state]];"
+        lappend lines "        $state <= $next_state;"
     }
     lappend lines ""
     lappend lines "    always @(notifier)"

@@ -17,19 +17,20 @@ module fuv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
     reg  IQ;
     wire IQN;
     reg  notifier;
+    wire delayed_CLK, delayed_RESET_B, delayed_D;
 
     assign IQN = ~IQ;
     assign Q = IQ;
     assign Q_N = IQN;
 
-    always @(posedge CLK or negedge RESET_B)
-        if (~RESET_B)
+    always @(posedge delayed_CLK or negedge delayed_RESET_B)
+        if (~delayed_RESET_B)
             IQ <= 1'b0;
         else
-            IQ <= D;
+            IQ <= delayed_D;
 
     always @(notifier)
-        if (~RESET_B)
+        if (~delayed_RESET_B)
             IQ <= 1'b0;
         else
             IQ <= 1'bx;
@@ -39,12 +40,9 @@ module fuv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
         (negedge RESET_B => (Q : 1'b0)) = 0.4009;
         (posedge CLK => (Q_N : D)) = (0.2829, 0.2916);
         (negedge RESET_B => (Q_N : 1'b1)) = 0.3926;
-        $setup(posedge D, posedge CLK, 0.1223, notifier);
-        $setup(negedge D, posedge CLK, 0.1083, notifier);
-        $hold(posedge CLK, posedge D, -0.1008, notifier);
-        $hold(posedge CLK, negedge D, -0.0686, notifier);
-        $recovery(posedge RESET_B, posedge CLK, 0.1215, notifier);
-        $removal(posedge RESET_B, posedge CLK, -0.1192, notifier);
+        $setuphold(posedge CLK, posedge D, 0.1223, -0.1008, notifier,,, delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, negedge D, 0.1083, -0.0686, notifier,,, delayed_CLK, delayed_D);
+        $recrem(posedge RESET_B, posedge CLK, 0.1215, -0.1192, notifier,,, delayed_RESET_B, delayed_CLK);
         $width(posedge CLK, 0.1843, 0, notifier);
         $width(negedge CLK, 0.1830, 0, notifier);
         $width(negedge RESET_B, 0.1954, 0, notifier);
