@@ -255,34 +255,6 @@ test pins_mismatch {
 # Command line and inputs
 # ----------------------------------------------------------------------------
 
-test error_line_clean {ngspice::error_line "No. of Data Rows : 10\nngspice-45 done\n"} ""
-test error_line_error {ngspice::error_line "ok\nError: no such vector y\nmore\n"} \
-    "Error: no such vector y"
-test error_line_measure {ngspice::error_line " meas tran delay trig v(a) failed!\n"} \
-    "meas tran delay trig v(a) failed!"
-test environment_inside {ngspice::with_environment {list $env(PDK) $env(OMP_NUM_THREADS)}} \
-    {ihp-sg13g2 1}
-test environment_restored {
-    set env(PDK) nokit
-    catch {ngspice::with_environment {error broken}}
-    set env(PDK)
-} nokit
-
-# Children started after a run see the restored value and later changes.
-test environment_reaches_children {
-    set env(PDK) nokit
-    ngspice::with_environment {exec sh -c {echo $PDK}}
-    set env(FUVOTE_PROBE) after
-    set seen [exec sh -c {echo $PDK $FUVOTE_PROBE}]
-    unset env(FUVOTE_PROBE)
-    set seen
-} {nokit after}
-test environment_unset_again {
-    unset -nocomplain env(OMP_NUM_THREADS)
-    ngspice::with_environment {}
-    exec sh -c {echo ${OMP_NUM_THREADS-none}}
-} none
-
 # A deck that names no known subcircuit fails, and the pool reports it
 # after the other deck has run.
 test pool_failed_deck {

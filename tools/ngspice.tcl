@@ -53,12 +53,29 @@ proc ngspice::with_environment {body} {
     }
 }
 
-# First line of a run's output that reports an error or a failed measure,
-# or "" when there is none.
+# First line of a run's output that reports an error, a failed measure or
+# a failed step, or "" when there is none. A singular matrix or a failed
+# gmin stepping fails the run even when source stepping or the transient
+# op then finds an operating point: after a singular matrix that point is
+# not unique, and the project's decks go no further than a gmin stepping
+# that completes. The echoed title is skipped, since it is the deck's own
+# free text.
 proc ngspice::error_line {output} {
+    set patterns {
+        {^\s*(error|fatal)}
+        {failed!\s*$}
+        {timestep too small}
+        {singular matrix}
+        {gmin stepping failed}
+    }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {failed!\s*$} $line]} {
-            return [string trim $line]
+        if {[string match "Circuit: *" $line]} {
+            continue
+        }
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                return [string trim $line]
+            }
         }
     }
     return ""
@@ -76,10 +93,13 @@ proc ngspice::run {folder deck} {
     set handle [open $log w]
     puts $handle $output
     close $handle
+    set line [error_line $output]
+    if {$status && $line ne ""} {
+        error "ngspice: $deck failed: $line (see $log)"
+    }
     if {$status} {
         error "ngspice: $deck failed, see $log"
     }
-    set line [error_line $output]
     if {$line ne ""} {
         error "ngspice: $deck: $line (see $log)"
     }
