@@ -53,7 +53,8 @@ extract: $(EXTRACTED) $(PEER_SPICE)
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG) $(CELLS)
 
-# Kit peers of the kit_compare bench, extracted the same way.
+# Kit peers for the kit_compare tests, extracted the same way. The benches
+# themselves take every netlist from signoff.
 $(PEER_SPICE) &:
 	signoff extract $(CONFIG) $(PEERS)
 

@@ -55,8 +55,6 @@ namespace eval kit_compare {
     variable pattern     {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     variable kit_liberty {ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib}
-    variable extracted   [file join $::root build extracted]
-    variable own_cell    fuv_inv_2
 
     # Designs are instance lines on their own nets. VDD and the inputs get
     # sources of their own in every copy, and VSS is ground. Ratios are
@@ -945,39 +943,70 @@ proc kit_compare::flipflop_measure {folder label comparison header netlists vdd 
 # Main
 # ----------------------------------------------------------------------------
 
-# Netlist of each cell: the bench's own cell from signoff, every other
-# from the extracted folder. Every missing file is named at once.
-proc kit_compare::netlists {cells folder own} {
-    set paths [dict create]
-    set missing {}
-    foreach cell $cells {
-        if {[dict exists $own $cell]} {
-            set path [dict get $own $cell]
-        } else {
-            set path [file join $folder $cell.spice]
-        }
-        if {![file isfile $path] || ![file readable $path]} {
-            lappend missing "$cell ($path)"
-        }
-        dict set paths $cell $path
+# Subcircuits that a netlist defines, in lower case as ngspice reads them.
+proc kit_compare::subcircuits {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "kit_compare: no readable netlist $path"
     }
-    if {[llength $missing]} {
-        error "kit_compare: no extracted netlist for [join $missing {, }]; run signoff extract"
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
     }
-    return $paths
+    return $names
 }
 
-proc kit_compare::main {} {
-    global env
+# Every cell of the comparisons must come from the netlist that signoff
+# hands the bench, so that no stale extraction is compared. Every missing
+# cell is named at once.
+proc kit_compare::check_netlist {cells path} {
+    set defined [subcircuits $path]
+    set missing {}
+    foreach cell $cells {
+        if {[string tolower $cell] ni $defined} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        error "kit_compare: $path holds no subcircuit [join $missing {, }];\
+            list every compared cell in the bench's cell"
+    }
+}
+
+# Comparisons named on the command line, in the order given.
+proc kit_compare::selected {labels} {
     variable comparisons
     variable flipflops
-    variable extracted
-    variable own_cell
+    set known [join [concat [dict keys $comparisons] [dict keys $flipflops]] {, }]
+    if {[llength $labels] == 0} {
+        error "kit_compare: name the comparisons to run ($known)"
+    }
+    set combinational [dict create]
+    set sequential [dict create]
+    foreach label $labels {
+        if {[dict exists $comparisons $label]} {
+            dict set combinational $label [dict get $comparisons $label]
+        } elseif {[dict exists $flipflops $label]} {
+            dict set sequential $label [dict get $flipflops $label]
+        } else {
+            error "kit_compare: no comparison $label ($known)"
+        }
+    }
+    return [list $combinational $sequential]
+}
+
+proc kit_compare::main {labels} {
+    global env
     variable kit_liberty
     variable slew
     variable load
     variable pattern
 
+    lassign [selected $labels] combinational sequential
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "kit_compare: $name is not set; run this bench from signoff"
@@ -992,42 +1021,35 @@ proc kit_compare::main {} {
     }
 
     set cells {}
-    foreach {label comparison} [concat $comparisons $flipflops] {
+    foreach comparison [concat [dict values $combinational] [dict values $sequential]] {
         lappend cells {*}[cells $comparison]
     }
-    set paths [netlists [lsort -unique $cells] $extracted \
-                   [dict create $own_cell $env(SIGNOFF_NETLIST)]]
+    set cells [lsort -unique $cells]
+    set netlist $env(SIGNOFF_NETLIST)
+    check_netlist $cells $netlist
     set library [liberty::read [file join [ngspice::pdk_root] {*}$kit_liberty] \
-                     [lsearch -all -inline -glob [lsort -unique $cells] sg13g2_*]]
+                     [lsearch -all -inline -glob $cells sg13g2_*]]
     set thresholds [thresholds $library]
-    set timing [timing $slew $load $thresholds]
 
     set lines {}
-    foreach {label comparison} $comparisons {
-        set files {}
-        foreach cell [cells $comparison] {
-            lappend files [dict get $paths $cell]
-        }
+    set timing [timing $slew $load $thresholds]
+    dict for {label comparison} $combinational {
         set results [measure $env(SIGNOFF_DIR) "${label}_$env(SIGNOFF_CORNER)" $comparison \
-                         $env(SIGNOFF_HEADER) $files $vdd $load $timing]
+                         $env(SIGNOFF_HEADER) [list $netlist] $vdd $load $timing]
         lappend lines {*}[report $comparison $results]
     }
 
     set clocking [clocking $slew $load $thresholds]
-    foreach {label comparison} $flipflops {
-        set files {}
-        foreach cell [cells $comparison] {
-            lappend files [dict get $paths $cell]
-        }
+    dict for {label comparison} $sequential {
         set results [flipflop_measure $env(SIGNOFF_DIR) "${label}_$env(SIGNOFF_CORNER)" \
-                         $comparison $env(SIGNOFF_HEADER) $files $vdd $load $clocking]
+                         $comparison $env(SIGNOFF_HEADER) [list $netlist] $vdd $load $clocking]
         lappend lines {*}[flipflop_report $comparison $results]
     }
     puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {kit_compare::main} message]} {
+    if {[catch {kit_compare::main $argv} message]} {
         puts stderr $message
         exit 1
     }

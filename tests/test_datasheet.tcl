@@ -441,12 +441,25 @@ test map_from_missing_pin {
 # Composites
 # ----------------------------------------------------------------------------
 
+# The configuration with two more benches. The first lacks fuv_tap of the
+# pair and must not be named.
+set pair_config [write_file pair.toml "[read_file [file join $root signoff fuvote.toml]]
+\[\[bench\]\]
+name    = \"half_compare\"
+command = \"true\"
+cell    = \[\"fuv_inv_2\"\]
+
+\[\[bench\]\]
+name    = \"pair_compare\"
+command = \"true\"
+cell    = \[\"fuv_tap\", \"fuv_inv_2\"\]
+"]
 set pair_card [write_file pair.card.tcl "[card_text]\ncomposite kit_pair fuv_tap fuv_inv_2\n"]
-set pair [page card $pair_card kit_tt [file join $cases liberty_small_tt.lib] \
+set pair [page card $pair_card config $pair_config kit_tt [file join $cases liberty_small_tt.lib] \
               kit_ss [file join $cases liberty_small_ss.lib]]
 
 test composite_named {lindex [paragraphs $pair] 0} \
-    {Inverter, drive 2. It is 5 sites wide on the FuvSite row. The kit_compare bench of the sign-off run compares it with kit_pair, the kit cells fuv_tap and fuv_inv_2 wired to the same function, and prints the delay, energy and leakage ratios.}
+    {Inverter, drive 2. It is 5 sites wide on the FuvSite row. The pair_compare bench of the sign-off run compares it with kit_pair, the kit cells fuv_tap and fuv_inv_2 wired to the same function, and prints the delay, energy and leakage ratios.}
 
 # 6.048 + 15.120 = 21.168 um2
 test composite_areas {
@@ -463,11 +476,9 @@ test composite_not_in_kit {
         kit_tt [file join $cases liberty_small_tt.lib] kit_ss [file join $cases liberty_small_ss.lib]
 } {liberty: ROOT/tests/cases/liberty_small_tt.lib: no cell sg13g2_nand9_1}
 test composite_without_bench {
-    set text [read_file [file join $root signoff fuvote.toml]]
-    regsub {\[\[bench\]\]\nname *= "kit_compare"\n[^\[]*} $text {} text
-    failure card $pair_card config [write_file no_compare.toml $text] \
-        kit_tt [file join $cases liberty_small_tt.lib] kit_ss [file join $cases liberty_small_ss.lib]
-} {the card compares fuv_inv_2 with composites, but fuvote.limits.toml and no_compare.toml name no bench kit_compare}
+    failure card $pair_card kit_tt [file join $cases liberty_small_tt.lib] \
+        kit_ss [file join $cases liberty_small_ss.lib]
+} {the card compares fuv_inv_2 with kit_pair, but fuvote.limits.toml and fuvote.toml name no bench that holds fuv_inv_2, fuv_tap and fuv_inv_2}
 
 # ----------------------------------------------------------------------------
 # Majority voter and filter
@@ -487,7 +498,7 @@ set majority [library_page fuv_maj3_1]
 set filter [library_page fuv_tfilt_1]
 
 test majority_named {lindex [paragraphs $majority] 0} \
-    {Majority of three, drive 1. It is 10 sites wide on the FuvSite row. The kit_compare bench of the sign-off run compares it with kit_maj3, the kit cells sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired to the same function, and prints the delay, energy and leakage ratios.}
+    {Majority of three, drive 1. It is 10 sites wide on the FuvSite row. The kit_compare_maj3 bench of the sign-off run compares it with kit_maj3, the kit cells sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired to the same function, and prints the delay, energy and leakage ratios.}
 
 # 9.072 + 9.072 + 12.7008 = 30.8448 um2
 test majority_areas {
@@ -499,6 +510,19 @@ test majority_no_peer_notes {lsearch -all -inline -glob [paragraphs $majority] "
     [list [lindex [paragraphs $majority] 0] \
          {The areas of the kit cells of kit_maj3 and their total come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).}]
 test majority_tables_introduced {bare_tables $majority} {}
+
+# Rows that name fuv_maj3_1 appear on its page alone, and rows of a
+# shared bench that name no cell on the page of every cell it holds.
+proc limit_rows {page} {
+    lmap line [split [section $page "## 7. Limits"] \n] {
+        if {![regexp {^\| (\S+)} $line -> label] || $label in {Name ------}} continue
+        set label
+    }
+}
+test majority_limits {limit_rows $majority} {maj3_delay_vs_kit maj3_energy_vs_kit maj3_leakage_vs_kit}
+test majority_limit_row {row [section $majority "## 7. Limits"] maj3_delay_vs_kit} \
+    {kit_compare_maj3.maj3_delay_ratio - 1.0 - {fuv_maj3_1 over kit_maj3, same ramp and load}}
+test inverter_limits {limit_rows $inverter} {inv_2_delay_vs_kit dfrbp_clk_q_vs_kit goal}
 
 test filter_named {lindex [paragraphs $filter] 0} \
     {Guard-gate transient filter, drive 1. It is 13 sites wide on the FuvSite row. It is compared below with sg13g2_dlygate4sd3_1 from the kit. Pin Y is compared with pin X of sg13g2_dlygate4sd3_1.}

@@ -256,17 +256,30 @@ test deck_inverter_first_edge {
     lindex $lines [lsearch -regexp $lines {^meas tran \S+_d3c1 }]
 } "meas tran fall_d3c1 trig v(a_d3c1) val=0.54 rise=1 targ v(y_d3c1) val=0.54 fall=1"
 
-test netlists_own_and_extracted {
-    set own [write_file own.spice "* fuv_inv_2\n"]
-    write_file sg13g2_inv_1.spice "* sg13g2_inv_1\n"
-    string map [list $scratch SCRATCH] [kit_compare::netlists {fuv_inv_2 sg13g2_inv_1} \
-                                            $scratch [dict create fuv_inv_2 $own]]
-} {fuv_inv_2 SCRATCH/own.spice sg13g2_inv_1 SCRATCH/sg13g2_inv_1.spice}
-test netlists_missing {
-    write_file sg13g2_inv_1.spice "* sg13g2_inv_1\n"
-    message {kit_compare::netlists {sg13g2_inv_1 fuv_maj3_1 sg13g2_or2_1} $scratch {}}
-} "kit_compare: no extracted netlist for fuv_maj3_1 (SCRATCH/fuv_maj3_1.spice),\
-   sg13g2_or2_1 (SCRATCH/sg13g2_or2_1.spice); run signoff extract"
+test subcircuits_named {
+    kit_compare::subcircuits [write_file two.spice \
+        "* two cells\n.subckt fuv_inv_2 Y A VDD VSS\n.ends\n  .SUBCKT Sg13g2_Inv_1 Y A VDD VSS\n.ends\n"]
+} {fuv_inv_2 sg13g2_inv_1}
+test subcircuits_missing_file {message {kit_compare::subcircuits [file join $scratch none.spice]}} \
+    "kit_compare: no readable netlist SCRATCH/none.spice"
+test check_netlist_complete {
+    kit_compare::check_netlist {fuv_inv_2 sg13g2_inv_1} [write_file both.spice \
+        ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n.subckt fuv_inv_2 Y A VDD VSS\n.ends\n"]
+} {}
+test check_netlist_missing {
+    set path [write_file one.spice ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n* fuv_maj3_1\n"]
+    message {kit_compare::check_netlist {sg13g2_inv_1 fuv_maj3_1 sg13g2_or2_1} $path}
+} "kit_compare: SCRATCH/one.spice holds no subcircuit fuv_maj3_1, sg13g2_or2_1;\
+   list every compared cell in the bench's cell"
+
+test selected_both_kinds {
+    lassign [kit_compare::selected {dfrbp maj3}] combinational sequential
+    list [dict keys $combinational] [dict keys $sequential]
+} {maj3 dfrbp}
+test selected_none {message {kit_compare::selected {}}} \
+    "kit_compare: name the comparisons to run (inv, maj3, dfrbp)"
+test selected_unknown {message {kit_compare::selected {inv nand2}}} \
+    "kit_compare: no comparison nand2 (inv, maj3, dfrbp)"
 
 # ----------------------------------------------------------------------------
 # Results from printed figures
@@ -639,45 +652,48 @@ test measure_unknown_models {
 # Bench as a script
 # ----------------------------------------------------------------------------
 
-# A copy of the project for the bench to run in, with the schematic
-# stand-in as the extracted fuv_dfrbp_1, so that these tests do not wait
-# on its layout and the plain deck below runs the same netlist. The bench
-# is copied, because it finds the project from its own path, and tools,
-# char and the other extracted netlists are linked. Without the stand-in
-# fuv_dfrbp_1 has no netlist.
-proc project {name with_standin} {
-    global root scratch extracted standin
-    set top [file join $scratch $name]
-    if {[file exists $top]} {
-        return [file join $top benches kit_compare.tcl]
-    }
-    file mkdir [file join $top benches] [file join $top build extracted]
-    file copy [file join $root benches kit_compare.tcl] [file join $top benches]
-    foreach folder {tools char} {
-        file link -symbolic [file join $top $folder] [file join $root $folder]
-    }
-    foreach path [glob -directory $extracted *.spice] {
-        if {[file tail $path] ne "fuv_dfrbp_1.spice"} {
-            file link -symbolic [file join $top build extracted [file tail $path]] $path
+# One netlist of the cells named, as signoff hands the bench: the kit
+# cells and fuvote cells from build/extracted, fuv_dfrbp_1 from the
+# schematic stand-in, so that these tests do not wait on its layout and
+# the plain deck below runs the same netlist.
+proc combined {name cells} {
+    global extracted standin
+    set paths {}
+    foreach cell $cells {
+        if {$cell eq "fuv_dfrbp_1"} {
+            lappend paths $standin
+        } else {
+            lappend paths [file join $extracted $cell.spice]
         }
     }
-    if {$with_standin} {
-        file link -symbolic [file join $top build extracted fuv_dfrbp_1.spice] [need $standin]
-    }
-    return [file join $top benches kit_compare.tcl]
+    return [concatenated $name $paths]
 }
 
+proc concatenated {name paths} {
+    set text ""
+    foreach path $paths {
+        set handle [open [need $path]]
+        append text [read $handle] \n
+        close $handle
+    }
+    return [write_file $name $text]
+}
+
+set inverter_cells {fuv_inv_2 sg13g2_inv_1 sg13g2_inv_2}
+set every_cell {fuv_inv_2 sg13g2_inv_1 sg13g2_inv_2 fuv_maj3_1 sg13g2_and2_1 sg13g2_or2_1
+                sg13g2_a21o_1 fuv_dfrbp_1 sg13g2_dfrbp_1}
+
 # Run the bench as signoff does, with the settings given over those of a
-# tt run. A setting of "" leaves the variable out. The settings go through
-# env(1), because ngspice::with_environment leaves this interpreter's env
-# array cut off from the process environment.
-proc run_bench {folder settings {copy project}} {
-    global header extracted scratch
-    set bench [project $copy [expr {$copy eq "project"}]]
+# tt run of the inverter comparison. A setting of "" leaves the variable
+# out. The settings go through env(1), because ngspice::with_environment
+# leaves this interpreter's env array cut off from the process
+# environment.
+proc run_bench {folder settings {labels inv}} {
+    global root header scratch inverter_cells
     set path [file join $scratch $folder]
     file mkdir $path
     set values [dict create SIGNOFF_DIR $path SIGNOFF_HEADER $header \
-                    SIGNOFF_NETLIST [file join $extracted fuv_inv_2.spice] \
+                    SIGNOFF_NETLIST [once combined inverters.spice $inverter_cells] \
                     SIGNOFF_CORNER tt SIGNOFF_VDD 1.20 SIGNOFF_TEMP 25]
     set unset {}
     set assigned {}
@@ -688,7 +704,8 @@ proc run_bench {folder settings {copy project}} {
             lappend assigned $name=$value
         }
     }
-    set status [catch {exec env {*}$unset {*}$assigned tclsh $bench} output]
+    set status [catch {exec env {*}$unset {*}$assigned tclsh \
+                           [file join $root benches kit_compare.tcl] {*}$labels} output]
     return [list $status [string map [list $scratch SCRATCH] $output]]
 }
 
@@ -708,19 +725,26 @@ test script_nan_supply {
     lassign [run_bench nan_supply {SIGNOFF_VDD nan}] status output
     list $status [string match "kit_compare: SIGNOFF_VDD is 'nan', not a supply*" $output]
 } {1 1}
+test script_no_comparison {
+    lassign [run_bench no_comparison {} {}] status output
+    list $status [string match "kit_compare: name the comparisons to run*" $output]
+} {1 1}
 test script_missing_netlist {
     lassign [run_bench missing_netlist [list SIGNOFF_NETLIST [file join $scratch none.spice]]] \
         status output
-    list $status [string match "kit_compare: no extracted netlist for fuv_inv_2\
-        (SCRATCH/none.spice)*" $output]
+    list $status [string match "kit_compare: no readable netlist SCRATCH/none.spice*" $output]
 } {1 1}
 test script_missing_flipflop {
-    lassign [run_bench missing_flipflop {} no_standin] status output
-    list $status [string match "kit_compare: no extracted netlist for fuv_dfrbp_1\
-        (SCRATCH/no_standin/build/extracted/fuv_dfrbp_1.spice)*" $output]
+    lassign [run_bench missing_flipflop [list SIGNOFF_NETLIST [once combined inverters.spice \
+                                                                  $inverter_cells]] dfrbp] \
+        status output
+    list $status [string match "kit_compare: SCRATCH/inverters.spice holds no subcircuit\
+        fuv_dfrbp_1, sg13g2_dfrbp_1;*" $output]
 } {1 1}
 test script_unknown_models {
-    lassign [run_bench unknown_models [list SIGNOFF_NETLIST $nokit_netlist]] status output
+    set path [concatenated unknown_models.spice [list $nokit_netlist \
+        [file join $extracted sg13g2_inv_1.spice] [file join $extracted sg13g2_inv_2.spice]]]
+    lassign [run_bench unknown_models [list SIGNOFF_NETLIST $path]] status output
     list $status [string match "ngspice: kit_compare_inv_tt.sp*" $output]
 } {1 1}
 test script_wrong_kit {
@@ -733,10 +757,12 @@ test script_wrong_supply {
         the corner's is 1.08 V*" $output]
 } {1 1}
 
+# Every comparison in one run, as the two benches of the configuration
+# split them.
 proc bench_figures {} {
-    need [file join $::extracted fuv_maj3_1.spice]
-    need [file join $::extracted sg13g2_dfrbp_1.spice]
-    lassign [run_bench tt {}] status output
+    global every_cell
+    lassign [run_bench tt [list SIGNOFF_NETLIST [combined every.spice $every_cell]] \
+                 {inv maj3 dfrbp}] status output
     if {$status} {
         error "bench failed: $output"
     }

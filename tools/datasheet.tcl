@@ -16,9 +16,6 @@ namespace eval datasheet {
     variable kit_folder [file join ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     variable kit_process {tt typ ss slow ff fast}
 
-    # Bench of the sign-off run that simulates the composites of a card
-    variable compare_bench kit_compare
-
     variable usage "usage: tclsh tools/datasheet.tcl -card CARD -lef LEF\
         -lib CORNER=PATH ... \[-kit CORNER=PATH ...\] -limits LIMITS\
         -config CONFIG -out OUTPUT"
@@ -190,7 +187,6 @@ proc datasheet::library {path cells corner} {
 }
 
 proc datasheet::gather {options} {
-    variable compare_bench
     set sources [dict create options $options]
 
     set card [card::read [dict get $options card]]
@@ -248,11 +244,15 @@ proc datasheet::gather {options} {
         }
     }
 
-    if {[dict size [dict get $card composites]]
-        && ![dict exists [benches $limits $config] $compare_bench]} {
-        error "the card compares $name with composites, but\
-            [file_list [list [dict get $options limits] [dict get $options config]]]\
-            name no bench $compare_bench"
+    set benches [benches $limits $config]
+    set files [list [dict get $options limits] [dict get $options config]]
+    dict for {composite cells} [dict get $card composites] {
+        set bench [holding $benches [list $name {*}$cells]]
+        if {$bench eq ""} {
+            error "the card compares $name with $composite, but [file_list $files]\
+                name no bench that holds [series [list $name {*}$cells]]"
+        }
+        dict set sources compare_bench $composite $bench
     }
 
     set macro [macro [dict get $options lef] $name]
@@ -275,8 +275,8 @@ proc datasheet::check_peer_pins {card kit} {
     }
 }
 
-# Cell of each named bench of the limits and configuration, empty where
-# the bench names none.
+# Cells of each named bench of the limits and configuration, a list that
+# is empty where the bench names none.
 proc datasheet::benches {limits config} {
     set benches {}
     foreach document [list $limits $config] {
@@ -284,12 +284,29 @@ proc datasheet::benches {limits config} {
             foreach bench [dict get $document bench] {
                 if {[dict exists $bench name]} {
                     dict set benches [dict get $bench name] \
-                        [expr {[dict exists $bench cell] ? [dict get $bench cell] : ""}]
+                        [expr {[dict exists $bench cell] ? [dict get $bench cell] : {}}]
                 }
             }
         }
     }
     return $benches
+}
+
+# First bench that holds every one of cells, or "".
+proc datasheet::holding {benches cells} {
+    dict for {bench held} $benches {
+        set complete 1
+        foreach cell $cells {
+            if {$cell ni $held} {
+                set complete 0
+                break
+            }
+        }
+        if {$complete} {
+            return $bench
+        }
+    }
+    return ""
 }
 
 # ----------------------------------------------------------------------------
@@ -1195,7 +1212,13 @@ proc datasheet::section_limits {sources section} {
                     }
                     set label goal
                 } else {
-                    if {![dict exists $benches $bench] || [dict get $benches $bench] ne $name} {
+                    # A row that names its cell bears on that cell alone.
+                    if {[dict exists $entry cell]} {
+                        if {[dict get $entry cell] ne $name} {
+                            continue
+                        }
+                    } elseif {![dict exists $benches $bench]
+                              || $name ni [dict get $benches $bench]} {
                         continue
                     }
                     set label [expr {[dict exists $entry name] ? [dict get $entry name] : "-"}]
@@ -1232,7 +1255,6 @@ proc datasheet::section_limits {sources section} {
 # ----------------------------------------------------------------------------
 
 proc datasheet::page {sources} {
-    variable compare_bench
     set card [dict get $sources card]
     set name [dict get $card name]
     check_functions $sources
@@ -1254,7 +1276,8 @@ proc datasheet::page {sources} {
         }
     }
     dict for {composite cells} [dict get $card composites] {
-        append text " The $compare_bench bench of the sign-off run compares it with\
+        append text " The [dict get $sources compare_bench $composite] bench of the\
+            sign-off run compares it with\
             $composite, the kit cells [series $cells] wired to the same function,\
             and prints the delay, energy and leakage ratios."
     }

@@ -116,7 +116,7 @@ the datasheets are built from the rebuilt Liberty files.
 
 ## 7. Bench figures
 
-Two signoff benches measure what Liberty cannot hold. Both drive the cell
+Three signoff benches measure what Liberty cannot hold. All drive the cell
 with straight ramps of 96.6 ps between 20 % and 80 % of the supply into
 23.4 fF, the point of the datasheets, at each corner of the specification.
 The definitions are given below.
@@ -126,9 +126,9 @@ The definitions are given below.
 | tfilt_width.high_ps, low_ps    | tfilt_width | middle of the final bracket of ten halvings between 50 ps (removed) and 2000 ps (passed), pulse width taken at 50 % of the supply; a pulse passes when Y crosses 50 % |
 | tfilt_width.*_under_removed    | tfilt_width | 1 when a pulse of 0.9 times the width leaves Y within 10 % of its resting rail |
 | tfilt_width.*_over_passed      | tfilt_width | 1 when a pulse of 1.1 times the width brings Y within 10 % of the other rail |
-| kit_compare.*_delay_ratio      | kit_compare | mean of the slowest rise and slowest fall delay, over every input and side state that switches the output, fuvote over kit |
-| kit_compare.*_energy_ratio     | kit_compare | energy from VDD over one output rise and fall, less leakage and the load's C V^2, mean over the same cases |
-| kit_compare.*_leakage_ratio    | kit_compare | power at a DC operating point, mean over every input state |
+| kit_compare.inv_*_delay_ratio, kit_compare_maj3.maj3_delay_ratio | kit_compare, kit_compare_maj3 | mean of the slowest rise and slowest fall delay, over every input and side state that switches the output, fuvote over kit |
+| kit_compare.inv_*_energy_ratio, kit_compare_maj3.maj3_energy_ratio | kit_compare, kit_compare_maj3 | energy from VDD over one output rise and fall, less leakage and the load's C V^2, mean over the same cases |
+| kit_compare.inv_*_leakage_ratio, kit_compare_maj3.maj3_leakage_ratio | kit_compare, kit_compare_maj3 | power at a DC operating point, mean over every input state |
 | kit_compare.*_clk_q_rise_ps, *_clk_q_fall_ps | kit_compare | CLK rising through 50 % of the supply to Q crossing 50 %, when a 1 is captured (rise) and when a 0 is captured (fall) |
 | kit_compare.dfrbp_clk_q_ratio  | kit_compare | the greater of the rise and fall ratios of clock to Q, fuvote over kit |
 | kit_compare.dfrbp_energy_ratio | kit_compare | energy from VDD per clock cycle with D moved every cycle, taken over two cycles that start and end in the same state, less the C V^2 of one load, with leakage left in |
@@ -145,9 +145,12 @@ Q_N is not within 1 % of the expected rail after the reset pulse, after
 each capture or at the end of a hold, or when the power of a hold changes
 by more than 0.5 % between its last two 1 us windows.
 
-The kit side of kit_compare is sg13g2_inv_1 and sg13g2_inv_2 for
+The kit side of the comparison is sg13g2_inv_1 and sg13g2_inv_2 for
 fuv_inv_2, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired as
-Y = C (A + B) + AB for fuv_maj3_1, and sg13g2_dfrbp_1 for fuv_dfrbp_1.
-Every netlist is written by `signoff extract`. fuv_inv_2 is the bench's
-own netlist, and the others, fuv_dfrbp_1 among them, are read from
-build/extracted, which `make` writes before the run.
+Y = C (A + B) + AB (kit_maj3) for fuv_maj3_1, and sg13g2_dfrbp_1 for
+fuv_dfrbp_1. The script benches/kit_compare.tcl runs the comparisons named
+on its command line. The bench kit_compare runs the inverter and
+flip-flop comparisons and kit_compare_maj3 the majority one. Each bench
+lists its fuvote and kit cells, so signoff hands it one netlist of all of
+them from its own extraction, and the script stops when a compared cell
+is missing from that netlist.

@@ -256,9 +256,11 @@ The kit peers' areas come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt
 The specification rows that bear on fuv_dfrbp_1 are listed below, from
 fuvote.limits.toml and fuvote.toml.
 
-| Name | Figure               | Min |   Max | Unit | About |
-|------|----------------------|----:|------:|------|-------|
-| goal | fuv_dfrbp_1.area_um2 |   - | 157.8 | -    | -     |
+| Name                         | Figure                        | Min |   Max | Unit | About                                               |
+|------------------------------|-------------------------------|----:|------:|------|-----------------------------------------------------|
+| inv_2_delay_vs_kit (stretch) | kit_compare.inv_2_delay_ratio |   - |   1.2 | -    | fuv_inv_2 over sg13g2_inv_2, same ramp and load     |
+| dfrbp_clk_q_vs_kit (stretch) | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -    | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load |
+| goal                         | fuv_dfrbp_1.area_um2          |   - | 157.8 | -    | -                                                   |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.

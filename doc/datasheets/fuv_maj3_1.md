@@ -1,8 +1,8 @@
 # fuv_maj3_1
 
 Majority of three, drive 1. It is 10 sites wide on the FuvSite row. The
-kit_compare bench of the sign-off run compares it with kit_maj3, the kit
-cells sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired to the same
+kit_compare_maj3 bench of the sign-off run compares it with kit_maj3, the
+kit cells sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired to the same
 function, and prints the delay, energy and leakage ratios.
 
 ## 1. Function
@@ -172,7 +172,14 @@ sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).
 
 ## 7. Limits
 
-fuvote.limits.toml and fuvote.toml set no limit on fuv_maj3_1.
+The specification rows that bear on fuv_maj3_1 are listed below, from
+fuvote.limits.toml and fuvote.toml.
+
+| Name                          | Figure                              | Min | Max | Unit | About                                              |
+|-------------------------------|-------------------------------------|----:|----:|------|----------------------------------------------------|
+| maj3_delay_vs_kit             | kit_compare_maj3.maj3_delay_ratio   |   - | 1.0 | -    | fuv_maj3_1 over kit_maj3, same ramp and load       |
+| maj3_energy_vs_kit            | kit_compare_maj3.maj3_energy_ratio  |   - | 1.0 | -    | fuv_maj3_1 over kit_maj3, one output rise and fall |
+| maj3_leakage_vs_kit (stretch) | kit_compare_maj3.maj3_leakage_ratio |   - | 1.0 | -    | fuv_maj3_1 over kit_maj3, mean over input states   |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.
