@@ -977,7 +977,7 @@ proc kit_compare::check_netlist {cells path} {
     }
 }
 
-# Comparisons named on the command line, in the order given.
+# Comparisons named on the command line, combinational and flip-flop apart.
 proc kit_compare::selected {labels} {
     variable comparisons
     variable flipflops
