@@ -54,7 +54,7 @@ proc verilog::delayed {pin} {
 
 # Expression with every pin named in it replaced by its delayed copy.
 proc verilog::delayed_expression {liberty} {
-    return [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [expression $liberty] {delayed_&}]
+    return [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [expression $liberty] [delayed &]]
 }
 
 # Level of an output when the flipflop holds the given state. Outputs of
