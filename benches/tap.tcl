@@ -1,5 +1,5 @@
 # ============================================================================
-# tap.tcl    fuv_tap rail current and tie resistance bench
+# tap.tcl    tap and filler rail current and tie resistance bench
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,16 +25,16 @@ proc tap::tie_ohm {area_nm2 perimeter_nm} {
     return [expr {1.0 / ($area / $area_term + $perimeter / $perimeter_term)}]
 }
 
-proc tap::deck {header netlist ntap_ohm ptap_ohm} {
+proc tap::deck {cell header netlist ntap_ohm ptap_ohm} {
     variable test_current
     return [join [list \
-        "* fuv_tap rail current and tie resistance" \
+        "* $cell rail current and tie resistance" \
         ".include $header" \
         ".include $netlist" \
         "" \
         "Vdd   VDD  0 {vdd}" \
         "Vss   VSS  0 0" \
-        "X1    VDD  VSS fuv_tap" \
+        "X1    VDD  VSS $cell" \
         "Xntap well VDD ntap1 R=$ntap_ohm" \
         "Xptap body VSS ptap1 R=$ptap_ohm" \
         "Iwell 0 well 0" \
@@ -56,14 +56,18 @@ proc tap::deck {header netlist ntap_ohm ptap_ohm} {
         ".end" ""] \n]
 }
 
-proc tap::main {} {
+proc tap::main {arguments} {
     global env root
+    if {[llength $arguments] != 1} {
+        error "tap: give one cell, as in: tclsh benches/tap.tcl fuv_tap"
+    }
+    set cell [lindex $arguments 0]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
             error "tap: $name is not set; run this bench from signoff"
         }
     }
-    set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
+    set mag [magfile::read [file join $root cells $cell $cell.mag]]
     lassign [magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]] \
         narea nperimeter
     lassign [magfile::area_perimeter [magfile::rects $mag {psubdiff psubdiffcont}]] \
@@ -73,7 +77,7 @@ proc tap::main {} {
 
     set folder $env(SIGNOFF_DIR)
     set handle [open [file join $folder tap.sp] w]
-    puts -nonewline $handle [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+    puts -nonewline $handle [deck $cell $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
                                  $ntap_ohm $ptap_ohm]
     close $handle
     set figures [ngspice::figures [ngspice::run $folder tap.sp]]
@@ -84,7 +88,7 @@ proc tap::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {tap::main} message]} {
+    if {[catch {tap::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -619,6 +619,16 @@ test command_writes_page {
     lindex [split [read_file $output] \n] 0
 } {# fuv_tap}
 
+# A one-site cell is one "site" wide.
+test one_site_summary {
+    set output [file join $scratch command fill.md]
+    exec tclsh [file join $root tools datasheet.tcl] {*}[arguments \
+        card [file join $root cells fuv_fill fuv_fill.card.tcl] \
+        lef [file join $root lef fuv_fill.lef] out $output \
+        tt [file join $root lib fuvote_tt.lib] ss [file join $root lib fuvote_ss.lib]]
+    lindex [split [read_file $output] \n] 2
+} {Row filler, rails, wells and rings only. It is 1 site wide on the FuvSite}
+
 # ----------------------------------------------------------------------------
 # Flip-flop
 # ----------------------------------------------------------------------------

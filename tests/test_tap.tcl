@@ -1,5 +1,5 @@
 # ============================================================================
-# test_tap.tcl    fuv_tap bench tie formula and inputs
+# test_tap.tcl    tap bench tie formula and inputs
 # ============================================================================
 
 source [file join $root benches tap.tcl]
@@ -28,6 +28,15 @@ test tie_ptap_hand {ohm 2.592 7.32} 98.87
 # 1 / (3.0563e-3 + 8.3265e-3) = 87.85 ohm.
 test tie_ntap_hand {ohm 2.9952 8.16} 87.85
 
+# fuv_fill p-tap, solid 0.48 by 2.70 um: area 1.296 um2, perimeter 6.36 um.
+# 1 / (1.296e-12 / 9.8e-10 + 6.36e-6 / 9.8e-4)
+# = 1 / (1.3224e-3 + 6.4898e-3) = 128.00 ohm.
+test tie_fill_ptap_hand {ohm 1.296 6.36} 128.00
+
+# fuv_fill n-tap, solid 0.48 by 3.12 um: area 1.4976 um2, perimeter 7.20 um.
+# 1 / (1.5282e-3 + 7.3469e-3) = 112.67 ohm.
+test tie_fill_ntap_hand {ohm 1.4976 7.20} 112.67
+
 # Area and perimeter from the drawn layout, in nm2 and nm.
 test tap_layout_ptap {
     set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
@@ -37,6 +46,17 @@ test tap_layout_ntap {
     set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
     magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]
 } {2995200 8160}
+test fill_layout_ptap {
+    set mag [magfile::read [file join $root cells fuv_fill fuv_fill.mag]]
+    magfile::area_perimeter [magfile::rects $mag {psubdiff psubdiffcont}]
+} {1296000 6360}
+test fill_layout_ntap {
+    set mag [magfile::read [file join $root cells fuv_fill fuv_fill.mag]]
+    magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]
+} {1497600 7200}
+test fill_deck_instance {
+    regexp -line -inline {^X1 .*} [tap::deck fuv_fill header.spice cells.spice 112.67 128.0]
+} {{X1    VDD  VSS fuv_fill}}
 
 # ----------------------------------------------------------------------------
 # Union geometry
@@ -58,9 +78,20 @@ test tie_negative_area {catch {tap::tie_ohm -5 100}} 1
 test bench_outside_signoff {
     set saved [array get env SIGNOFF_*]
     foreach name [array names env SIGNOFF_*] { unset env($name) }
-    set status [catch {tap::main} message]
+    set status [catch {tap::main fuv_tap} message]
     array set env $saved
     list $status [string match "tap: SIGNOFF_DIR is not set*" $message]
+} {1 1}
+test bench_no_cell {catch {tap::main {}} message; set message} \
+    {tap: give one cell, as in: tclsh benches/tap.tcl fuv_tap}
+test bench_two_cells {catch {tap::main {fuv_tap fuv_fill}}} 1
+test bench_unknown_cell {
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_DIR $scratch SIGNOFF_HEADER none SIGNOFF_NETLIST none]
+    set status [catch {tap::main nokit_cell} message]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    array set env $saved
+    list $status [string match "cannot read *nokit_cell.mag*" $message]
 } {1 1}
 test figures_missing_name {
     catch {ngspice::require [dict create ntap_ohm 1] {ntap_ohm ptap_ohm} tap.sp} message

@@ -1260,8 +1260,9 @@ proc datasheet::page {sources} {
     check_functions $sources
 
     set lines [list "# $name" ""]
-    set text "[dict get $card summary]. It is [dict get $card sites] sites wide on\
-        the [dict get $sources macro site] row."
+    set sites [dict get $card sites]
+    set text "[dict get $card summary]. It is $sites [expr {$sites == 1 ? "site" : "sites"}]\
+        wide on the [dict get $sources macro site] row."
     set peers [dict get $card peers]
     if {[llength $peers]} {
         append text " It is compared below with [series $peers] from the kit."

@@ -57,6 +57,11 @@ abutment check of signoff, which mirrors rows about the shared rail, found
 them 0.16 um apart across the rail (Cnt.b). At 0.09 um from the edge, the
 segment still encloses each contact by 0.07 um on the cell side (Cnt.c).
 
+A cell one site wide cannot carry two side segments, because two 0.15 um
+segments 0.48 um apart leave a 0.18 um gap in the tap diffusion, below
+Act.b (0.21 um). fuv_fill, the only such cell, therefore paints its tap
+diffusion solid over both ring bands, with one contact under each rail.
+
 ## 4. Device area
 
 The ring interiors leave the room below for devices, with the gate contact
