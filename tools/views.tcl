@@ -10,6 +10,32 @@ if {![info exists env(FUVOTE_CELLS)] || [llength $env(FUVOTE_CELLS)] == 0} {
     exit 1
 }
 
+source [file join [file dirname [info script]] lef.tcl]
+
+# Via1 cuts as Magic writes them into GDS, in um. Magic's LEF leaves them
+# out, so the router could drop its own Via1 onto a cell's cut and merge
+# the two into one that fails V1.a.
+proc via1_cuts {} {
+    units microns
+    cif see VIA1
+    set cuts {}
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+        lappend cuts [lmap value [box values] {format %.3f $value}]
+    }
+    feedback clear
+    return $cuts
+}
+
+proc add_via1_obstructions {path cell cuts} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [lef::add_cut_obstructions $text $cell Via1 $cuts]
+    close $handle
+}
+
 # LEF comments start with '#', so the banner goes above Magic's text.
 proc mark_generated {path source} {
     set handle [open $path r]
@@ -43,6 +69,7 @@ foreach cell $env(FUVOTE_CELLS) {
     select top cell
     gds write build/gds/$cell.gds
     lef write build/lef/$cell.lef
+    add_via1_obstructions build/lef/$cell.lef $cell [via1_cuts]
     mark_generated build/lef/$cell.lef $source
 }
 
