@@ -22,6 +22,8 @@ PEER_SPICE := $(PEERS:%=build/extracted/%.spice)
 LIBERTY    := $(CORNERS:%=build/lib/fuvote_%.lib)
 HEADERS    := $(CORNERS:%=build/char/%/header.spice)
 DATASHEET  := $(CELLS:%=build/datasheets/%.md)
+BLOCK      := build/block
+BLOCK_LEF  := $(CELLS:%=lef/%.lef)
 CARDS      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).card.tcl)
 CHAR       := $(wildcard char/*.tcl) tools/card.tcl tools/toml.tcl tech/template.tcl
 
@@ -29,9 +31,9 @@ export PDK_ROOT
 
 .SECONDEXPANSION:
 
-.PHONY: all views verilog extract liberty datasheets check test signoff update clean
+.PHONY: all views verilog extract liberty datasheets block check test signoff update clean
 
-all: views extract liberty verilog datasheets
+all: views extract liberty verilog datasheets block
 
 # ----------------------------------------------------------------------------
 # Layout views
@@ -106,6 +108,35 @@ build/datasheets/%.md: cells/$$*/$$*.card.tcl build/lef/%.lef $(LIBERTY) $(LIMIT
 	    -kit tt=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
 	    -kit ss=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
 	    -limits $(LIMITS) -config $(CONFIG) -out $@
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+block: $(BLOCK)/tmr8.gds $(BLOCK)/report.txt
+
+$(BLOCK)/tmr8.v: block/tmr8/tmr8.tcl
+	tclsh block/tmr8/tmr8.tcl $@
+
+# The router runs on two threads on every machine, so that a local run
+# and CI route the block alike.
+$(BLOCK)/tmr8.odb $(BLOCK)/tmr8.def $(BLOCK)/tmr8_routed.v &: $(BLOCK)/tmr8.v \
+        block/tmr8/flow.tcl tech/tracks.tcl tech/fuvote_site.lef $(BLOCK_LEF) lib/fuvote_tt.lib
+	@mkdir -p build/log
+	FUVOTE_NETLIST=$< FUVOTE_OUTPUT=$(BLOCK) openroad -no_init -exit -threads 2 \
+	    block/tmr8/flow.tcl > build/log/block_flow.log 2>&1 \
+	    || (tail -20 build/log/block_flow.log; exit 1)
+	@grep '^flow:' build/log/block_flow.log
+
+# The report fails when a copy's cell leaves its fence or a band between
+# fences is under 5.0 um.
+$(BLOCK)/report.txt: $(BLOCK)/tmr8.def $(BLOCK_LEF) block/tmr8/report.tcl tools/def.tcl tools/lef.tcl
+	tclsh block/tmr8/report.tcl $< $(BLOCK_LEF) > $@.part
+	mv $@.part $@
+
+$(BLOCK)/tmr8.gds: $(BLOCK)/tmr8.def $(GDS) block/tmr8/merge.tcl
+	FUVOTE_DEF=$< FUVOTE_GDS=$@ FUVOTE_CELLS="$(CELLS)" $(MAGIC) block/tmr8/merge.tcl \
+	    > build/log/block_merge.log 2>&1 || (tail -20 build/log/block_merge.log; exit 1)
 
 # ----------------------------------------------------------------------------
 # Own tests and sign-off

@@ -17,7 +17,8 @@ R12) has been folded into the plan, and no requirement was eased.
 
 A second review of the plan found two more cases (S1 and S2). Both were
 found by reading the plan and the specification, and nothing was simulated
-for them. A review of their fixes found four more (T1 to T4).
+for them. A review of their fixes found four more (T1 to T4), and a review
+of the changed block plan found four more again (U1 to U4).
 
 
 2. Findings
@@ -133,9 +134,8 @@ marked "not written yet" does not exist in the repository yet.
      - medium
      - A cell narrower than two sites paints its tap diffusion solid
        between the outer and inner ring segments.
-     - Signoff drc and abutment of fuv_fill. These checks exist for
-       fuv_inv_2 and fuv_tap, but fuv_fill is not drawn, so this test is
-       not written yet.
+     - Signoff drc and abutment of fuv_fill, and the routed DRC of tmr8,
+       which holds 776 fuv_fill cells beside every other row cell.
    * - R10
      - The fault table had no voter bypass, although the SEU miss count
        relies on one (fuvote architecture, sections 8 and 11).
@@ -196,9 +196,11 @@ The table below gives the two cases of the second review in the same form.
        measured.
      - Spacing bench on the triple and on the routed DEF, rows
        spacing_violations and spacing_pairs, fault spacing_copy_moved (not
-       written yet). The block and the spacing bench are not built. Their
-       rows stay on the pending list, and the row todo:block:tmr8 carries
-       this case.
+       written yet). The routed block keeps a 6.30 um band between its
+       fenced regions, and its placement report fails the build below
+       5.0 um, but that report measures cell outlines, not diffusions.
+       The spacing rows stay on the pending list, and the row
+       todo:block:tmr8 carries this case.
    * - S2
      - The domino voter fuv_dmaj3_1 has no input timing checks, so STA
        accepts a wrong vote. When it is clocked by the same rising edge as
@@ -285,10 +287,75 @@ The table below gives each case with its fix.
        cell of any copy, and the spacing check takes five nodes a copy:
        75 pairs a triple and 600 in the block.
      - Spacing bench on the triple and on the routed DEF (not written yet).
-       The row todo:block:tmr8 carries this case.
+       In tmr8 every filter and buffer is fenced with its copy, and the
+       placement report fails the build when one lies outside. The row
+       todo:block:tmr8 carries the spacing part of this case.
 
 
-5. Later changes
+5. Review of the demonstrator block plan
+========================================
+
+One reviewer read the changed block plan (fuvote architecture, section 6,
+build steps 4 and 5) and broke it with a 9-cell OpenROAD probe, a Magic
+DEF-to-GDS merge and the kit's KLayout deck. The probe also showed that
+unfilled two-site gaps fail NW.b, NW.a, pSD.a and Act.a, so fuv_fill
+belongs in the first routed block. The table below gives each case with
+its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The kit's technology LEF declares Metal5 horizontal, so pdngen lays
+       Metal5 straps parallel to the Metal1 rails and stops with PDN-0178
+       and PDN-0179. Rows 0 and 1 and rows 2 and 3 keep separate VDD
+       rails, which the routed LVS sees as a split net.
+     - high
+     - Metal1 rails along the rows and vertical TopMetal1 straps with via
+       stacks down to the rails, as in the kit's own platform.
+     - Routed check of tmr8 in every sign-off run: LVS matched 1224
+       devices with one VDD and one VSS net over 14 rows.
+   * - U2
+     - fuv_dfrbp_1 has 12 internal Via1 cuts that its LEF omitted, three
+       under RESET_B's Metal1. A flop placed FS at (25.92, 12.60) got a
+       router Via1 whose cut overlapped the internal one, and the merged
+       cut fails V1.a.
+     - high
+     - tools/views.tcl adds every internal Via1 cut, as Magic generates
+       the cuts for GDS, to the cell's LEF as an obstruction on Via1.
+     - tests/test_lef.tcl checks the 12 cuts of fuv_dfrbp_1 against the
+       layout, among them the one of the probe; signoff's lef check passes
+       every cell; tmr8 places 12 flip-flops in N rows and 12 in FS rows,
+       and its routed DRC passes.
+   * - U3
+     - In the full demonstrator every input of every cell is driven, so
+       the generator places no fuv_tie and the routed check fails with "no
+       instance of it".
+     - medium
+     - A constant output ID[1:0] = 2'b10 driven by fuv_tie, read by the
+       gate-level test.
+     - Not built yet: fuv_tie is not drawn, and the row todo:block:tmr8
+       carries this case.
+   * - U4
+     - Bit 0 holds 1 and copy A's Q is forced to 0 at CLK rising. The
+       domino's clock is still in evaluation for one inverter delay, Q_A
+       falls in it, and the model drives x although B and C hold the
+       vote.
+     - low
+     - Forces are applied and released in the middle of the CLK high
+       phase, and Y0 is compared only in the low phase.
+     - Not built yet: the gate-level testbench and fuv_dmaj3_1 do not
+       exist, and the rows todo:block:gate_level_test and
+       todo:cell:fuv_dmaj3_1 carry this case.
+
+
+6. Later changes
 ================
 
 Later work that changes the architecture is reviewed in the same way before

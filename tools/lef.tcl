@@ -1,5 +1,5 @@
 # ============================================================================
-# lef.tcl    cell LEF obstructions for internal via cuts
+# lef.tcl    cell LEF sizes and internal via obstructions
 # ============================================================================
 
 namespace eval lef {}
@@ -80,3 +80,20 @@ proc lef::obstructions {text macro layer} {
     return $rects
 }
 
+# Width and height of a macro, in um, from its SIZE statement.
+proc lef::size {text macro} {
+    set lines  [split $text \n]
+    set start  [lsearch -exact $lines "MACRO $macro"]
+    set finish [lsearch -exact $lines "END $macro"]
+    if {$start < 0 || $finish < $start} {
+        error "lef: no MACRO $macro ... END $macro in the text"
+    }
+    foreach line [lrange $lines $start $finish] {
+        if {[regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
+                && [string is double -strict $width]
+                && [string is double -strict $height]} {
+            return [list $width $height]
+        }
+    }
+    error "lef: MACRO $macro has no SIZE"
+}

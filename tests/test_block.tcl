@@ -1,0 +1,210 @@
+# ============================================================================
+# test_block.tcl    tmr8 generator, DEF reader and placement report
+# ============================================================================
+
+source [file join $root block tmr8 tmr8.tcl]
+source [file join $root block tmr8 report.tcl]
+
+set small [file join $root tests cases tmr8_small.def]
+set lefs  [glob [file join $root lef *.lef]]
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Figures of the small case with some text of its DEF replaced.
+proc small_figures {{replacements {}}} {
+    global small lefs
+    set path [write_file variant.def [string map $replacements [read_text $small]]]
+    set design [def::read $path]
+    return [report::figures $design [report::sizes $design $lefs]]
+}
+
+proc failure {args} {
+    if {![catch {uplevel 1 $args} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# ----------------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------------
+
+set netlist [tmr8::netlist]
+
+proc masters {text} {
+    set counts [dict create]
+    foreach {- master} [regexp -all -inline -line {^\s+(fuv_\w+) \w+ \(} $text] {
+        dict incr counts $master
+    }
+    return [lsort -stride 2 $counts]
+}
+
+test netlist_masters {masters $netlist} \
+    {fuv_dfrbp_1 24 fuv_inv_2 12 fuv_maj3_1 8 fuv_tfilt_1 24}
+test netlist_names {
+    list [regexp {fuv_dfrbp_1 flop_b_3 \(\.D\(d_b\[3\]\), \.CLK\(clk_b\), \.RESET_B\(reset_b_b\), \.Q\(q_b\[3\]\), \.Q_N\(\)\);} $netlist] \
+         [regexp {fuv_tfilt_1 filt_c_0 \(\.A\(D\[0\]\), \.Y\(d_c\[0\]\)\);} $netlist] \
+         [regexp {fuv_maj3_1 vote_5 \(\.A\(q_a\[5\]\), \.B\(q_b\[5\]\), \.C\(q_c\[5\]\), \.Y\(Q\[5\]\)\);} $netlist] \
+         [regexp {fuv_inv_2 clkbuf_a_1 \(\.A\(clk_n_a\), \.Y\(clk_a\)\);} $netlist] \
+         [regexp {fuv_inv_2 rstbuf_c_0 \(\.A\(RESET_B\), \.Y\(reset_n_c\)\);} $netlist]
+} {1 1 1 1 1}
+
+# Each copy's buffers drive its own flip-flops only.
+test netlist_copy_clocks {
+    list [regexp -all {\.CLK\(clk_a\)} $netlist] [regexp -all {\.CLK\(clk_b\)} $netlist] \
+         [regexp -all {\.RESET_B\(reset_b_c\)} $netlist]
+} {8 8 8}
+
+test netlist_compiles {
+    set path [write_file tmr8.v $netlist]
+    set models [glob [file join $root verilog *.v]]
+    expr {[catch {exec iverilog -g2012 -o [file join $scratch tmr8.vvp] -s tmr8 \
+                      {*}$models $path 2>@1} message] ? $message : "ok"}
+} ok
+
+test generator_usage {failure tmr8::main {}} \
+    {tmr8: usage: tclsh block/tmr8/tmr8.tcl OUTPUT.v}
+
+# The routed netlist holds the generator's instances.
+test routed_instances {
+    set routed [read_text [need [file join $root build block tmr8_routed.v]]]
+    masters [join [lmap line [split $routed \n] {
+        expr {[regexp {^\s+fuv_(dfrbp_1|inv_2|maj3_1|tfilt_1) } $line] ? $line : [continue]}
+    }] \n]
+} {fuv_dfrbp_1 24 fuv_inv_2 12 fuv_maj3_1 8 fuv_tfilt_1 24}
+
+# ----------------------------------------------------------------------------
+# DEF reader
+# ----------------------------------------------------------------------------
+
+test def_small_counts {
+    set design [def::read $small]
+    list [dict size [dict get $design components]] [llength [dict get $design rows]] \
+         [dict keys [dict get $design regions]] [dict get $design die]
+} {19 5 {region_a region_b region_c} {0.0 0.0 57.6 31.5}}
+test def_small_component {
+    dict get [def::read $small] components flop_c_1
+} {master fuv_dfrbp_1 status PLACED x 19.2 y 25.2 orient N}
+test def_small_group {
+    dict get [def::read $small] groups copy_b
+} {region region_b members {flop_b_0 flop_b_1 flop_b_2}}
+
+test def_missing {failure def::read [file join $scratch none.def]} \
+    "def: cannot read [file join $scratch none.def]"
+test def_count_mismatch {
+    failure def::read [write_file count.def \
+        [string map {"COMPONENTS 19 ;" "COMPONENTS 20 ;"} [read_text $small]]]
+} {def: COMPONENTS says 20 entries, holds 19}
+test def_unplaced {
+    failure def::read [write_file unplaced.def \
+        [string map {"+ PLACED ( 960 0 ) N" "+ UNPLACED"} [read_text $small]]]
+} {def: component flop_a_0 is not placed}
+test def_bad_orientation {
+    failure def::read [write_file orient.def \
+        [string map {"( 38400 0 ) N" "( 38400 0 ) Q"} [read_text $small]]]
+} {def: component flop_a_1 has a garbled placement}
+test def_no_units {
+    set path [write_file units.def \
+        [string map {"UNITS DISTANCE MICRONS 1000 ;" ""} [read_text $small]]]
+    failure def::read $path
+} "def: [file join $scratch units.def] has no UNITS DISTANCE MICRONS"
+test def_no_end {
+    failure def::read [write_file end.def \
+        [string map {"END COMPONENTS" ""} [read_text $small]]]
+} {def: COMPONENTS entry "GROUPS 3" does not start with -}
+
+test def_distance_overlap {def::distance {0 0 2 2} {1 1 3 3}} 0.0
+test def_distance_corner {def::distance {0 0 1 1} {4 5 6 6}} 5.0
+test def_distance_corner_reversed {def::distance {4 5 6 6} {0 0 1 1}} 5.0
+
+# ----------------------------------------------------------------------------
+# Report against hand distances
+# ----------------------------------------------------------------------------
+
+proc rounded {closest} {
+    lmap entry $closest {
+        lassign $entry bit a b gap
+        list $bit $a $b [format %.2f $gap]
+    }
+}
+
+# Bit 0 has its least pair first and bit 1 last (tests/cases/tmr8_small.def).
+test report_closest {rounded [dict get [small_figures] closest]} \
+    {{0 flop_a_0 flop_b_0 6.30} {1 flop_b_1 flop_c_1 6.30} {2 flop_a_2 flop_b_2 6.93}}
+test report_bands {
+    lmap band [dict get [small_figures] bands] {
+        lassign $band first second gap
+        list $first $second [format %.2f $gap]
+    }
+} {{region_a region_b 6.30} {region_a region_c 18.90} {region_b region_c 6.30}}
+
+# 9 flip-flops of 16.32 by 6.30 um over a 57.60 by 31.50 um core.
+test report_utilisation {format %.4f [dict get [small_figures] utilisation]} 0.5100
+
+test report_overall_least_last {
+    set figures [dict create die {0 0 1 1} core {0 0 1 1} rows 1 row_orients {N 1} \
+        utilisation 0.5 regions {} bands {} counts {} areas {} flop_orients {N 2} \
+        closest {{0 flop_a_0 flop_b_0 9.0} {1 flop_a_1 flop_c_1 7.5}}]
+    lindex [split [report::text $figures case] \n] end
+} {closest copies               7.50 um (flop_a_1, flop_c_1)}
+test report_overall_least_first {
+    set figures [dict create die {0 0 1 1} core {0 0 1 1} rows 1 row_orients {N 1} \
+        utilisation 0.5 regions {} bands {} counts {} areas {} flop_orients {N 2} \
+        closest {{0 flop_a_0 flop_b_0 7.5} {1 flop_a_1 flop_c_1 9.0}}]
+    lindex [split [report::text $figures case] \n] end
+} {closest copies               7.50 um (flop_a_0, flop_b_0)}
+
+# ----------------------------------------------------------------------------
+# Report limits and bad inputs
+# ----------------------------------------------------------------------------
+
+# region_b lowered so the band under it is 4.99 um, then exactly 5.00 um.
+test report_band_under_limit {
+    failure small_figures {"( 960 12600 ) ( 56640 18900 )" "( 960 11290 ) ( 56640 18900 )"}
+} {report: band between region_a and region_b is 4.99 um, under 5.0 um}
+test report_band_at_limit {
+    rounded [dict get [small_figures \
+        {"( 960 12600 ) ( 56640 18900 )" "( 960 11300 ) ( 56640 18900 )"}] closest]
+} {{0 flop_a_0 flop_b_0 6.30} {1 flop_b_1 flop_c_1 6.30} {2 flop_a_2 flop_b_2 6.93}}
+
+test report_outside_fence {
+    failure small_figures {"flop_b_0 fuv_dfrbp_1 + PLACED ( 960 12600 )"
+                           "flop_b_0 fuv_dfrbp_1 + PLACED ( 960 6300 )"}
+} {report: flop_b_0 lies outside region_b}
+# All three fences renamed region_a: the last box wins, the other copies
+# have no region, and no band can be measured.
+test report_one_region {
+    set message [failure small_figures {"- region_b" "- region_a" "- region_c" "- region_a"}]
+    list [string match "report: flop_a_0 lies outside region_a;*" $message] \
+         [string match "*flop_b_0: no region region_b;*" $message] \
+         [string match "*; the DEF has fewer than two regions" $message]
+} {1 1 1}
+test report_single_copy {
+    failure small_figures {"flop_b_0 fuv_dfrbp_1" "other_b_0 fuv_dfrbp_1"
+                           "flop_c_0 fuv_dfrbp_1" "other_c_0 fuv_dfrbp_1"}
+} {report: bit 0 has fewer than two flip-flop copies}
+test report_no_lef {
+    global small
+    set design [def::read $small]
+    failure report::sizes $design [list [file join $root lef fuv_tap.lef]]
+} {report: no LEF gives the size of fuv_dfrbp_1}
+test report_usage {failure report::main [list $small]} \
+    {report: usage: tclsh block/tmr8/report.tcl BLOCK.def CELL.lef ...}
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# Flip-flops stand in both row orientations, so the routed DRC sees the
+# internal Via1 cuts of fuv_dfrbp_1 both ways up.
+test block_flop_orientations {
+    set design [def::read [need [file join $root build block tmr8.def]]]
+    set figures [report::figures $design [report::sizes $design $lefs]]
+    set orients [dict get $figures flop_orients]
+    list [lsort [dict keys $orients]] [expr {[dict get $orients N] + [dict get $orients FS]}]
+} {{FS N} 24}

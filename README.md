@@ -16,7 +16,9 @@ corners and writes the Liberty files, as described in
 doc/characterisation.md. The Verilog writer turns each card into a model
 whose specify delays come from the typical Liberty, and the datasheet
 writer gives each cell a one-page datasheet in doc/datasheets. The
-library is signed off by the machine's `signoff` command.
+library is signed off by the machine's `signoff` command, together with
+tmr8, a triplicated 8-bit register that OpenROAD places and routes from
+the library and Magic streams out (doc/block.md).
 
 ## 2. Cells
 
@@ -40,7 +42,7 @@ Two commands are needed on a fresh machine, from the project's root.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Liberty, Verilog, datasheets) |
+| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Liberty, Verilog, datasheets) and the routed block tmr8 |
 | `make test` | builds, runs the own checks and tests, then `signoff run signoff/fuvote.toml` |
 
 The characteriser uses as many ngspice workers as the machine has cores,
@@ -62,7 +64,8 @@ is read from $PDK_ROOT (default /opt/pdk).
 | Tool     | Version      | Use                                           |
 |----------|--------------|-----------------------------------------------|
 | signoff  | 1.6c         | sign-off of every view                        |
-| Magic    | 8.3.629      | layout, GDS, LEF, extraction                  |
+| Magic    | 8.3.629      | layout, GDS, LEF, extraction, block GDS       |
+| OpenROAD | 26Q2         | placement and routing of tmr8                 |
 | Netgen   | 1.5          | LVS, run by signoff                           |
 | KLayout  | 0.30         | the kit's DRC deck, run by signoff            |
 | ngspice  | 45           | benches and characterisation                  |
@@ -88,9 +91,10 @@ The repository is laid out as follows.
 | cells/CELL | layout, schematic and card of one cell                 |
 | tech       | template numbers and Magic procs, site LEF, tracks     |
 | char       | Liberty characteriser                                  |
-| tools      | view scripts, Verilog and datasheet writers, Liberty reader, template check |
+| tools      | view scripts, Verilog and datasheet writers, Liberty, LEF and DEF readers, template check |
 | benches    | signoff benches                                        |
+| block/tmr8 | demonstrator generator, OpenROAD flow, placement report, GDS merge |
 | lef, lib, verilog | committed views, copied from build/ by the update target |
-| doc        | template, characterisation, datasheets, design review  |
+| doc        | template, characterisation, block, datasheets, design review |
 | signoff    | configuration, locked limits, pending list             |
 | tests      | all.tcl, cases, fixtures and fault patches             |

@@ -134,5 +134,11 @@ Metal2 carries four internal nets across the latches.
 The LEF lists them as obstructions, so a router crosses the cell on Metal2
 only beyond the ends of these tracks. At the x of each pin's M2 track,
 the Metal2 band y = 2.77 to 2.97 um is free, which was read from the
-drawing commands; no router has accessed the pins yet, because the block
-is not routed.
+drawing commands. In the routed block tmr8 the router reached every pin of
+the 24 flip-flops with no violation (doc/block.md).
+
+fuv_dfrbp_1 also has 12 Via1 cuts of its own, three of them under the
+Metal1 of RESET_B. Magic's LEF omits vias, so tools/views.tcl adds each
+cut, as Magic generates it for GDS, to the LEF as an obstruction on Via1.
+Without them a router's Via1 on the pin can overlap a cut of the cell,
+and the merged cut fails V1.a.
