@@ -67,6 +67,13 @@ variable testing::helpers {
         return $path
     }
 
+    proc read_file {path} {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        return $text
+    }
+
     proc need {path} {
         if {![file isfile $path] || ![file readable $path]} {
             error "missing build file $path"

@@ -8,17 +8,10 @@ source [file join $root block tmr8 report.tcl]
 set small [file join $root tests cases tmr8_small.def]
 set lefs  [glob [file join $root lef *.lef]]
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Figures of the small case with some text of its DEF replaced.
 proc small_figures {{replacements {}}} {
     global small lefs
-    set path [write_file variant.def [string map $replacements [read_text $small]]]
+    set path [write_file variant.def [string map $replacements [read_file $small]]]
     set design [def::read $path]
     return [report::figures $design [report::sizes $design $lefs]]
 }
@@ -72,7 +65,7 @@ test generator_usage {failure tmr8::main {}} \
 
 # The routed netlist holds the generator's instances.
 test routed_instances {
-    set routed [read_text [need [file join $root build block tmr8_routed.v]]]
+    set routed [read_file [need [file join $root build block tmr8_routed.v]]]
     masters [join [lmap line [split $routed \n] {
         expr {[regexp {^\s+fuv_(dfrbp_1|inv_2|maj3_1|tfilt_1) } $line] ? $line : [continue]}
     }] \n]
@@ -98,24 +91,24 @@ test def_missing {failure def::read [file join $scratch none.def]} \
     "def: cannot read [file join $scratch none.def]"
 test def_count_mismatch {
     failure def::read [write_file count.def \
-        [string map {"COMPONENTS 19 ;" "COMPONENTS 20 ;"} [read_text $small]]]
+        [string map {"COMPONENTS 19 ;" "COMPONENTS 20 ;"} [read_file $small]]]
 } {def: COMPONENTS says 20 entries, holds 19}
 test def_unplaced {
     failure def::read [write_file unplaced.def \
-        [string map {"+ PLACED ( 960 0 ) N" "+ UNPLACED"} [read_text $small]]]
+        [string map {"+ PLACED ( 960 0 ) N" "+ UNPLACED"} [read_file $small]]]
 } {def: component flop_a_0 is not placed}
 test def_bad_orientation {
     failure def::read [write_file orient.def \
-        [string map {"( 38400 0 ) N" "( 38400 0 ) Q"} [read_text $small]]]
+        [string map {"( 38400 0 ) N" "( 38400 0 ) Q"} [read_file $small]]]
 } {def: component flop_a_1 has a garbled placement}
 test def_no_units {
     set path [write_file units.def \
-        [string map {"UNITS DISTANCE MICRONS 1000 ;" ""} [read_text $small]]]
+        [string map {"UNITS DISTANCE MICRONS 1000 ;" ""} [read_file $small]]]
     failure def::read $path
 } "def: [file join $scratch units.def] has no UNITS DISTANCE MICRONS"
 test def_no_end {
     failure def::read [write_file end.def \
-        [string map {"END COMPONENTS" ""} [read_text $small]]]
+        [string map {"END COMPONENTS" ""} [read_file $small]]]
 } {def: COMPONENTS entry "GROUPS 3" does not start with -}
 
 test def_distance_overlap {def::distance {0 0 2 2} {1 1 3 3}} 0.0
@@ -146,17 +139,19 @@ test report_bands {
 # 9 flip-flops of 16.32 by 6.30 um over a 57.60 by 31.50 um core.
 test report_utilisation {format %.4f [dict get [small_figures] utilisation]} 0.5100
 
-test report_overall_least_last {
+# Last line of the report for the per-bit closest pairs given.
+proc overall {closest} {
     set figures [dict create die {0 0 1 1} core {0 0 1 1} rows 1 row_orients {N 1} \
         utilisation 0.5 regions {} bands {} counts {} areas {} flop_orients {N 2} \
-        closest {{0 flop_a_0 flop_b_0 9.0} {1 flop_a_1 flop_c_1 7.5}}]
+        closest $closest]
     lindex [split [report::text $figures case] \n] end
+}
+
+test report_overall_least_last {
+    overall {{0 flop_a_0 flop_b_0 9.0} {1 flop_a_1 flop_c_1 7.5}}
 } {closest copies               7.50 um (flop_a_1, flop_c_1)}
 test report_overall_least_first {
-    set figures [dict create die {0 0 1 1} core {0 0 1 1} rows 1 row_orients {N 1} \
-        utilisation 0.5 regions {} bands {} counts {} areas {} flop_orients {N 2} \
-        closest {{0 flop_a_0 flop_b_0 7.5} {1 flop_a_1 flop_c_1 9.0}}]
-    lindex [split [report::text $figures case] \n] end
+    overall {{0 flop_a_0 flop_b_0 7.5} {1 flop_a_1 flop_c_1 9.0}}
 } {closest copies               7.50 um (flop_a_0, flop_b_0)}
 
 # ----------------------------------------------------------------------------

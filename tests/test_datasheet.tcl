@@ -16,13 +16,6 @@ proc toml::read {path} {
 }
 
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Command line for the small libraries, with named values replaced. The
 # card names no peers unless one is given, so the kit is not read.
 proc arguments {args} {

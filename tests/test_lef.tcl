@@ -5,13 +5,6 @@
 source [file join $root tools lef.tcl]
 source [file join $root tools magfile.tcl]
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 set with_obs [join {
     "MACRO cell_a"
     "  SIZE 1.000 BY 6.300 ;"
@@ -145,7 +138,7 @@ proc via1_areas {cell} {
 # every area has exactly one cut.
 proc cut_check {cell} {
     global root
-    set text  [read_text [file join $root lef $cell.lef]]
+    set text  [read_file [file join $root lef $cell.lef]]
     set cuts  [lef::obstructions $text $cell Via1]
     set areas [via1_areas $cell]
     set counts [lrepeat [llength $areas] 0]
@@ -175,6 +168,6 @@ test fill_no_cuts {cut_check fuv_fill} {0 {}}
 
 # The cut under RESET_B that the router hit in the review's probe.
 test dfrbp_reset_cut {
-    set text [read_text [file join $root lef fuv_dfrbp_1.lef]]
+    set text [read_file [file join $root lef fuv_dfrbp_1.lef]]
     expr {{1.055 3.595 1.245 3.785} in [lef::obstructions $text fuv_dfrbp_1 Via1]}
 } 1
