@@ -38,22 +38,16 @@ test tie_fill_ptap_hand {ohm 1.296 6.36} 128.00
 test tie_fill_ntap_hand {ohm 1.4976 7.20} 112.67
 
 # Area and perimeter from the drawn layout, in nm2 and nm.
-test tap_layout_ptap {
-    set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
-    magfile::area_perimeter [magfile::rects $mag {psubdiff psubdiffcont}]
-} {2592000 7320}
-test tap_layout_ntap {
-    set mag [magfile::read [file join $root cells fuv_tap fuv_tap.mag]]
-    magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]
-} {2995200 8160}
-test fill_layout_ptap {
-    set mag [magfile::read [file join $root cells fuv_fill fuv_fill.mag]]
-    magfile::area_perimeter [magfile::rects $mag {psubdiff psubdiffcont}]
-} {1296000 6360}
-test fill_layout_ntap {
-    set mag [magfile::read [file join $root cells fuv_fill fuv_fill.mag]]
-    magfile::area_perimeter [magfile::rects $mag {nsubdiff nsubdiffcont}]
-} {1497600 7200}
+proc layout_tap {cell layers} {
+    global root
+    set mag [magfile::read [file join $root cells $cell $cell.mag]]
+    magfile::area_perimeter [magfile::rects $mag $layers]
+}
+
+test tap_layout_ptap {layout_tap fuv_tap {psubdiff psubdiffcont}} {2592000 7320}
+test tap_layout_ntap {layout_tap fuv_tap {nsubdiff nsubdiffcont}} {2995200 8160}
+test fill_layout_ptap {layout_tap fuv_fill {psubdiff psubdiffcont}} {1296000 6360}
+test fill_layout_ntap {layout_tap fuv_fill {nsubdiff nsubdiffcont}} {1497600 7200}
 test fill_deck_instance {
     regexp -line -inline {^X1 .*} [tap::deck fuv_fill header.spice cells.spice 112.67 128.0]
 } {{X1    VDD  VSS fuv_fill}}
