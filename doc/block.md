@@ -144,7 +144,7 @@ technology LEF for the router's vias, and writes the merged GDS. Its
 hierarchical interaction pass is switched off, because it wrote pSD
 slivers into the top cell where cells abut. `signoff run` judges the
 merged GDS in its routed check, with DRC in the kit's KLayout deck and
-LVS against the ODB netlist.
+LVS.
 
 ## 9. Figures and runs
 
