@@ -203,3 +203,44 @@ test block_flop_orientations {
     set orients [dict get $figures flop_orients]
     list [lsort [dict keys $orients]] [expr {[dict get $orients N] + [dict get $orients FS]}]
 } {{FS N} 24}
+
+# ----------------------------------------------------------------------------
+# GDS merge
+# ----------------------------------------------------------------------------
+
+# Magic run of the merge script on a DEF; the result is the exit status
+# and the last line that the script wrote to stderr.
+proc merge {def gds} {
+    global root env
+    set cells {fuv_inv_2 fuv_tap fuv_maj3_1 fuv_tfilt_1 fuv_dfrbp_1 fuv_fill}
+    foreach cell $cells {
+        need [file join $root build gds $cell.gds]
+    }
+    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set status [catch {exec env FUVOTE_DEF=$def FUVOTE_GDS=$gds "FUVOTE_CELLS=$cells" \
+        magic -dnull -noconsole -rcfile $rc [file join $root block tmr8 merge.tcl] \
+        2>@1} output]
+    set lines [lsearch -all -inline [split $output \n] merge:*]
+    return [list $status [lindex $lines end]]
+}
+
+test merge_small {
+    set result [merge $small [file join $scratch small.gds]]
+    lappend result [file size [file join $scratch small.gds]]
+    list [lrange $result 0 1] [expr {[lindex $result 2] > 0}]
+} {{0 {}} 1}
+
+# flop_b_0 moved onto flop_a_0: Magic's CIF pass reports the overlap,
+# and no GDS is left for make to take as built.
+test merge_overlap {
+    file mkdir [file join $scratch overlap]
+    set def [write_file [file join overlap tmr8_small.def] [string map \
+        {"flop_b_0 fuv_dfrbp_1 + PLACED ( 960 12600 )" "flop_b_0 fuv_dfrbp_1 + PLACED ( 8000 2000 )"} \
+        [read_file $small]]]
+    set result [merge $def [file join $scratch overlap.gds]]
+    list [lindex $result 0] [regexp {^merge: [0-9]+ problems, GDS not accepted$} [lindex $result 1]] \
+        [file exists [file join $scratch overlap.gds]]
+} {1 1 0}
+test merge_missing_def {
+    lindex [merge [file join $scratch none tmr8.def] [file join $scratch none.gds]] 0
+} 1

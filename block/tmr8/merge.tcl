@@ -31,12 +31,6 @@ foreach cell $env(FUVOTE_CELLS) {
 lef read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 def read $env(FUVOTE_DEF)
 
-# Magic's interaction pass would write pSD slivers into the top cell where
-# cells abut, which the kit's deck flags (pSD.a, NW.c). The cells are
-# written unchanged, and abutment is their own sign-off check.
-cif *hier write disable
-cif *array write disable
-
 set top [file rootname [file tail $env(FUVOTE_DEF)]]
 if {[lsearch -exact [cellname list allcells] $top] < 0} {
     puts stderr "merge: $env(FUVOTE_DEF) gave no cell $top"
@@ -48,11 +42,13 @@ file delete -force $env(FUVOTE_GDS)
 gds write $env(FUVOTE_GDS)
 
 # Feedback holds every problem that Magic met in reading or writing.
+# feedback find prints each one into the log.
 set problems [feedback count]
 for {set index 1} {$index <= $problems} {incr index} {
-    puts stderr "merge: [feedback find $index]"
+    feedback find $index
 }
 if {$problems > 0 || ![file exists $env(FUVOTE_GDS)]} {
+    file delete -force $env(FUVOTE_GDS)
     puts stderr "merge: $problems problems, GDS not accepted"
     exit 1
 }

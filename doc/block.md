@@ -140,9 +140,8 @@ committed LEF and Liberty, which signoff compares with the rebuilt views.
 | GDS       | Magic block/tmr8/merge.tcl                        | tmr8.gds         |
 
 Magic reads each cell's GDS unchanged, then the DEF with the kit's
-technology LEF for the router's vias, and writes the merged GDS. Its
-hierarchical interaction pass is switched off, because it wrote pSD
-slivers into the top cell where cells abut. `signoff run` judges the
+technology LEF for the router's vias, and writes the merged GDS. The merge
+fails when Magic reports any problem in its feedback. `signoff run` judges the
 merged GDS in its routed check, with DRC in the kit's KLayout deck and
 LVS.
 
