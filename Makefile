@@ -41,7 +41,7 @@ all: views extract liberty verilog datasheets block
 
 views: $(GDS) $(LEF)
 
-build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.mag tools/views.tcl
+build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.mag tools/views.tcl tools/lef.tcl
 	@mkdir -p build/log
 	FUVOTE_CELLS=$* $(MAGIC) tools/views.tcl > build/log/views_$*.log 2>&1 \
 	    || (tail -20 build/log/views_$*.log; exit 1)
