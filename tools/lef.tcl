@@ -4,6 +4,17 @@
 
 namespace eval lef {}
 
+# Lines of a LEF text and the indices of one macro's MACRO and END lines.
+proc lef::macro_span {text macro} {
+    set lines  [split $text \n]
+    set start  [lsearch -exact $lines "MACRO $macro"]
+    set finish [lsearch -exact $lines "END $macro"]
+    if {$start < 0 || $finish < $start} {
+        error "lef: no MACRO $macro ... END $macro in the text"
+    }
+    return [list $lines $start $finish]
+}
+
 # Rectangle lines in Magic's LEF layout, in um.
 proc lef::rect_line {rect} {
     if {[llength $rect] != 4} {
@@ -33,12 +44,7 @@ proc lef::add_cut_obstructions {text macro layer cuts} {
         lappend block [rect_line $rect]
     }
 
-    set lines  [split $text \n]
-    set start  [lsearch -exact $lines "MACRO $macro"]
-    set finish [lsearch -exact $lines "END $macro"]
-    if {$start < 0 || $finish < $start} {
-        error "lef: no MACRO $macro ... END $macro in the text"
-    }
+    lassign [macro_span $text $macro] lines start finish
     set obs [lsearch -exact [lrange $lines $start $finish] "  OBS"]
     if {$obs < 0} {
         set lines [linsert $lines $finish "  OBS" {*}$block "  END"]
@@ -55,12 +61,7 @@ proc lef::add_cut_obstructions {text macro layer cuts} {
 
 # Rectangles of LAYER in the OBS block of a macro, as lists of um.
 proc lef::obstructions {text macro layer} {
-    set lines  [split $text \n]
-    set start  [lsearch -exact $lines "MACRO $macro"]
-    set finish [lsearch -exact $lines "END $macro"]
-    if {$start < 0 || $finish < $start} {
-        error "lef: no MACRO $macro ... END $macro in the text"
-    }
+    lassign [macro_span $text $macro] lines start finish
     set rects {}
     set inside 0
     set current ""
@@ -82,12 +83,7 @@ proc lef::obstructions {text macro layer} {
 
 # Width and height of a macro, in um, from its SIZE statement.
 proc lef::size {text macro} {
-    set lines  [split $text \n]
-    set start  [lsearch -exact $lines "MACRO $macro"]
-    set finish [lsearch -exact $lines "END $macro"]
-    if {$start < 0 || $finish < $start} {
-        error "lef: no MACRO $macro ... END $macro in the text"
-    }
+    lassign [macro_span $text $macro] lines start finish
     foreach line [lrange $lines $start $finish] {
         if {[regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
                 && [string is double -strict $width]
