@@ -11,6 +11,11 @@ LIMITS   := signoff/fuvote.limits.toml
 CORNERS  := tt ss
 JOBS     ?=
 KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+KIT_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_tt   := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_ss   := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/, \
+                 sg13g2_udp.v sg13g2_stdcell.v)
 PEERS    := sg13g2_inv_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1 \
             sg13g2_dfrbp_1
 
@@ -23,6 +28,7 @@ LIBERTY    := $(CORNERS:%=build/lib/fuvote_%.lib)
 HEADERS    := $(CORNERS:%=build/char/%/header.spice)
 DATASHEET  := $(CELLS:%=build/datasheets/%.md)
 BLOCK      := build/block
+TWIN       := build/block/kit
 BLOCK_LEF  := $(CELLS:%=lef/%.lef)
 CARDS      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).card.tcl)
 CHAR       := $(wildcard char/*.tcl) tools/card.tcl tools/toml.tcl tech/template.tcl
@@ -31,9 +37,9 @@ export PDK_ROOT
 
 .SECONDEXPANSION:
 
-.PHONY: all views verilog extract liberty datasheets block check test signoff update clean
+.PHONY: all views verilog extract liberty datasheets block twin check test signoff update clean
 
-all: views extract liberty verilog datasheets block
+all: views extract liberty verilog datasheets block twin $(BLOCK)/compare.txt
 
 # ----------------------------------------------------------------------------
 # Layout views
@@ -113,18 +119,19 @@ build/datasheets/%.md: cells/$$*/$$*.card.tcl build/lef/%.lef $(LIBERTY) $(LIMIT
 # Routed block
 # ----------------------------------------------------------------------------
 
-block: $(BLOCK)/tmr8.gds $(BLOCK)/report.txt
+block: $(BLOCK)/tmr8.gds $(BLOCK)/report.txt $(CORNERS:%=$(BLOCK)/timing_%.txt)
 
 $(BLOCK)/tmr8.v: block/tmr8/tmr8.tcl
 	tclsh block/tmr8/tmr8.tcl $@
 
 # The router runs on two threads on every machine, so that a local run
 # and CI route the block alike.
-$(BLOCK)/tmr8.odb $(BLOCK)/tmr8.def $(BLOCK)/tmr8_routed.v &: $(BLOCK)/tmr8.v \
-        block/tmr8/flow.tcl tech/tracks.tcl tech/fuvote_site.lef $(BLOCK_LEF) lib/fuvote_tt.lib
+$(BLOCK)/tmr8.odb $(BLOCK)/tmr8.def $(BLOCK)/tmr8_routed.v $(BLOCK)/tmr8.spef &: \
+        $(BLOCK)/tmr8.v block/tmr8/flow.tcl block/tmr8/setup_fuvote.tcl tech/tracks.tcl \
+        tech/fuvote_site.lef $(BLOCK_LEF) lib/fuvote_tt.lib
 	@mkdir -p build/log
-	FUVOTE_NETLIST=$< FUVOTE_OUTPUT=$(BLOCK) openroad -no_init -exit -threads 2 \
-	    block/tmr8/flow.tcl > build/log/block_flow.log 2>&1 \
+	FUVOTE_SETUP=block/tmr8/setup_fuvote.tcl FUVOTE_NETLIST=$< FUVOTE_OUTPUT=$(BLOCK) \
+	    openroad -no_init -exit -threads 2 block/tmr8/flow.tcl > build/log/block_flow.log 2>&1 \
 	    || (tail -20 build/log/block_flow.log; exit 1)
 	@grep '^flow:' build/log/block_flow.log
 
@@ -134,16 +141,65 @@ $(BLOCK)/report.txt: $(BLOCK)/tmr8.def $(BLOCK_LEF) block/tmr8/report.tcl tools/
 	tclsh block/tmr8/report.tcl $< $(BLOCK_LEF) > $@.part
 	mv $@.part $@
 
+$(BLOCK)/timing_%.txt: $(BLOCK)/tmr8_routed.v $(BLOCK)/tmr8.spef lib/fuvote_%.lib block/tmr8/timing.tcl
+	FUVOTE_DESIGN=tmr8 FUVOTE_NETLIST=$< FUVOTE_SPEF=$(BLOCK)/tmr8.spef \
+	    FUVOTE_LIBERTY=lib/fuvote_$*.lib FUVOTE_CORNER=$* \
+	    sta -no_init -exit block/tmr8/timing.tcl > $@.part 2>&1 || (tail -20 $@.part; exit 1)
+	@grep '^timing: least' $@.part
+	mv $@.part $@
+
 $(BLOCK)/tmr8.gds: $(BLOCK)/tmr8.def $(GDS) block/tmr8/merge.tcl
 	FUVOTE_DEF=$< FUVOTE_GDS=$@ FUVOTE_CELLS="$(CELLS)" $(MAGIC) block/tmr8/merge.tcl \
 	    > build/log/block_merge.log 2>&1 || (tail -20 build/log/block_merge.log; exit 1)
 
 # ----------------------------------------------------------------------------
+# Kit-cell twin
+# ----------------------------------------------------------------------------
+
+# The same register from kit cells, through the same scripts on the kit's
+# own site, for comparison only.
+twin: $(TWIN)/report.txt $(CORNERS:%=$(TWIN)/timing_%.txt) $(TWIN)/testbench.txt
+
+$(TWIN)/tmr8_kit.v: block/tmr8/tmr8.tcl
+	tclsh block/tmr8/tmr8.tcl -cells kit $@
+
+$(TWIN)/tmr8_kit.odb $(TWIN)/tmr8_kit.def $(TWIN)/tmr8_kit_routed.v $(TWIN)/tmr8_kit.spef &: \
+        $(TWIN)/tmr8_kit.v block/tmr8/flow.tcl block/tmr8/setup_kit.tcl
+	@mkdir -p build/log
+	FUVOTE_SETUP=block/tmr8/setup_kit.tcl FUVOTE_NETLIST=$< FUVOTE_OUTPUT=$(TWIN) \
+	    openroad -no_init -exit -threads 2 block/tmr8/flow.tcl > build/log/twin_flow.log 2>&1 \
+	    || (tail -20 build/log/twin_flow.log; exit 1)
+	@grep '^flow:' build/log/twin_flow.log
+
+$(TWIN)/report.txt: $(TWIN)/tmr8_kit.def block/tmr8/report.tcl tools/def.tcl tools/lef.tcl
+	tclsh block/tmr8/report.tcl -cells kit $< $(KIT_LEF) > $@.part
+	mv $@.part $@
+
+$(TWIN)/timing_%.txt: $(TWIN)/tmr8_kit_routed.v $(TWIN)/tmr8_kit.spef block/tmr8/timing.tcl
+	FUVOTE_DESIGN=tmr8_kit FUVOTE_NETLIST=$< FUVOTE_SPEF=$(TWIN)/tmr8_kit.spef \
+	    FUVOTE_LIBERTY=$(KIT_$*) FUVOTE_CORNER=$* \
+	    sta -no_init -exit block/tmr8/timing.tcl > $@.part 2>&1 || (tail -20 $@.part; exit 1)
+	@grep '^timing: least' $@.part
+	mv $@.part $@
+
+$(TWIN)/testbench.txt: $(TWIN)/tmr8_kit_routed.v block/tmr8/testbench.tcl block/tmr8/tmr8.tcl
+	tclsh block/tmr8/testbench.tcl -module tmr8_kit -models $(KIT_VERILOG) $< build/run/testbench_kit \
+	    > $@.part || (cat $@.part; exit 1)
+	mv $@.part $@
+
+$(BLOCK)/compare.txt: $(BLOCK)/report.txt $(CORNERS:%=$(BLOCK)/timing_%.txt) \
+        $(TWIN)/report.txt $(CORNERS:%=$(TWIN)/timing_%.txt) block/tmr8/compare.tcl
+	tclsh block/tmr8/compare.tcl $(BLOCK) $(TWIN) > $@.part
+	mv $@.part $@
+	@cat $@
+
+# ----------------------------------------------------------------------------
 # Own tests and sign-off
 # ----------------------------------------------------------------------------
 
-check:
+check: $(BLOCK)/tmr8_routed.v
 	tclsh tools/template_check.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+	tclsh block/tmr8/testbench.tcl $(BLOCK)/tmr8_routed.v build/run/testbench
 	tclsh tests/all.tcl
 
 # Each stage prints its wall time for the CI log.

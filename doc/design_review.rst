@@ -350,9 +350,11 @@ its fix.
      - low
      - Forces are applied and released in the middle of the CLK high
        phase, and Y0 is compared only in the low phase.
-     - Not built yet: the gate-level testbench and fuv_dmaj3_1 do not
-       exist, and the rows todo:block:gate_level_test and
-       todo:cell:fuv_dmaj3_1 carry this case.
+     - block/tmr8/testbench.tcl applies and releases every force in the
+       middle of the high phase, and make check runs it on the routed
+       tmr8. Y0 is not built yet: fuv_dmaj3_1 is not drawn, and the rows
+       todo:block:gate_level_test and todo:cell:fuv_dmaj3_1 carry the
+       domino case.
 
 
 6. Later changes

@@ -29,9 +29,9 @@ proc failure {args} {
 
 set netlist [tmr8::netlist]
 
-proc masters {text} {
+proc masters {text {prefix fuv}} {
     set counts [dict create]
-    foreach {- master} [regexp -all -inline -line {^\s+(fuv_\w+) \w+ \(} $text] {
+    foreach {- master} [regexp -all -inline -line "^\\s+(${prefix}_\\w+) \\w+ \\(" $text] {
         dict incr counts $master
     }
     return [lsort -stride 2 $counts]
@@ -61,7 +61,49 @@ test netlist_compiles {
 } ok
 
 test generator_usage {failure tmr8::main {}} \
-    {tmr8: usage: tclsh block/tmr8/tmr8.tcl OUTPUT.v}
+    {tmr8: usage: tclsh block/tmr8/tmr8.tcl [-cells fuvote|kit] OUTPUT.v}
+test generator_unknown_cells {failure tmr8::main {-cells nokit out.v}} \
+    {tmr8: no cell set nokit, expected one of fuvote, kit}
+
+# The twin has no filter and votes with and2, or2 and a21o.
+set twin [tmr8::netlist kit]
+test twin_masters {masters $twin sg13g2} \
+    {sg13g2_a21o_1 8 sg13g2_and2_1 8 sg13g2_dfrbp_1 24 sg13g2_inv_2 12 sg13g2_or2_1 8}
+test twin_names {
+    list [regexp {module tmr8_kit \(} $twin] \
+         [regexp {sg13g2_dfrbp_1 flop_b_3 \(\.D\(D\[3\]\), \.CLK\(clk_b\), \.RESET_B\(reset_b_b\), \.Q\(q_b\[3\]\), \.Q_N\(\)\);} $twin] \
+         [regexp {sg13g2_and2_1 vote_5_both \(\.A\(q_a\[5\]\), \.B\(q_b\[5\]\), \.X\(both\[5\]\)\);} $twin] \
+         [regexp {sg13g2_or2_1 vote_5_either \(\.A\(q_a\[5\]\), \.B\(q_b\[5\]\), \.X\(either\[5\]\)\);} $twin] \
+         [regexp {sg13g2_a21o_1 vote_5 \(\.A1\(q_c\[5\]\), \.A2\(either\[5\]\), \.B1\(both\[5\]\), \.X\(Q\[5\]\)\);} $twin] \
+         [regexp {filt_} $twin]
+} {1 1 1 1 1 0}
+
+# The composite voter gives the majority for all eight input words.
+test twin_votes {
+    global env
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    set bench [write_file vote_bench.v [join {
+        "module vote_bench;"
+        "    reg a, b, c;"
+        "    wire y, both, either;"
+        "    sg13g2_and2_1 vote_0_both (.A(a), .B(b), .X(both));"
+        "    sg13g2_or2_1 vote_0_either (.A(a), .B(b), .X(either));"
+        "    sg13g2_a21o_1 vote_0 (.A1(c), .A2(either), .B1(both), .X(y));"
+        "    integer word;"
+        "    initial begin"
+        "        for (word = 0; word < 8; word = word + 1) begin"
+        "            {a, b, c} = word;"
+        "            #1 $write(\"%b\", y);"
+        "        end"
+        "        $display;"
+        "    end"
+        "endmodule"
+    } \n]]
+    set program [file join $scratch vote_bench.vvp]
+    exec iverilog -g2012 -o $program -s vote_bench $models/sg13g2_udp.v \
+        $models/sg13g2_stdcell.v $bench 2>@1
+    string trim [exec vvp -n $program]
+} 00010111
 
 # The routed netlist holds the generator's instances.
 test routed_instances {
@@ -70,6 +112,19 @@ test routed_instances {
         expr {[regexp {^\s+fuv_(dfrbp_1|inv_2|maj3_1|tfilt_1) } $line] ? $line : [continue]}
     }] \n]
 } {fuv_dfrbp_1 24 fuv_inv_2 12 fuv_maj3_1 8 fuv_tfilt_1 24}
+
+# The twin's routed netlist holds the generator's kit instances, and its
+# router left no violation.
+test twin_routed_instances {
+    set routed [read_file [need [file join $root build block kit tmr8_kit_routed.v]]]
+    masters [join [lmap line [split $routed \n] {
+        expr {[regexp {^\s+sg13g2_(dfrbp_1|inv_2|and2_1|or2_1|a21o_1) } $line] ? $line : [continue]}
+    }] \n] sg13g2
+} {sg13g2_a21o_1 8 sg13g2_and2_1 8 sg13g2_dfrbp_1 24 sg13g2_inv_2 12 sg13g2_or2_1 8}
+test twin_router_violations {
+    regexp -inline -line {^flow: router violations .*$} \
+        [read_file [need [file join $root build log twin_flow.log]]]
+} {{flow: router violations 0}}
 
 # ----------------------------------------------------------------------------
 # DEF reader
@@ -142,7 +197,8 @@ test report_utilisation {format %.4f [dict get [small_figures] utilisation]} 0.5
 # Last line of the report for the per-bit closest pairs given.
 proc overall {closest} {
     set figures [dict create die {0 0 1 1} core {0 0 1 1} rows 1 row_orients {N 1} \
-        utilisation 0.5 regions {} bands {} counts {} areas {} flop_orients {N 2} \
+        utilisation 0.5 logic_cells 2 logic_area 1.0 regions {} bands {} counts {} areas {} \
+        flop_orients {N 2} \
         closest $closest]
     lindex [split [report::text $figures case] \n] end
 }
@@ -189,7 +245,26 @@ test report_no_lef {
     failure report::sizes $design [list [file join $root lef fuv_tap.lef]]
 } {report: no LEF gives the size of fuv_dfrbp_1}
 test report_usage {failure report::main [list $small]} \
-    {report: usage: tclsh block/tmr8/report.tcl BLOCK.def CELL.lef ...}
+    {report: usage: tclsh block/tmr8/report.tcl [-cells fuvote|kit] BLOCK.def CELL.lef ...}
+test report_unknown_cells {
+    global small
+    set design [def::read $small]
+    failure report::figures $design [report::sizes $design $lefs] nokit
+} {report: no cell set nokit, expected one of fuvote, kit}
+
+# The small case read as kit cells has no sg13g2_dfrbp_1 to give the row
+# height.
+test report_kit_without_kit_flop {
+    global small
+    set design [def::read $small]
+    failure report::figures $design [report::sizes $design $lefs] kit
+} {report: the DEF holds no sg13g2_dfrbp_1}
+
+# 9 flip-flops of 16.32 by 6.30 um and 10 end caps.
+test report_cells_without_fill {
+    set lines [split [report::text [small_figures] case] \n]
+    lsearch -inline -glob $lines "cells without fill*"
+} {cells without fill           9 cells 925.34 um2}
 
 # ----------------------------------------------------------------------------
 # Routed block

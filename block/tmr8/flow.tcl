@@ -4,9 +4,10 @@
 #
 # Run from the project's root as:
 #   openroad -no_init -exit block/tmr8/flow.tcl
-# with FUVOTE_NETLIST, FUVOTE_OUTPUT (a folder) and PDK_ROOT set.
+# with FUVOTE_SETUP (block/tmr8/setup_fuvote.tcl or setup_kit.tcl),
+# FUVOTE_NETLIST, FUVOTE_OUTPUT (a folder) and PDK_ROOT set.
 
-foreach name {PDK_ROOT FUVOTE_NETLIST FUVOTE_OUTPUT} {
+foreach name {PDK_ROOT FUVOTE_SETUP FUVOTE_NETLIST FUVOTE_OUTPUT} {
     if {![info exists env($name)]} {
         puts stderr "flow: $name is not set"
         exit 1
@@ -15,6 +16,7 @@ foreach name {PDK_ROOT FUVOTE_NETLIST FUVOTE_OUTPUT} {
 set netlist $env(FUVOTE_NETLIST)
 set output  $env(FUVOTE_OUTPUT)
 set kit_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set rcx_rules $env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
 
 # ----------------------------------------------------------------------------
 # Floorplan numbers
@@ -23,16 +25,8 @@ set kit_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.le
 # The core is whole sites wide and whole rows high. Its origin sits on
 # the site and track grids, so that every cell pin lands on a track.
 set site_width    0.48
-set row_height    6.30
-set row_sites     150
-set copy_rows     4
-set band_rows     1
 set copies        {a b c}
-set margin_x      4.80
-set margin_y      6.30
-set endcap        fuv_tap
-set endcap_sites  2
-set filler        fuv_fill
+source $env(FUVOTE_SETUP)
 
 # TopMetal1 straps, one VDD and one VSS in every pitch
 set strap_width   2.20
@@ -49,20 +43,18 @@ set die_height  [expr {$core_height + 2 * $margin_y}]
 # Design
 # ----------------------------------------------------------------------------
 
-read_lef $kit_lef
-read_lef tech/fuvote_site.lef
-foreach lef [lsort [glob lef/*.lef]] {
+foreach lef $lefs {
     read_lef $lef
 }
-read_liberty lib/fuvote_tt.lib
+read_liberty $liberty
 read_verilog $netlist
-link_design tmr8
+link_design $design
 
-initialize_floorplan -site FuvSite \
+initialize_floorplan -site $site \
     -die_area  [list 0 0 $die_width $die_height] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] \
                     [expr {$margin_y + $core_height}]]
-source tech/tracks.tcl
+make_block_tracks
 
 set block [ord::get_db_block]
 set dbu   [$block getDbUnitsPerMicron]
@@ -110,14 +102,16 @@ foreach copy $copies {
 
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
-place_endcaps -left_edge $endcap -right_edge $endcap
+if {$endcap ne ""} {
+    place_endcaps -left_edge $endcap -right_edge $endcap
+}
 
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
-add_pdn_stripe -grid grid -layer Metal1 -width 0.50 -followpins
+add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width $strap_width \
     -pitch $strap_pitch -offset $strap_offset
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
@@ -127,20 +121,25 @@ pdngen
 # Placement
 # ----------------------------------------------------------------------------
 
-# Voters are fixed in the band rows, spread evenly, before the copies are
-# placed. The global placer diverges (GPL-0305) on a top-level region
-# that holds only the eight voters among the three fences.
-set voters [lsort -dictionary [lmap inst [$block getInsts] {
-    expr {[string match vote_* [$inst getName]] ? [$inst getName] : [continue]}
-}]]
+# Voters are fixed in the first row of each band, spread evenly, before
+# the copies are placed. The global placer diverges (GPL-0305) on a
+# top-level region that holds only the voters among the three fences.
+# The cells of one bit's voter stand side by side.
+set voters [dict create]
+foreach inst [$block getInsts] {
+    if {[regexp {^vote_([0-9]+)} [$inst getName] -> bit]} {
+        dict lappend voters $bit [$inst getName]
+    }
+}
+set bits [lsort -integer [dict keys $voters]]
 set bands {}
 for {set index 1} {$index < [llength $copies]} {incr index} {
     lappend bands [expr {$index * ($copy_rows + $band_rows) - $band_rows}]
 }
-set per_band [expr {int(ceil([llength $voters] / double([llength $bands])))}]
+set per_band [expr {int(ceil([llength $bits] / double([llength $bands])))}]
 set slot [expr {($fence_right - $fence_left) / $per_band}]
 set index 0
-foreach name $voters {
+foreach bit $bits {
     set band [lindex $bands [expr {$index / $per_band}]]
     set y [expr {$margin_y + $band * $row_height}]
     set orient ""
@@ -150,20 +149,27 @@ foreach name $voters {
         }
     }
     if {$orient eq ""} {
-        puts stderr "flow: no row at y = $y um for $name"
+        puts stderr "flow: no row at y = $y um for the voter of bit $bit"
         exit 1
     }
+    set names [lsort [dict get $voters $bit]]
+    set width 0.0
+    foreach name $names {
+        set width [expr {$width + [[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
+    }
     set column [expr {$index % $per_band}]
-    set width [expr {[[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
     set x [expr {$fence_left + ($column + 0.5) * $slot - $width / 2.0}]
     set x [expr {$margin_x + round(($x - $margin_x) / $site_width) * $site_width}]
-    place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+    foreach name $names {
+        place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+        set x [expr {$x + [[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
+    }
     incr index
 }
 
 global_placement -density 0.75
 detailed_placement
-filler_placement $filler
+filler_placement $fillers
 global_connect
 check_placement -verbose
 
@@ -182,8 +188,19 @@ detailed_route -output_drc $output/route_drc.rpt -verbose 1
 puts "flow: router violations [detailed_route_num_drvs]"
 report_wire_length -summary -detailed_route
 
-write_db      $output/tmr8.odb
-write_def     $output/tmr8.def
-write_verilog $output/tmr8_routed.v
+write_db      $output/$design.odb
+write_def     $output/$design.def
+write_verilog $output/${design}_routed.v
+
+# ----------------------------------------------------------------------------
+# Parasitics
+# ----------------------------------------------------------------------------
+
+# OpenRCX with the pattern rules that the kit's LibreLane setup uses for
+# its nominal corner. The same parasitics serve both timing corners.
+define_process_corner -ext_model_index 0 nominal
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $output/$design.spef
+
 puts "flow: die [format %.2f $die_width] by [format %.2f $die_height] um,\
     core [format %.2f $core_width] by [format %.2f $core_height] um"

@@ -2,7 +2,7 @@
 # report.tcl    tmr8 floorplan, fences and cross-copy distances from DEF
 # ============================================================================
 #
-# Run as: tclsh block/tmr8/report.tcl BLOCK.def CELL.lef ...
+# Run as: tclsh block/tmr8/report.tcl [-cells fuvote|kit] BLOCK.def CELL.lef ...
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools def.tcl]
@@ -11,9 +11,12 @@ source [file join $root tools lef.tcl]
 namespace eval report {
     # least band between two copy regions, um
     variable band_limit  5.0
-    variable filler      fuv_fill
-    variable endcap      fuv_tap
-    variable flop        fuv_dfrbp_1
+
+    # fill, end cap and flip-flop masters of each cell set
+    variable sets {
+        fuvote  {fillers {fuv_fill}                    endcap fuv_tap flop fuv_dfrbp_1}
+        kit     {fillers {sg13g2_fill_1 sg13g2_fill_2} endcap {}      flop sg13g2_dfrbp_1}
+    }
     # cells that belong to one copy and must stay in its fence
     variable copy_cell   {^(flop|filt|clkbuf|rstbuf)_([a-z])_[0-9]+$}
     variable flop_name   {^flop_([a-z])_([0-9]+)$}
@@ -60,14 +63,18 @@ proc report::inside {box region} {
 
 # Figures of a placed block, as a dict. Errors name every cell outside
 # its copy's fence and every band under the limit.
-proc report::figures {design sizes} {
+proc report::figures {design sizes {cells fuvote}} {
     variable band_limit
-    variable filler
-    variable endcap
-    variable flop
+    variable sets
     variable copy_cell
     variable flop_name
 
+    if {![dict exists $sets $cells]} {
+        error "report: no cell set $cells, expected one of [join [dict keys $sets] {, }]"
+    }
+    set fillers [dict get $sets $cells fillers]
+    set endcap  [dict get $sets $cells endcap]
+    set flop    [dict get $sets $cells flop]
     set components [dict get $design components]
     set regions    [dict get $design regions]
     set rows       [dict get $design rows]
@@ -82,8 +89,11 @@ proc report::figures {design sizes} {
         dict set boxes $name [def::box $component $width $height]
     }
 
-    # core from the rows, each as high as the end cap
-    set row_height [lindex [dict get $sizes $endcap] 1]
+    # core from the rows, each as high as the flip-flop
+    if {![dict exists $sizes $flop]} {
+        error "report: the DEF holds no $flop"
+    }
+    set row_height [lindex [dict get $sizes $flop] 1]
     set core_x1 Inf
     set core_y1 Inf
     set core_x2 -Inf
@@ -112,10 +122,12 @@ proc report::figures {design sizes} {
         }
         dict set areas $master [expr {[dict get $areas $master] + $width * $height}]
     }
-    set logic_area 0.0
+    set logic_area  0.0
+    set logic_cells 0
     dict for {master area} $areas {
-        if {$master ni [list $filler $endcap]} {
+        if {$master ni [list {*}$fillers $endcap]} {
             set logic_area [expr {$logic_area + $area}]
+            incr logic_cells [dict get $counts $master]
         }
     }
 
@@ -214,11 +226,12 @@ proc report::figures {design sizes} {
         regions $regions bands $bands \
         counts $counts areas $areas \
         utilisation [expr {$logic_area / $core_area}] \
+        logic_cells $logic_cells logic_area $logic_area \
         flop_orients $flop_orients closest $closest]
 }
 
 proc report::text {figures source} {
-    set lines [list "# tmr8 placement report, written by block/tmr8/report.tcl from $source" ""]
+    set lines [list "# placement report, written by block/tmr8/report.tcl from $source" ""]
     lassign [dict get $figures die] x1 y1 x2 y2
     lappend lines [format "%-28s %.2f by %.2f um" die [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     lassign [dict get $figures core] x1 y1 x2 y2
@@ -227,6 +240,8 @@ proc report::text {figures source} {
     set orients [lmap {orient count} [dict get $figures row_orients] {list $count $orient}]
     lappend lines [format "%-28s %d (%s)" rows [dict get $figures rows] [join $orients {, }]]
     lappend lines [format "%-28s %.1f %%" utilisation [expr {100 * [dict get $figures utilisation]}]]
+    lappend lines [format "%-28s %d cells %.2f um2" "cells without fill" \
+        [dict get $figures logic_cells] [dict get $figures logic_area]]
     lappend lines ""
     dict for {name boxes} [dict get $figures regions] {
         foreach box $boxes {
@@ -261,13 +276,19 @@ proc report::text {figures source} {
 }
 
 proc report::main {arguments} {
+    set usage "report: usage: tclsh block/tmr8/report.tcl \[-cells fuvote|kit\] BLOCK.def CELL.lef ..."
+    set cells fuvote
+    if {[lindex $arguments 0] eq "-cells"} {
+        set cells [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] < 2} {
-        error "report: usage: tclsh block/tmr8/report.tcl BLOCK.def CELL.lef ..."
+        error $usage
     }
     set path [lindex $arguments 0]
     set design [def::read $path]
     set sizes  [sizes $design [lrange $arguments 1 end]]
-    puts [text [figures $design $sizes] $path]
+    puts [text [figures $design $sizes $cells] $path]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,18 +2,34 @@
 # tmr8.tcl    triplicated 8-bit register, structural Verilog generator
 # ============================================================================
 #
-# Run as: tclsh block/tmr8/tmr8.tcl OUTPUT.v
+# Run as: tclsh block/tmr8/tmr8.tcl [-cells fuvote|kit] OUTPUT.v
 
 namespace eval tmr8 {
-    variable module  tmr8
     variable width   8
     variable copies  {a b c}
 
-    # masters and their pins
-    variable filter  {fuv_tfilt_1 A Y}
-    variable flop    {fuv_dfrbp_1 D CLK RESET_B Q Q_N}
-    variable voter   {fuv_maj3_1 A B C Y}
-    variable buffer  {fuv_inv_2 A Y}
+    # Masters and their pins for each cell set. The kit set has no filter,
+    # and its voter is the composite of and2, or2 and a21o that the kit
+    # comparison bench uses. Voter pins name the copies' outputs A, B and
+    # C and the voted output Y, any other net is internal to the bit.
+    variable sets {
+        fuvote {
+            module  tmr8
+            filter  {fuv_tfilt_1 A Y}
+            flop    {fuv_dfrbp_1 D CLK RESET_B Q Q_N}
+            buffer  {fuv_inv_2 A Y}
+            voter   {{{} fuv_maj3_1 {A A B B C C Y Y}}}
+        }
+        kit {
+            module  tmr8_kit
+            filter  {}
+            flop    {sg13g2_dfrbp_1 D CLK RESET_B Q Q_N}
+            buffer  {sg13g2_inv_2 A Y}
+            voter   {{_both   sg13g2_and2_1 {A A B B X both}}
+                     {_either sg13g2_or2_1  {A A B B X either}}
+                     {{}      sg13g2_a21o_1 {A1 C A2 either B1 both X Y}}}
+        }
+    }
 }
 
 proc tmr8::instance {master name connections} {
@@ -24,16 +40,36 @@ proc tmr8::instance {master name connections} {
     return "    $master $name ([join $pins {, }]);"
 }
 
+proc tmr8::cell_set {cells} {
+    variable sets
+    if {![dict exists $sets $cells]} {
+        error "tmr8: no cell set $cells, expected one of [join [dict keys $sets] {, }]"
+    }
+    return [dict get $sets $cells]
+}
+
+# Nets internal to one bit's voter, in the order of first use.
+proc tmr8::voter_nets {voter} {
+    set nets {}
+    foreach gate $voter {
+        foreach {pin net} [lindex $gate 2] {
+            if {$net ni {A B C Y} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
 # Instance names carry the copy and the bit, so that the testbench and
 # the spacing bench find every cell without a map.
-proc tmr8::netlist {} {
-    variable module
+proc tmr8::netlist {{cells fuvote}} {
     variable width
     variable copies
-    variable filter
-    variable flop
-    variable voter
-    variable buffer
+    set set [cell_set $cells]
+    set module [dict get $set module]
+    set filter [dict get $set filter]
+    set voter  [dict get $set voter]
     set top [expr {$width - 1}]
 
     set lines [list \
@@ -52,12 +88,19 @@ proc tmr8::netlist {} {
     # nets
     foreach copy $copies {
         lappend lines "    wire clk_n_$copy, clk_$copy, reset_n_$copy, reset_b_$copy;"
-        lappend lines "    wire \[$top:0\] d_$copy, q_$copy;"
+        if {$filter ne ""} {
+            lappend lines "    wire \[$top:0\] d_$copy, q_$copy;"
+        } else {
+            lappend lines "    wire \[$top:0\] q_$copy;"
+        }
+    }
+    foreach net [voter_nets $voter] {
+        lappend lines "    wire \[$top:0\] $net;"
     }
     lappend lines ""
 
     # clock and reset buffers
-    lassign $buffer master in out
+    lassign [dict get $set buffer] master in out
     foreach copy $copies {
         lappend lines "    // copy $copy buffers"
         lappend lines [instance $master clkbuf_${copy}_0 [list $in CLK $out clk_n_$copy]]
@@ -67,34 +110,56 @@ proc tmr8::netlist {} {
     }
     lappend lines ""
 
-    # filters and flip-flops
-    lassign $filter filter_master filter_in filter_out
-    lassign $flop flop_master pin_d pin_clk pin_reset pin_q pin_qn
+    # filters, flip-flops and voters
+    lassign [dict get $set flop] flop_master pin_d pin_clk pin_reset pin_q pin_qn
     for {set bit 0} {$bit < $width} {incr bit} {
         lappend lines "    // bit $bit"
         foreach copy $copies {
-            lappend lines [instance $filter_master filt_${copy}_$bit \
-                [list $filter_in "D\[$bit\]" $filter_out "d_$copy\[$bit\]"]]
+            if {$filter ne ""} {
+                lassign $filter filter_master filter_in filter_out
+                lappend lines [instance $filter_master filt_${copy}_$bit \
+                    [list $filter_in "D\[$bit\]" $filter_out "d_$copy\[$bit\]"]]
+                set data "d_$copy\[$bit\]"
+            } else {
+                set data "D\[$bit\]"
+            }
             lappend lines [instance $flop_master flop_${copy}_$bit \
-                [list $pin_d "d_$copy\[$bit\]" $pin_clk clk_$copy \
+                [list $pin_d $data $pin_clk clk_$copy \
                       $pin_reset reset_b_$copy $pin_q "q_$copy\[$bit\]" $pin_qn ""]]
         }
-        lassign $voter master a b c y
-        lappend lines [instance $master vote_$bit \
-            [list $a "q_a\[$bit\]" $b "q_b\[$bit\]" $c "q_c\[$bit\]" $y "Q\[$bit\]"]]
+        set names [dict create A "q_a\[$bit\]" B "q_b\[$bit\]" C "q_c\[$bit\]" Y "Q\[$bit\]"]
+        foreach gate $voter {
+            lassign $gate suffix master pins
+            set connections {}
+            foreach {pin net} $pins {
+                lappend connections $pin \
+                    [expr {[dict exists $names $net] ? [dict get $names $net] : "$net\[$bit\]"}]
+            }
+            lappend lines [instance $master vote_$bit$suffix $connections]
+        }
     }
     lappend lines "" "endmodule" ""
     return [join $lines \n]
 }
 
 proc tmr8::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "tmr8: usage: tclsh block/tmr8/tmr8.tcl OUTPUT.v"
+    set usage "tmr8: usage: tclsh block/tmr8/tmr8.tcl \[-cells fuvote|kit\] OUTPUT.v"
+    set cells fuvote
+    if {[lindex $arguments 0] eq "-cells"} {
+        if {[llength $arguments] < 2} {
+            error $usage
+        }
+        set cells [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
     }
+    if {[llength $arguments] != 1} {
+        error $usage
+    }
+    set text [netlist $cells]
     set path [lindex $arguments 0]
     file mkdir [file dirname $path]
     set handle [open $path w]
-    puts -nonewline $handle [netlist]
+    puts -nonewline $handle $text
     close $handle
 }
 

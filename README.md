@@ -18,7 +18,9 @@ whose specify delays come from the typical Liberty, and the datasheet
 writer gives each cell a one-page datasheet in doc/datasheets. The
 library is signed off by the machine's `signoff` command, together with
 tmr8, a triplicated 8-bit register that OpenROAD places and routes from
-the library and Magic streams out (doc/block.md).
+the library and Magic streams out (doc/block.md). Icarus Verilog runs an
+upset testbench on its routed netlist, OpenSTA times it, and the same
+register built from kit cells is routed beside it for comparison.
 
 ## 2. Cells
 
@@ -42,7 +44,7 @@ Two commands are needed on a fresh machine, from the project's root.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Liberty, Verilog, datasheets) and the routed block tmr8 |
+| `make`      | builds every view into build/ (GDS, LEF, extracted netlists, Liberty, Verilog, datasheets), the routed block tmr8 with its timing, and its kit-cell twin |
 | `make test` | builds, runs the own checks and tests, then `signoff run signoff/fuvote.toml` |
 
 The characteriser uses as many ngspice workers as the machine has cores,
@@ -65,11 +67,12 @@ is read from $PDK_ROOT (default /opt/pdk).
 |----------|--------------|-----------------------------------------------|
 | signoff  | 1.6c         | sign-off of every view                        |
 | Magic    | 8.3.629      | layout, GDS, LEF, extraction, block GDS       |
-| OpenROAD | 26Q2         | placement and routing of tmr8                 |
+| OpenROAD | 26Q2         | placement, routing and extraction of tmr8 and its twin |
+| OpenSTA  | 3.1          | timing and leakage of tmr8 and its twin       |
 | Netgen   | 1.5          | LVS, run by signoff                           |
 | KLayout  | 0.30         | the kit's DRC deck, run by signoff            |
 | ngspice  | 45           | benches and characterisation                  |
-| Icarus Verilog | 13.0   | simulation of the Verilog models in the own tests |
+| Icarus Verilog | 13.0   | simulation of the Verilog models, gate-level test of tmr8 |
 | Yosys    | 0.69         | reading of the Verilog models in the own tests |
 | tclsh    | 8.6          | build scripts, own checks and tests           |
 | tcllib   | 2.0          | JSON reader for the characteriser             |
@@ -93,7 +96,7 @@ The repository is laid out as follows.
 | char       | Liberty characteriser                                  |
 | tools      | view scripts, Verilog and datasheet writers, Liberty, LEF and DEF readers, template check |
 | benches    | signoff benches                                        |
-| block/tmr8 | demonstrator generator, OpenROAD flow, placement report, GDS merge |
+| block/tmr8 | demonstrator generator, OpenROAD flow and settings, placement report, GDS merge, gate-level testbench, timing, twin comparison |
 | lef, lib, verilog | committed views, copied from build/ by the update target |
 | doc        | template, characterisation, block, datasheets, design review |
 | signoff    | configuration, locked limits, pending list             |

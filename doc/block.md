@@ -127,17 +127,162 @@ from the routed DEF by the placement report. The spacing rule of 5.0 um
 between storage diffusions is measured by the spacing bench, which does
 not read the routed DEF yet.
 
-## 8. Flow
+## 8. Gate-level test
 
-`make block` runs the steps below into build/block. The flow reads the
-committed LEF and Liberty, which signoff compares with the rebuilt views.
+block/tmr8/testbench.tcl writes a Verilog testbench, compiles it under
+Icarus Verilog 13 with the routed netlist (build/block/tmr8_routed.v) and
+the committed cell models with their specify delays (iverilog -gspecify),
+runs it and judges its result lines. `make check` runs it. The clock
+period is 10 ns, with rising edges at multiples of 10 ns, and D changes in
+the middle of the low phase. Each upset forces the Q of one flip-flop
+(dut.flop_a_3.Q, for example) to the wrong value in the middle of a high
+phase and releases it in the middle of the next, so one rising edge falls
+inside the force (design review U4). A force counts as seen only when the
+voter's input net carries the forced value 1 ns after the force and again
+at the release.
+
+The groups of the testbench and their pass conditions are given below.
+
+| Group  | Cases | Pass condition |
+|--------|-------|----------------|
+| reset  | 3 cycles with RESET_B low and D all ones | Q and the voter inputs of every copy stay 0 |
+| words  | 8 words: ff, 00, 55, aa, 33, cc, 0f, f0 | Q and every copy hold the word one cycle after it is applied |
+| single | 48: 8 bits, 3 copies, stored 0 and stored 1 | 48 forces seen, no event on Q, and Q equal to the stored word at every sample |
+| double | 1: bit 0 of copies a and b | both forces seen, Q changes, and Q holds the word again after the release |
+
+The run on the routed netlist prints the lines below.
+
+```
+testbench: reset 3 cycles, 0 mismatches, 0 copy mismatches
+testbench: words 8 checked, 0 mismatches, 0 copy mismatches
+testbench: single 48 cases, 48 forces seen, 0 voted changes
+testbench: double 1 case, 2 forces seen, 2 voted changes, 0 mismatches after release
+testbench: pass
+```
+
+A force target that does not exist (flop_a_9, for example) stops the
+compile with an unresolved name, and the run fails. So does a missing,
+repeated or garbled result line, or any count off its expected value.
+tests/test_gate_level.tcl runs the testbench on the generator's netlist
+with such errors planted: a force on Q_N instead of Q (no force seen), a
+voter wired to copy a twice (voted changes in the single group), a copy
+whose reset is tied high and a filter fed from the wrong bit (copy
+mismatches).
+
+Icarus runs no timing checks ("Timing checks are not supported"), so
+setup, hold, recovery and pulse width are not checked in this
+simulation. Every stimulus edge lies 2.5 ns or more from a clock edge.
+
+## 9. Timing
+
+OpenSTA 3.1 times the routed netlist with the committed Liberty at tt and
+ss and with the parasitics that OpenRCX extracts from the routed block at
+the end of the flow. OpenRCX reads the kit's pattern rules
+(libs.tech/librelane/openrcx/IHP_rcx_patterns.rules), the file that the
+kit's LibreLane setup uses for its nominal corner, so the same parasitics
+serve both timing corners. The clock is propagated through each copy's
+buffers, and CLK and RESET_B have 100 ps transitions.
+
+tmr8 has no path from one flip-flop to another, so its least period is
+that of a chain of equal blocks, in which Q of one block drives D of the
+next. block/tmr8/timing.tcl loads each output with the data input of its
+bit (the three filter pins and the extracted D net), finds the latest and
+earliest output times after CLK, and sets them as the input delays of D,
+with the output transition as the input transition. The least period is
+the clock period less the least setup or recovery slack. RESET_B arrives
+at the clock edge. The run fails when a signal net has no parasitics or
+when check_setup reports anything but the supply ports.
+
+The timing figures are given below.
+
+| Figure                      | tt        | ss        |
+|-----------------------------|----------:|----------:|
+| Output after CLK, latest    | 0.629 ns  | 0.977 ns  |
+| Output after CLK, earliest  | 0.556 ns  | 0.873 ns  |
+| Least period                | 1.123 ns  | 1.813 ns  |
+| Worst hold slack            | 0.147 ns  | 0.251 ns  |
+| Leakage                     | 25.34 nW  | 118.56 nW |
+
+At both corners the critical path runs from CLK through clkbuf_a_0 and
+clkbuf_a_1 to flop_a_7 and through vote_7 to Q[7], then in the next
+block through filt_a_7 into the D of flop_a_7, which that block's
+clkbuf_a_0 and clkbuf_a_1 clock. The worst hold slack is the removal of
+RESET_B at flop_c_1.
+
+The hand calculation below repeats the ss path from the datasheets
+(doc/datasheets), at their 96.6 ps input slew and 23.4 fF load, with the
+worse edge of each step.
+
+| Step                        | Datasheet figure           | ps      |
+|-----------------------------|----------------------------|--------:|
+| Launch clock buffers        | 2 x fuv_inv_2, A to Y      |   216.2 |
+| Clock to Q                  | fuv_dfrbp_1, CLK to Q      |   466.8 |
+| Voter                       | fuv_maj3_1, A to Y         |   280.1 |
+| Filter of the next block    | fuv_tfilt_1, A to Y        |   858.2 |
+| Setup                       | fuv_dfrbp_1, D             |   199.1 |
+| Capture clock buffers       | 2 x fuv_inv_2, A to Y      |  -216.2 |
+| Total                       |                            |  1804.2 |
+
+OpenSTA's 1813 ps is 0.5 % above it. tests/test_timing.tcl takes the sum
+from the datasheets and fails beyond 15 %. The leakage is the sum of
+each cell's Liberty leakage, 25.34 nW at tt, and the test compares the
+two within 1 %. The filter's own delay, 809 ps on this path at ss, is
+45 % of the period, because the filter holds every data edge for its
+filter width.
+
+## 10. Kit-cell twin
+
+The generator also writes the register from kit cells (`tmr8.tcl -cells
+kit`, module tmr8_kit). Each copy has sg13g2_dfrbp_1 flip-flops and two
+sg13g2_inv_2 in series on CLK and two on RESET_B, with no filter. Each bit
+is voted by the composite of the kit comparison bench: sg13g2_and2_1
+(vote_N_both) and sg13g2_or2_1 (vote_N_either) of copies a and b, into
+sg13g2_a21o_1 (vote_N) with copy c. flow.tcl places and routes it with
+block/tmr8/setup_kit.tcl on the kit's CoreSite (0.48 by 3.78 um), with
+the kit's LibreLane tracks, 0.44 um rails and sg13g2_fill_2 and
+sg13g2_fill_1 as fill. It has no end cap, because the kit's cells need
+none. The rows are 150 sites wide as in tmr8, with three rows for each
+copy and bands of two rows (7.56 um), because one kit row is under the
+5.0 um spacing. The twin routes with no router violation, and the same
+gate-level testbench passes on it with the kit's Verilog models. It is not
+a sign-off design, so its DRC and LVS are not run.
+
+The two blocks are compared below. Cell area and cells count every cell
+but fill and end caps, and the period and leakage come from OpenSTA in the
+same runs as section 9.
+
+| Figure               | tmr8    | tmr8_kit | Ratio |
+|----------------------|--------:|---------:|------:|
+| Die area, um2        | 8225.28 |  5243.62 |  1.57 |
+| Core area, um2       | 6350.40 |  3538.08 |  1.79 |
+| Cell area, um2       | 3834.43 |  1596.67 |  2.40 |
+| Cells                |      68 |       60 |  1.13 |
+| Instances            |     872 |      604 |  1.44 |
+| Least period tt, ns  |   1.123 |    0.658 |  1.71 |
+| Least period ss, ns  |   1.813 |    1.061 |  1.71 |
+| Leakage tt, nW       |   25.34 |    18.46 |  1.37 |
+
+tmr8 pays 2.40 times the cell area, in its taller rows and its filters,
+and 1.71 times the period. Of the 752 ps that the period grows by at ss,
+the filter's delay on the critical path is 809 ps.
+
+## 11. Flow
+
+`make block` runs the steps below into build/block, and `make twin` runs
+the netlist, place-and-route, report, timing and testbench steps of the
+twin into build/block/kit with `-cells kit` and setup_kit.tcl. The flow
+reads the committed LEF and Liberty, which signoff compares with the
+rebuilt views.
 
 | Step      | Tool and script                                   | Output           |
 |-----------|---------------------------------------------------|------------------|
 | Netlist   | tclsh block/tmr8/tmr8.tcl                         | tmr8.v           |
-| Place and route | openroad -exit block/tmr8/flow.tcl          | tmr8.odb, tmr8.def, tmr8_routed.v |
+| Place, route, extract | openroad -exit block/tmr8/flow.tcl with setup_fuvote.tcl | tmr8.odb, tmr8.def, tmr8_routed.v, tmr8.spef |
 | Report    | tclsh block/tmr8/report.tcl                       | report.txt       |
+| Timing    | sta -exit block/tmr8/timing.tcl, once per corner  | timing_tt.txt, timing_ss.txt |
 | GDS       | Magic block/tmr8/merge.tcl                        | tmr8.gds         |
+| Comparison | tclsh block/tmr8/compare.tcl, after the twin     | compare.txt      |
+| Gate-level test | tclsh block/tmr8/testbench.tcl, in `make check` | build/run/testbench |
 
 Magic reads each cell's GDS unchanged, then the DEF with the kit's
 technology LEF for the router's vias, and writes the merged GDS. The merge
@@ -145,7 +290,7 @@ fails when Magic reports any problem in its feedback. `signoff run` judges the
 merged GDS in its routed check, with DRC in the kit's KLayout deck and
 LVS.
 
-## 9. Figures and runs
+## 12. Figures and runs
 
 Every figure of sections 3 to 7 comes from one run of `make block` on the
 tree of the commit that added this document, read from
@@ -156,3 +301,10 @@ violation in the kit's KLayout deck and 1224 devices matched in LVS.
 The fault via1_obstructions_dropped, which drops the Via1 obstructions
 from the view script and routes the block again, fails that check with
 11 merged Via1 cuts (V1.a).
+
+The figures of sections 8 to 10 come from one run of `make` and `make
+check` on the tree of the commit that added those sections, read from
+build/block/timing_tt.txt, timing_ss.txt, compare.txt, kit/report.txt,
+kit/testbench.txt and the testbench's output. The flow with the settings
+split into setup_fuvote.tcl wrote the same DEF and routed netlist as
+before, apart from the DEF's header lines.
