@@ -56,7 +56,7 @@ proc testing::run_miss {child file name reason body expect failure} {
 
 # Helpers given to every test file: root, a scratch folder of its own,
 # write_file, which writes text into that folder and returns the path,
-# need, which fails on a missing build file, and once.
+# read_file, failure, need, which fails on a missing build file, and once.
 variable testing::helpers {
     proc write_file {name text} {
         global scratch
@@ -72,6 +72,14 @@ variable testing::helpers {
         set text [read $handle]
         close $handle
         return $text
+    }
+
+    # Error message of a command, or "no error" when it succeeds.
+    proc failure {args} {
+        if {![catch {uplevel 1 $args} message]} {
+            return "no error"
+        }
+        return $message
     }
 
     proc need {path} {

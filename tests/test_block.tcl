@@ -16,13 +16,6 @@ proc small_figures {{replacements {}}} {
     return [report::figures $design [report::sizes $design $lefs]]
 }
 
-proc failure {args} {
-    if {![catch {uplevel 1 $args} message]} {
-        return "no error"
-    }
-    return $message
-}
-
 # ----------------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------------

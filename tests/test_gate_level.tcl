@@ -5,13 +5,6 @@
 source [file join $root block tmr8 tmr8.tcl]
 source [file join $root block tmr8 testbench.tcl]
 
-proc failure {args} {
-    if {![catch {uplevel 1 $args} message]} {
-        return "no error"
-    }
-    return $message
-}
-
 # Simulation of the generated netlist with some of its text replaced,
 # in a run folder of its own.
 proc simulate {name {replacements {}} {target ""}} {

@@ -5,13 +5,6 @@
 source [file join $root block tmr8 timing.tcl]
 source [file join $root block tmr8 compare.tcl]
 
-proc failure {args} {
-    if {![catch {uplevel 1 $args} message]} {
-        return "no error"
-    }
-    return $message
-}
-
 set annotation "Found 4 unannotated drivers.
  VDD
  VSS
