@@ -152,17 +152,16 @@ foreach bit $bits {
         puts stderr "flow: no row at y = $y um for the voter of bit $bit"
         exit 1
     }
-    set names [lsort [dict get $voters $bit]]
-    set width 0.0
-    foreach name $names {
-        set width [expr {$width + [[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
-    }
+    set names  [lsort [dict get $voters $bit]]
+    set widths [lmap name $names {
+        expr {[[[$block findInst $name] getMaster] getWidth] / double($dbu)}
+    }]
     set column [expr {$index % $per_band}]
-    set x [expr {$fence_left + ($column + 0.5) * $slot - $width / 2.0}]
+    set x [expr {$fence_left + ($column + 0.5) * $slot - [tcl::mathop::+ {*}$widths] / 2.0}]
     set x [expr {$margin_x + round(($x - $margin_x) / $site_width) * $site_width}]
-    foreach name $names {
+    foreach name $names width $widths {
         place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
-        set x [expr {$x + [[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
+        set x [expr {$x + $width}]
     }
     incr index
 }
