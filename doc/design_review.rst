@@ -126,8 +126,9 @@ marked "not written yet" does not exist in the repository yet.
      - medium
      - Each copy has its own fuv_tfilt_1 (24 in tmr8), placed in the region
        of that copy. seu_triple also strikes the output of one filter.
-     - seu_triple filter-output cases, row seu_single_misses (not written
-       yet).
+     - seu_triple strikes guard, the C-element node of copy A's filter,
+       in 6 of its 42 cases, and row seu_single_misses holds no miss at
+       tt and ss (doc/hardness.md).
    * - R9
      - fuv_fill is one site wide, so its two 0.15 um side segments leave a
        0.18 um gap in the tap diffusion, below Act.b (0.21 um).
@@ -142,7 +143,8 @@ marked "not written yet" does not exist in the repository yet.
      - low
      - Fault seu_voter_bypass is in the fault table and must fail
        spec:seu_single_misses.
-     - Fault seu_voter_bypass against seu_triple (not written yet).
+     - Fault seu_voter_bypass, which fails spec:seu_single_misses in the
+       sign-off run.
    * - R11
      - With a 2 ps step cap the strike and Qcrit decks cost 2.7 core-s per
        step, about 60 core-minutes in all, which uses up the CI budget on
@@ -150,8 +152,9 @@ marked "not written yet" does not exist in the repository yet.
        0.8 %.
      - medium
      - Strike and Qcrit decks use a maximum time step of 20 ps.
-     - CI wall time in the run log (not written yet, because no strike or
-       Qcrit deck exists).
+     - The strike decks of seu_triple and seu_double run with a 20 ps
+       step, and doc/hardness.md gives their wall times. The Qcrit decks
+       are not written yet.
    * - R12
      - The evaluation delay limit was 250 ps at every corner. A
        hand-written footed gate with 1 um evaluation devices and a 10 fF

@@ -512,10 +512,14 @@ proc limit_rows {page} {
         set label
     }
 }
-test majority_limits {limit_rows $majority} {maj3_delay_vs_kit maj3_energy_vs_kit maj3_leakage_vs_kit}
+# The strike benches hold the voter, the inverter, the filter and the
+# flip-flop, and their rows name no cell, so each of those pages lists them.
+test majority_limits {limit_rows $majority} \
+    {seu_single_misses seu_single_cases seu_single_copy_upsets seu_double_upsets maj3_delay_vs_kit maj3_energy_vs_kit maj3_leakage_vs_kit}
 test majority_limit_row {row [section $majority "## 7. Limits"] maj3_delay_vs_kit} \
     {kit_compare_maj3.maj3_delay_ratio - 1.0 - {fuv_maj3_1 over kit_maj3, same ramp and load}}
-test inverter_limits {limit_rows $inverter} {inv_2_delay_vs_kit dfrbp_clk_q_vs_kit goal}
+test inverter_limits {limit_rows $inverter} \
+    {seu_single_misses seu_single_cases seu_single_copy_upsets seu_double_upsets inv_2_delay_vs_kit dfrbp_clk_q_vs_kit goal}
 
 test filter_named {lindex [paragraphs $filter] 0} \
     {Guard-gate transient filter, drive 1. It is 13 sites wide on the FuvSite row. It is compared below with sg13g2_dlygate4sd3_1 from the kit. Pin Y is compared with pin X of sg13g2_dlygate4sd3_1.}

@@ -20,7 +20,9 @@ library is signed off by the machine's `signoff` command, together with
 tmr8, a triplicated 8-bit register that OpenROAD places and routes from
 the library and Magic streams out (doc/block.md). Icarus Verilog runs an
 upset testbench on its routed netlist, OpenSTA times it, and the same
-register built from kit cells is routed beside it for comparison.
+register built from kit cells is routed beside it for comparison. Two
+strike benches hit every storage node of one copy of a voted bit, and of
+two copies at once (doc/hardness.md).
 
 ## 2. Cells
 
@@ -98,6 +100,6 @@ The repository is laid out as follows.
 | benches    | signoff benches                                        |
 | block/tmr8 | demonstrator generator, OpenROAD flow and settings, placement report, GDS merge, gate-level testbench, timing, twin comparison |
 | lef, lib, verilog | committed views, copied from build/ by the update target |
-| doc        | template, characterisation, block, datasheets, design review |
+| doc        | template, characterisation, block, hardness, datasheets, design review |
 | signoff    | configuration, locked limits, pending list             |
 | tests      | all.tcl, cases, fixtures and fault patches             |
