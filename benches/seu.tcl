@@ -79,7 +79,7 @@ proc seu::level {node value} {
     return [expr {[dict get $levels $node] ^ ($value == 0)}]
 }
 
-# Strike time after the flop clock edge of the strike cycle, ns.
+# Strike time after the flip-flop clock edge of the strike cycle, ns.
 proc seu::offset {time} {
     variable period
     variable edge_delay
@@ -168,13 +168,66 @@ proc seu::struck {text cell node level start charge_fc} {
 # Decks
 # ----------------------------------------------------------------------------
 
-# One bit, three copies and a voter; struck lists the copies that use the
-# struck subcircuits, start is the strike time (ns) or "" for none.
-proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {charge ""}} {
+proc seu::stop {} {
+    variable first_edge
+    variable period
+    variable after_next
+    return [format %g [expr {$first_edge + $period + $after_next}]]
+}
+
+# Supplies, the clock on clock, RESET_B high and D at the stored value.
+proc seu::sources {value clock} {
     variable period
     variable transition
     variable first_edge
-    variable after_next
+    set high [expr {$period / 2.0 - $transition}]
+    return [list \
+        "Vdd   VDD     0 {vdd}" \
+        "Vss   VSS     0 0" \
+        [format "Vclk  %-7s 0 PULSE(0 {vdd} %gn %gn %gn %gn %gn)" \
+             $clock $first_edge $transition $transition $high $period] \
+        "Vrst  RESET_B 0 {vdd}" \
+        "Vd    D       0 [expr {$value ? "{vdd}" : 0}]"]
+}
+
+# .ic of the storage nodes of the given instances, each a pair of the
+# instance and its node list.
+proc seu::initial {holders value vdd} {
+    set guesses {}
+    foreach {holder storage} $holders {
+        foreach {name -} $storage {
+            lappend guesses [format "v(%s.%s)=%g" $holder $name \
+                                 [expr {[level $name $value] ? $vdd : 0.0}]]
+        }
+    }
+    return ".ic [join $guesses { }]"
+}
+
+# Transient run, then reads of the struck node and of each output named,
+# before the strike and at its extreme after it, each echoed.
+proc seu::measures {node outputs value start} {
+    variable max_step_ps
+    set stop [stop]
+    set before [format %.6gn [expr {$start - [before_ns]}]]
+    set extreme [expr {$value ? "min" : "max"}]
+    set lines [list ".control" "set num_threads=1" "tran 1p ${stop}n 0 ${max_step_ps}p" \
+                   "meas tran node_before find v($node) at=$before"]
+    set names node_before
+    foreach {name net} $outputs {
+        lappend lines \
+            "meas tran ${name}_before find v($net) at=$before" \
+            "meas tran ${name}_extreme $extreme v($net) from=${start}n to=${stop}n"
+        lappend names ${name}_before ${name}_extreme
+    }
+    foreach name $names {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    return $lines
+}
+
+# One bit, three copies and a voter; struck lists the copies that use the
+# struck subcircuits, start is the strike time (ns) or "" for none.
+proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {charge ""}} {
     variable max_step_ps
     variable load_ff
     variable charge_fc
@@ -183,7 +236,6 @@ proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {char
     if {$charge eq ""} {
         set charge $charge_fc
     }
-    set stop [format %g [expr {$first_edge + $period + $after_next}]]
 
     set text [read_text $netlist]
     set lines [list "* $title" ".include $header" ".include $netlist" ""]
@@ -199,15 +251,7 @@ proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {char
         }
     }
 
-    set high [expr {$period / 2.0 - $transition}]
-    lappend lines \
-        "Vdd   VDD     0 {vdd}" \
-        "Vss   VSS     0 0" \
-        [format "Vclk  CLK     0 PULSE(0 {vdd} %gn %gn %gn %gn %gn)" \
-             $first_edge $transition $transition $high $period] \
-        "Vrst  RESET_B 0 {vdd}" \
-        "Vd    D       0 [expr {$value ? "{vdd}" : 0}]" \
-        ""
+    lappend lines {*}[sources $value CLK] ""
     foreach copy {a b c} {
         set copy_flop   [expr {$copy in $struck ? $flop : "fuv_dfrbp_1"}]
         set copy_filter [expr {$copy in $struck ? $filter : "fuv_tfilt_1"}]
@@ -217,47 +261,25 @@ proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {char
             "Xrst0_$copy reset_n_$copy RESET_B VDD VSS fuv_inv_2" \
             "Xrst1_$copy reset_b_$copy reset_n_$copy VDD VSS fuv_inv_2" \
             "Xfilt_$copy d_$copy D VDD VSS $copy_filter" \
-            "Xflop_$copy q_$copy q_n_$copy clk_$copy d_$copy reset_b_$copy VDD VSS $copy_flop"
-        set guesses {}
-        foreach {holder storage} [list xflop_$copy $flop_nodes xfilt_$copy $filter_nodes] {
-            foreach {name -} $storage {
-                lappend guesses [format "v(%s.%s)=%g" $holder $name \
-                                     [expr {[level $name $value] ? $vdd : 0.0}]]
-            }
-        }
-        lappend lines ".ic [join $guesses { }]" ""
+            "Xflop_$copy q_$copy q_n_$copy clk_$copy d_$copy reset_b_$copy VDD VSS $copy_flop" \
+            [initial [list xflop_$copy $flop_nodes xfilt_$copy $filter_nodes] $value $vdd] \
+            ""
     }
     lappend lines \
         "Xvote Y q_a q_b q_c VDD VSS fuv_maj3_1" \
         "Cload Y 0 ${load_ff}f" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 1p ${stop}n 0 ${max_step_ps}p"
-    set half [expr {$vdd / 2.0}]
+        ""
     if {$start eq ""} {
-        lappend lines \
-            "meas tran edge when v(clk_a)=$half rise=1" \
+        lappend lines ".control" "set num_threads=1" "tran 1p [stop]n 0 ${max_step_ps}p" \
+            "meas tran edge when v(clk_a)=[expr {$vdd / 2.0}] rise=1" \
             "echo \"edge = \$&edge\""
     } else {
-        set before [format %.6gn [expr {$start - [before_ns]}]]
-        set extreme [expr {$value ? "min" : "max"}]
         set instance [expr {$cell eq "fuv_dfrbp_1" ? "xflop_a" : "xfilt_a"}]
-        lappend lines \
-            "meas tran node_before find v($instance.$node) at=$before" \
-            "meas tran y_before find v(y) at=$before" \
-            "meas tran y_extreme $extreme v(y) from=${start}n to=${stop}n"
+        set outputs [list y y]
         foreach copy $struck {
-            lappend lines \
-                "meas tran q_${copy}_before find v(q_$copy) at=$before" \
-                "meas tran q_${copy}_extreme $extreme v(q_$copy) from=${start}n to=${stop}n"
+            lappend outputs q_$copy q_$copy
         }
-        foreach name [concat {node_before y_before y_extreme} \
-                          [lmap copy $struck {list q_${copy}_before q_${copy}_extreme}]] {
-            foreach one $name {
-                lappend lines "echo \"$one = \$&$one\""
-            }
-        }
+        lappend lines {*}[measures $instance.$node $outputs $value $start]
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
@@ -267,45 +289,20 @@ proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {char
 # the triple, for a second source of the copy upsets. Its clock pin takes
 # the place of copy A's, so its edge is that of CLK itself.
 proc seu::lone_deck {title header netlist vdd case start charge} {
-    variable period
-    variable transition
-    variable first_edge
-    variable after_next
-    variable max_step_ps
     variable flop_nodes
-    set stop [format %g [expr {$first_edge + $period + $after_next}]]
     lassign $case cell node value time
     if {$cell ne "fuv_dfrbp_1"} {
         error "seu: a lone deck strikes fuv_dfrbp_1, not $cell"
     }
     set text [read_text $netlist]
-    set high [expr {$period / 2.0 - $transition}]
-    set guesses [lmap {name -} $flop_nodes {
-        format "v(xflop_a.%s)=%g" $name [expr {[level $name $value] ? $vdd : 0.0}]
-    }]
-    set before [format %.6gn [expr {$start - [before_ns]}]]
-    set extreme [expr {$value ? "min" : "max"}]
     return [join [list \
         "* $title" ".include $header" ".include $netlist" "" \
         [struck $text $cell $node [level $node $value] $start $charge] "" \
-        "Vdd   VDD     0 {vdd}" \
-        "Vss   VSS     0 0" \
-        [format "Vclk  clk_a   0 PULSE(0 {vdd} %gn %gn %gn %gn %gn)" \
-             $first_edge $transition $transition $high $period] \
-        "Vrst  RESET_B 0 {vdd}" \
-        "Vd    D       0 [expr {$value ? "{vdd}" : 0}]" \
+        {*}[sources $value clk_a] \
         "Xflop_a q_a q_n_a clk_a D RESET_B VDD VSS fuv_dfrbp_1_struck" \
-        ".ic [join $guesses { }]" \
+        [initial [list xflop_a $flop_nodes] $value $vdd] \
         "" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 1p ${stop}n 0 ${max_step_ps}p" \
-        "meas tran node_before find v(xflop_a.$node) at=$before" \
-        "meas tran q_a_before find v(q_a) at=$before" \
-        "meas tran q_a_extreme $extreme v(q_a) from=${start}n to=${stop}n" \
-        "echo \"node_before = \$&node_before\"" \
-        "echo \"q_a_before = \$&q_a_before\"" \
-        "echo \"q_a_extreme = \$&q_a_extreme\"" \
+        {*}[measures xflop_a.$node {q_a q_a} $value $start] \
         ".endc" ".end" ""] \n]
 }
 
