@@ -137,7 +137,8 @@ $(BLOCK)/tmr8.odb $(BLOCK)/tmr8.def $(BLOCK)/tmr8_routed.v $(BLOCK)/tmr8.spef &:
 
 # The report fails when a copy's cell leaves its fence or a band between
 # fences is under 5.0 um.
-$(BLOCK)/report.txt: $(BLOCK)/tmr8.def $(BLOCK_LEF) block/tmr8/report.tcl tools/def.tcl tools/lef.tcl
+$(BLOCK)/report.txt: $(BLOCK)/tmr8.def $(BLOCK_LEF) block/tmr8/report.tcl tools/def.tcl tools/lef.tcl \
+        tools/text.tcl
 	tclsh block/tmr8/report.tcl $< $(BLOCK_LEF) > $@.part
 	mv $@.part $@
 
@@ -171,7 +172,8 @@ $(TWIN)/tmr8_kit.odb $(TWIN)/tmr8_kit.def $(TWIN)/tmr8_kit_routed.v $(TWIN)/tmr8
 	    || (tail -20 build/log/twin_flow.log; exit 1)
 	@grep '^flow:' build/log/twin_flow.log
 
-$(TWIN)/report.txt: $(TWIN)/tmr8_kit.def block/tmr8/report.tcl tools/def.tcl tools/lef.tcl
+$(TWIN)/report.txt: $(TWIN)/tmr8_kit.def block/tmr8/report.tcl tools/def.tcl tools/lef.tcl \
+        tools/text.tcl
 	tclsh block/tmr8/report.tcl -cells kit $< $(KIT_LEF) > $@.part
 	mv $@.part $@
 
@@ -188,7 +190,7 @@ $(TWIN)/testbench.txt: $(TWIN)/tmr8_kit_routed.v block/tmr8/testbench.tcl block/
 	mv $@.part $@
 
 $(BLOCK)/compare.txt: $(BLOCK)/report.txt $(CORNERS:%=$(BLOCK)/timing_%.txt) \
-        $(TWIN)/report.txt $(CORNERS:%=$(TWIN)/timing_%.txt) block/tmr8/compare.tcl
+        $(TWIN)/report.txt $(CORNERS:%=$(TWIN)/timing_%.txt) block/tmr8/compare.tcl tools/text.tcl
 	tclsh block/tmr8/compare.tcl $(BLOCK) $(TWIN) > $@.part
 	mv $@.part $@
 	@cat $@

@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools ngspice.tcl]
+source [file join $root tools text.tcl]
 source [file join $root char pool.tcl]
 
 namespace eval seu {
@@ -108,15 +109,6 @@ proc seu::describe {case} {
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-
-proc seu::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "seu: cannot read netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Lines of one subcircuit, from .subckt to .ends.
 proc seu::subckt {text cell} {
@@ -237,7 +229,7 @@ proc seu::deck {title header netlist vdd value struck {case {}} {start ""} {char
         set charge $charge_fc
     }
 
-    set text [read_text $netlist]
+    set text [text::load $netlist "seu: cannot read netlist"]
     set lines [list "* $title" ".include $header" ".include $netlist" ""]
     set flop  fuv_dfrbp_1
     set filter fuv_tfilt_1
@@ -294,7 +286,7 @@ proc seu::lone_deck {title header netlist vdd case start charge} {
     if {$cell ne "fuv_dfrbp_1"} {
         error "seu: a lone deck strikes fuv_dfrbp_1, not $cell"
     }
-    set text [read_text $netlist]
+    set text [text::load $netlist "seu: cannot read netlist"]
     return [join [list \
         "* $title" ".include $header" ".include $netlist" "" \
         [struck $text $cell $node [level $node $value] $start $charge] "" \

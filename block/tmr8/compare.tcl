@@ -5,17 +5,11 @@
 # Run as: tclsh block/tmr8/compare.tcl BLOCK_FOLDER TWIN_FOLDER
 # Each folder holds report.txt, timing_tt.txt and timing_ss.txt.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+            tools text.tcl]
+
 namespace eval compare {
     variable corners {tt ss}
-}
-
-proc compare::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "compare: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # The one line of text that matches pattern, as its captured groups.
@@ -29,7 +23,7 @@ proc compare::line {text pattern source} {
 
 # Areas, counts and utilisation from a placement report.
 proc compare::placement {path} {
-    set text [read_text $path]
+    set text [text::load $path "compare: cannot read"]
     set number {([0-9]+\.[0-9]+)}
     lassign [line $text "^die +$number by $number um\$" $path] width height
     set figures [dict create die [expr {$width * $height}]]
@@ -52,7 +46,7 @@ proc compare::placement {path} {
 # Least period, hold slack and leakage from a timing log, which must have
 # run to its end.
 proc compare::timing {path} {
-    set text [read_text $path]
+    set text [text::load $path "compare: cannot read"]
     line $text {^timing: end$} $path
     set number {(-?[0-9]+\.[0-9]+)}
     set figures [dict create]

@@ -7,6 +7,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools def.tcl]
 source [file join $root tools lef.tcl]
+source [file join $root tools text.tcl]
 
 namespace eval report {
     # least band between two copy regions, um
@@ -22,19 +23,10 @@ namespace eval report {
     variable flop_name   {^flop_([a-z])_([0-9]+)$}
 }
 
-proc report::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "report: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Width and height of every master that the block uses.
 proc report::sizes {design lefs} {
     set sizes [dict create]
-    set texts [lmap path $lefs {read_text $path}]
+    set texts [lmap path $lefs {text::load $path "report: cannot read"}]
     dict for {name component} [dict get $design components] {
         set master [dict get $component master]
         if {[dict exists $sizes $master]} {
