@@ -184,7 +184,8 @@ $(TWIN)/timing_%.txt: $(TWIN)/tmr8_kit_routed.v $(TWIN)/tmr8_kit.spef block/tmr8
 	@grep '^timing: least' $@.part
 	mv $@.part $@
 
-$(TWIN)/testbench.txt: $(TWIN)/tmr8_kit_routed.v block/tmr8/testbench.tcl block/tmr8/tmr8.tcl
+$(TWIN)/testbench.txt: $(TWIN)/tmr8_kit_routed.v block/tmr8/testbench.tcl block/tmr8/tmr8.tcl \
+        tools/text.tcl
 	tclsh block/tmr8/testbench.tcl -module tmr8_kit -models $(KIT_VERILOG) $< build/run/testbench_kit \
 	    > $@.part || (cat $@.part; exit 1)
 	mv $@.part $@

@@ -360,16 +360,10 @@ proc seu::counts {outcomes} {
 # Runs
 # ----------------------------------------------------------------------------
 
-proc seu::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Flip-flop clock edge of the strike cycle, ns, from an unstruck run.
 proc seu::edge {folder header netlist vdd} {
     file mkdir $folder
-    write [file join $folder edge.sp] \
+    text::save [file join $folder edge.sp] \
         [deck "seu edge of the strike cycle" $header $netlist $vdd 1 {}]
     set figures [ngspice::figures [ngspice::run $folder edge.sp]]
     return [expr {[figure $figures edge edge.sp] * 1e9}]
@@ -387,7 +381,7 @@ proc seu::run {folder header netlist vdd struck workers} {
         set job_folder [file join $folder $name]
         file mkdir $job_folder
         set start [expr {$edge + [offset $time]}]
-        write [file join $job_folder strike.sp] \
+        text::save [file join $job_folder strike.sp] \
             [deck "seu [describe $case]" $header $netlist $vdd $value $struck $case $start]
         lappend jobs [dict create folder $job_folder deck strike.sp case $case]
         incr index

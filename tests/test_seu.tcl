@@ -197,7 +197,7 @@ proc triple_flips {charge} {
     set folder [file join $scratch triple_[string map {. _} $charge]]
     file mkdir $folder
     set start [expr {[once triple_edge] + [seu::offset $time]}]
-    seu::write [file join $folder strike.sp] \
+    text::save [file join $folder strike.sp] \
         [seu::deck triple [header] [cells] $vdd_tt $value a $second_case $start $charge]
     set result [seu::outcome [ngspice::run $folder strike.sp] $second_case a $vdd_tt strike.sp]
     dict get $result a
@@ -212,7 +212,7 @@ proc lone_flips {charge} {
     file mkdir $folder
     set edge [expr {$seu::first_edge + $seu::transition / 2.0}]
     set start [expr {$edge + [seu::offset $time]}]
-    seu::write [file join $folder strike.sp] \
+    text::save [file join $folder strike.sp] \
         [seu::lone_deck lone [header] [cells] $vdd_tt $second_case $start $charge]
     set figures [ngspice::figures [ngspice::run $folder strike.sp]]
     seu::check_level "node $node" [seu::level $node $value] \
@@ -253,7 +253,7 @@ test deck_without_measure {
     global scratch vdd_tt second_case
     set folder [file join $scratch late]
     file mkdir $folder
-    seu::write [file join $folder strike.sp] \
+    text::save [file join $folder strike.sp] \
         [seu::deck late [header] [cells] $vdd_tt 1 a $second_case 9.0]
     string match "ngspice: strike.sp*" [failure ngspice::run $folder strike.sp]
 } 1

@@ -1,5 +1,5 @@
 # ============================================================================
-# text.tcl    whole-file reads for the block scripts and benches
+# text.tcl    whole-file reads and writes for block scripts and benches
 # ============================================================================
 
 namespace eval text {}
@@ -12,4 +12,10 @@ proc text::load {path message} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc text::save {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }

@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root block tmr8 tmr8.tcl]
+source [file join $root tools text.tcl]
 
 namespace eval testbench {
     variable period        10
@@ -362,19 +363,13 @@ endmodule
 # Compile and run
 # ----------------------------------------------------------------------------
 
-proc testbench::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The message keeps the first lines that are not warnings, because a
 # wrong name gives one error for each of its uses.
 proc testbench::command {label log arguments} {
     variable message_lines
     set status [catch {exec {*}$arguments 2>@1} output]
     set output [string trimright [regsub {\n?child process exited abnormally$} $output ""]]
-    write $log $output\n
+    text::save $log $output\n
     if {!$status} {
         return $output
     }
@@ -413,7 +408,7 @@ proc testbench::simulate {netlist folder {module tmr8} {target_format ""} {cells
     set bench ${module}_testbench
     set source [file join $folder $bench.v]
     set image  [file join $folder $bench.vvp]
-    write $source [text $module $target_format]
+    text::save $source [text $module $target_format]
     file delete $image
 
     command iverilog [file join $folder compile.log] \
