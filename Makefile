@@ -111,8 +111,7 @@ build/datasheets/%.md: cells/$$*/$$*.card.tcl build/lef/%.lef $(LIBERTY) $(LIMIT
 	@mkdir -p build/datasheets
 	tclsh tools/datasheet.tcl -card $< -lef build/lef/$*.lef \
 	    -lib tt=build/lib/fuvote_tt.lib -lib ss=build/lib/fuvote_ss.lib \
-	    -kit tt=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
-	    -kit ss=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    -kit tt=$(KIT_tt) -kit ss=$(KIT_ss) \
 	    -limits $(LIMITS) -config $(CONFIG) -out $@
 
 # ----------------------------------------------------------------------------
