@@ -96,7 +96,7 @@ build/lib/fuvote_%.lib: build/char/%/header.spice $(EXTRACTED) $(CARDS) $(CHAR) 
 verilog: $(VERILOG)
 
 build/verilog/%.v: cells/$$*/$$*.card.tcl build/lib/fuvote_tt.lib tools/verilog.tcl \
-                   tools/card.tcl tools/liberty.tcl
+                   tools/card.tcl tools/liberty.tcl char/grid.tcl
 	@mkdir -p build/verilog
 	tclsh tools/verilog.tcl $< build/lib/fuvote_tt.lib $@
 
@@ -107,7 +107,7 @@ build/verilog/%.v: cells/$$*/$$*.card.tcl build/lib/fuvote_tt.lib tools/verilog.
 datasheets: $(DATASHEET)
 
 build/datasheets/%.md: cells/$$*/$$*.card.tcl build/lef/%.lef $(LIBERTY) $(LIMITS) $(CONFIG) \
-                       tools/datasheet.tcl tools/liberty.tcl tools/card.tcl
+                       tools/datasheet.tcl tools/liberty.tcl tools/card.tcl char/grid.tcl
 	@mkdir -p build/datasheets
 	tclsh tools/datasheet.tcl -card $< -lef build/lef/$*.lef \
 	    -lib tt=build/lib/fuvote_tt.lib -lib ss=build/lib/fuvote_ss.lib \

@@ -7,6 +7,7 @@ source [file join $root tools ngspice.tcl]
 source [file join $root tools liberty.tcl]
 source [file join $root tools card.tcl]
 source [file join $root char arcs.tcl]
+source [file join $root char grid.tcl]
 
 # Each design and its kit counterpart see the same straight input ramp
 # into the same load, at the datasheet point. The ramp's slew is taken
@@ -35,8 +36,9 @@ source [file join $root char arcs.tcl]
 
 namespace eval kit_compare {
     # datasheet point: input slew (s) and output load (F)
-    variable slew        96.6e-12
-    variable load        23.4e-15
+    variable slew
+    variable load
+    lassign [char::datasheet_point s F] slew load
     # input edges and settling, as in the characteriser
     variable start       100e-12
     variable settle      1e-9

@@ -8,6 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools ngspice.tcl]
 source [file join $root tools text.tcl]
 source [file join $root char pool.tcl]
+source [file join $root char grid.tcl]
 
 namespace eval seu {
     # strike, a double exponential
@@ -30,7 +31,7 @@ namespace eval seu {
     variable edge_delay   0.05
 
     # datasheet load on the voted output
-    variable load_ff      23.4
+    variable load_ff      [lindex [char::datasheet_point ps fF] 1]
 
     # Storage nodes and the level each holds while the flip-flop stores 1.
     # The filter's C-element node is guard, the complement of its output.

@@ -4,11 +4,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools ngspice.tcl]
+source [file join $root char grid.tcl]
 
 namespace eval tfilt_width {
     # datasheet slew (20 % to 80 %) and load
-    variable slew_ps          96.6
-    variable load_ff          23.4
+    variable slew_ps
+    variable load_ff
+    lassign [char::datasheet_point ps fF] slew_ps load_ff
 
     # width search, final bracket 1950 / 2^10 = 1.9 ps
     variable lower_ps         50

@@ -9,6 +9,7 @@ source [file join $root tools toml.tcl]
 source [file join $root tools ngspice.tcl]
 source [file join $root tools liberty.tcl]
 source [file join $root tech template.tcl]
+source [file join $char_folder grid.tcl]
 source [file join $char_folder arcs.tcl]
 source [file join $char_folder decks.tcl]
 source [file join $char_folder pool.tcl]
@@ -16,11 +17,6 @@ source [file join $char_folder flipflop.tcl]
 source [file join $char_folder library.tcl]
 
 namespace eval char {
-    # input slew (ns, 20 % to 80 %) and load (pF)
-    variable slews {0.01 0.0966 0.174 0.3294 0.6408 0.95 1.3}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    # grid point of the capacitance figure and of the Verilog delays
-    variable point {1 1}
     variable fields 15
     # a finite number as ngspice prints it
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

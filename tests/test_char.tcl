@@ -91,6 +91,22 @@ test capacitance_low_first {char::capacitance [list $low_grid $high_grid]} {0.00
 test capacitance_high_first {char::capacitance [list $high_grid $low_grid]} {0.009 0.001 0.009}
 
 # ----------------------------------------------------------------------------
+# Datasheet point
+# ----------------------------------------------------------------------------
+
+test point_grid {char::datasheet_point} {0.0966 0.0234}
+test point_picoseconds {char::datasheet_point ps fF} {96.6 23.4}
+test point_seconds {char::datasheet_point s F} {9.66e-11 2.34e-14}
+test point_on_axes {
+    lassign [char::datasheet_point] slew load
+    expr {[list [lsearch -exact $char::slews $slew] [lsearch -exact $char::loads $load]]
+          eq $char::point}
+} 1
+test point_unknown_time_unit {message {char::datasheet_point us fF}} "char: no time unit us"
+test point_unknown_capacitance_unit {message {char::datasheet_point ps nF}} \
+    "char: no capacitance unit nF"
+
+# ----------------------------------------------------------------------------
 # Arc deck output
 # ----------------------------------------------------------------------------
 

@@ -4,6 +4,7 @@
 
 source [file join $root tools ngspice.tcl]
 source [file join $root tools liberty.tcl]
+source [file join $root char grid.tcl]
 set keep_scratch 0
 
 set header    [file join $root build char tt header.spice]
@@ -16,8 +17,7 @@ set schematic [file join $root cells fuv_inv_2 fuv_inv_2.cdl]
 # ----------------------------------------------------------------------------
 
 # stated grid point (ns, pF)
-set point_slew 0.0966
-set point_load 0.0234
+lassign [char::datasheet_point] point_slew point_load
 
 # input train (s)
 set train_half    1.5e-9

@@ -355,7 +355,7 @@ test point_past_slew {
 } {liberty_small_tt.lib: fuv_inv_2 A to Y cell_rise: liberty: index_1 (slew) 0.1747 is outside 0.0186 to 0.1746}
 test point_below_slew {catch {page_at 18.5 23.4 card $no_peers}} 1
 test point_below_load {catch {page_at 96.6 0.9 card $no_peers}} 1
-test point_restored {list $datasheet::slew_ps $datasheet::load_ff} {96.6 23.4}
+test point_restored {list $datasheet::slew_ps $datasheet::load_ff} [char::datasheet_point ps fF]
 
 # ----------------------------------------------------------------------------
 # Peers

@@ -158,6 +158,8 @@ test thresholds_garbled {message {thresholds 20 eighty 20 80}} \
 test thresholds_not_a_number {message {thresholds 20 80 nan 80}} \
     "kit_compare: KIT gives no number for slew_lower_threshold_pct_fall"
 
+test point_from_grid {list $kit_compare::slew $kit_compare::load} [char::datasheet_point s F]
+
 # 96.6 ps between 20 % and 80 % is 161 ps from rail to rail, and 120.75 ps
 # between 10 % and 90 %.
 test ramp_kit {format %.6g [expr {[kit_compare::ramp 96.6e-12 {20 80}] * 1e12}]} 161

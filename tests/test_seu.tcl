@@ -68,6 +68,9 @@ proc deck_lines {value struck {case {fuv_dfrbp_1 s 1 high}}} {
                [lreplace $case 2 2 $value] 1.5] \n
 }
 
+test deck_load {lsearch -inline -glob [deck_lines 1 a] "Cload *"} \
+    "Cload Y 0 [lindex [char::datasheet_point ps fF] 1]f"
+
 # A stored 1 is upset when the output falls, a stored 0 when it rises.
 test deck_extreme_one {lsearch -inline -glob [deck_lines 1 a] "meas tran y_extreme*"} \
     {meas tran y_extreme min v(y) from=1.5n to=5.5n}

@@ -170,6 +170,9 @@ test run_no_end {
 # Input pulse
 # ----------------------------------------------------------------------------
 
+test point_from_grid {list $tfilt_width::slew_ps $tfilt_width::load_ff} \
+    [char::datasheet_point ps fF]
+
 # The ramp runs 96.6 / 0.6 = 161 ps from rail to rail.
 test pulse_high_points {
     lmap value [tfilt_width::pulse high 400 1.2] {format %.2f $value}

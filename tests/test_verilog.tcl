@@ -38,6 +38,8 @@ test expression_xor_before_and {verilog::expression "A&B^C"} {(A & (B ^ C))}
 # Specify delays
 # ----------------------------------------------------------------------------
 
+test point_from_grid {list $verilog::slew $verilog::load} [char::datasheet_point]
+
 # Hand calculation in the 2 by 2 table of fuv_inv_2: slew 0.0966 ns lies
 # t = 0.0866 / 0.19 = 0.455789 along index_1 (0.01, 0.2), load 0.0234 pF
 # lies u = 0.0224 / 0.049 = 0.457143 along index_2 (0.001, 0.05).

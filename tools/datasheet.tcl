@@ -5,12 +5,14 @@
 source [file join [file dirname [file normalize [info script]]] card.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] toml.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char grid.tcl]
 
 namespace eval datasheet {
 
     # Stated operating point for timing and energy
-    variable slew_ps 96.6
-    variable load_ff 23.4
+    variable slew_ps
+    variable load_ff
+    lassign [char::datasheet_point ps fF] slew_ps load_ff
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit_folder [file join ihp-sg13g2 libs.ref sg13g2_stdcell lib]

@@ -5,11 +5,13 @@
 set tools_folder [file dirname [file normalize [info script]]]
 source [file join $tools_folder card.tcl]
 source [file join $tools_folder liberty.tcl]
+source [file join [file dirname $tools_folder] char grid.tcl]
 
 namespace eval verilog {
     # table point of every specify value (ns, pF)
-    variable slew 0.0966
-    variable load 0.0234
+    variable slew
+    variable load
+    lassign [char::datasheet_point] slew load
 }
 
 proc verilog::expression {liberty} {
