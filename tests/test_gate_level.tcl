@@ -77,11 +77,28 @@ test target_missing_copy {
     string match "*error: Could not find variable ``dut.flop_d_0.Q''*" $message
 } 1
 
-# Vote 0 takes copy a twice, so an upset of copy a reaches Q.
+# Vote 0 takes copy a twice, so an upset of copy a reaches Q. Copy a of
+# bit 0 is forced once from each of the two stored words. Q is wrong at
+# the two checks made while the force is held, after the falling and the
+# rising edge, and the monitor sees Q change at the force and at the
+# release: 2 * (2 + 2) = 8.
 test voter_input_doubled {
-    set message [failure judged vote {{.C(q_c[0])} {.C(q_a[0])}}]
-    regexp {^testbench: single voted changes [1-9][0-9]*, expected 0$} $message
-} 1
+    failure judged vote {{.C(q_c[0])} {.C(q_a[0])}}
+} {testbench: single voted changes 8, expected 0}
+
+# Every copy of bit 0 drives its voter from Q_N, so Q is wrong at every
+# check of the single cases. Each of the two stored words is checked once
+# before its forces and four times for each of the 24 forces (before the
+# force, twice while it is held, after the release), and Q never moves
+# while the monitor watches: 2 * (1 + 24 * 4) = 194.
+test voter_inputs_inverted {
+    set swaps {}
+    foreach copy {a b c} {
+        lappend swaps ".Q(q_${copy}\[0\]), .Q_N());" ".Q(), .Q_N(q_${copy}\[0\]));"
+    }
+    set message [failure judged inverted $swaps]
+    regexp -inline {single voted changes [0-9]+, expected 0} $message
+} {{single voted changes 194, expected 0}}
 
 # A force on Q_N leaves the voter input alone, so the single cases pass
 # by the voted output and only the force check fails.

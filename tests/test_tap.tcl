@@ -1,8 +1,9 @@
 # ============================================================================
-# test_tap.tcl    tap bench tie formula and inputs
+# test_tap.tcl    tap bench tie formula, rail current and inputs
 # ============================================================================
 
 source [file join $root benches tap.tcl]
+source [file join $root tools toml.tcl]
 
 
 proc ohm {area_um2 perimeter_um} {
@@ -100,3 +101,67 @@ test ngspice_missing_deck {
     catch {ngspice::run $folder none.sp} message
     string match "ngspice: none.sp failed*" $message
 } 1
+
+# ----------------------------------------------------------------------------
+# Rail current on stand-ins at tt
+# ----------------------------------------------------------------------------
+
+set header [file join $root build char tt header.spice]
+set leaks  [file join $root tests cases tap_leak.spice]
+
+proc supply {path} {
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} [read_file [need $path]] \
+              -> vdd]} {
+        error "no .param vdd in $path"
+    }
+    return $vdd
+}
+
+# Bench deck on one stand-in of tests/cases/tap_leak.spice, with the
+# fuv_tap ties, in a run folder of its own.
+proc rail_run {cell} {
+    global scratch header leaks
+    set folder [file join $scratch $cell]
+    file mkdir $folder
+    set handle [open [file join $folder tap.sp] w]
+    puts -nonewline $handle [tap::deck $cell [need $header] $leaks 87.85 98.87]
+    close $handle
+    set figures [ngspice::figures [ngspice::run $folder tap.sp]]
+    ngspice::require $figures {rail_current_nA ntap_ohm ptap_ohm} tap.sp
+    return $figures
+}
+
+proc rail_current {cell} {
+    dict get [once rail_run $cell] rail_current_nA
+}
+
+proc rail_limit {} {
+    global root
+    foreach spec [dict get [toml::read [file join $root signoff fuvote.toml]] spec] {
+        if {[dict get $spec name] eq "tap_rail_current"} {
+            return [dict get $spec max]
+        }
+    }
+    error "no tap_rail_current spec"
+}
+
+proc agree {figure hand limit} {
+    set apart [expr {abs($figure - $hand) / $hand}]
+    if {$apart > $limit} {
+        error [format "rail current %.5g nA, hand %.5g nA, %.1f %% apart, limit %g %%" \
+                   $figure $hand [expr {100 * $apart}] [expr {100 * $limit}]]
+    }
+    return ok
+}
+
+# The hand values below hold at this supply.
+test leak_supply {supply $header} 1.2
+
+# 1.2 V / 12 Mohm = 100 nA.
+test leak_known {agree [rail_current leak_known] 100.0 0.05} ok
+
+# 1.2 V / 1.14 Gohm = 1.0526 nA, over the 1 nA of tap_rail_current.
+test leak_past_limit {
+    set figure [rail_current leak_past_limit]
+    list [expr {$figure > [rail_limit]}] [agree $figure 1.0526 0.05]
+} {1 ok}
