@@ -27,8 +27,11 @@ namespace eval seu {
     variable max_step_ps  20
 
     # The edge strike lands 50 ps after the struck copy's own flip-flop
-    # clock rises.
+    # clock rises. The before strike lands 500 ps ahead of the next rising
+    # edge, where a strike on the filter's C-element node widens the
+    # filter's output into a wrong pulse that the flip-flop captures.
     variable edge_delay   0.05
+    variable lead         0.5
 
     # datasheet load on the voted output
     variable load_ff      [lindex [char::datasheet_point ps fF] 1]
@@ -38,7 +41,7 @@ namespace eval seu {
     variable flop_nodes   {m 0 m_n 1 mfb 0 s 1 s_n 0 sfb 1}
     variable filter_nodes {guard 0}
     variable values       {0 1}
-    variable times        {high low edge}
+    variable times        {high low edge before}
 
     # a node read before the strike must be within this share of its rail
     variable settled      0.1
@@ -85,10 +88,12 @@ proc seu::level {node value} {
 proc seu::offset {time} {
     variable period
     variable edge_delay
+    variable lead
     switch -- $time {
         high    {return [expr {$period / 4.0}]}
         low     {return [expr {3.0 * $period / 4.0}]}
         edge    {return $edge_delay}
+        before  {return [expr {$period - $lead}]}
         default {error "seu: no strike time $time"}
     }
 }
@@ -103,7 +108,12 @@ proc seu::before_ns {} {
 
 proc seu::describe {case} {
     lassign $case cell node value time
-    set phase [dict get {high "mid high phase" low "mid low phase" edge "50 ps after the edge"} $time]
+    set phase [dict get {
+        high   "mid high phase"
+        low    "mid low phase"
+        edge   "50 ps after the edge"
+        before "500 ps before the next edge"
+    } $time]
     return "$cell $node, stored $value, $phase"
 }
 

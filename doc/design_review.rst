@@ -127,7 +127,7 @@ marked "not written yet" does not exist in the repository yet.
      - Each copy has its own fuv_tfilt_1 (24 in tmr8), placed in the region
        of that copy. seu_triple also strikes the output of one filter.
      - seu_triple strikes guard, the C-element node of copy A's filter,
-       in 6 of its 42 cases, and row seu_single_misses holds no miss at
+       in 8 of its 56 cases, and row seu_single_misses holds no miss at
        tt and ss (doc/hardness.md).
    * - R9
      - fuv_fill is one site wide, so its two 0.15 um side segments leave a

@@ -20,9 +20,13 @@ set netlist [write_file cells.spice $netlist_text]
 # Cases and levels
 # ----------------------------------------------------------------------------
 
-test case_count {llength [seu::cases]} 42
+test case_count {llength [seu::cases]} 56
 test case_first_last {list [lindex [seu::cases] 0] [lindex [seu::cases] end]} \
-    {{fuv_dfrbp_1 m 0 high} {fuv_tfilt_1 guard 1 edge}}
+    {{fuv_dfrbp_1 m 0 high} {fuv_tfilt_1 guard 1 before}}
+test case_times {lsort -unique [lmap case [seu::cases] {lindex $case 3}]} {before edge high low}
+test case_times_guard {
+    llength [lsearch -all -exact [lmap case [seu::cases] {lrange $case 1 2}] {guard 0}]
+} 4
 
 # The slave stores Q and the master stores Q after the edge, each with its
 # complement, and guard is the complement of the filter's output.
@@ -33,8 +37,12 @@ test levels_stored_zero {lmap node {m m_n mfb s s_n sfb guard} {seu::level $node
 test level_unknown_node {failure seu::level qb 1} {seu: no storage node qb}
 test level_bad_value {failure seu::level s 2} {seu: stored value 2 is not 0 or 1}
 
-test offsets {lmap time {high low edge} {seu::offset $time}} {1.0 3.0 0.05}
+# Hand values for a 4.0 ns period. The before strike is 0.5 ns ahead of
+# the next edge.
+test offsets {lmap time {high low edge before} {seu::offset $time}} {1.0 3.0 0.05 3.5}
 test offset_unknown {failure seu::offset late} {seu: no strike time late}
+test describe_before {seu::describe {fuv_tfilt_1 guard 1 before}} \
+    {fuv_tfilt_1 guard, stored 1, 500 ps before the next edge}
 
 # ----------------------------------------------------------------------------
 # Struck subcircuit
