@@ -175,15 +175,15 @@ sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).
 The specification rows that bear on fuv_maj3_1 are listed below, from
 fuvote.limits.toml and fuvote.toml.
 
-| Name                          | Figure                              | Min | Max | Unit  | About                                                    |
-|-------------------------------|-------------------------------------|----:|----:|-------|----------------------------------------------------------|
-| seu_single_misses             | seu_triple.misses                   |   - |   0 | cases | single-copy strikes of 100 fC that flip the voted output |
-| seu_single_cases              | seu_triple.cases                    |  24 |   - | cases | four latch nodes, two stored values, three strike times  |
-| seu_single_copy_upsets        | seu_triple.copy_upsets              |   6 |   - | cases | cases in which the struck copy itself flipped            |
-| seu_double_upsets             | seu_double.voted_upsets             |   1 |   - | cases | two copies struck in one cycle flip the voted output     |
-| maj3_delay_vs_kit             | kit_compare_maj3.maj3_delay_ratio   |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, same ramp and load             |
-| maj3_energy_vs_kit            | kit_compare_maj3.maj3_energy_ratio  |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, one output rise and fall       |
-| maj3_leakage_vs_kit (stretch) | kit_compare_maj3.maj3_leakage_ratio |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, mean over input states         |
+| Name                          | Figure                              | Min | Max | Unit  | About                                                     |
+|-------------------------------|-------------------------------------|----:|----:|-------|-----------------------------------------------------------|
+| seu_single_misses             | seu_triple.misses                   |   - |   0 | cases | single-copy strikes of 100 fC that flip the voted output  |
+| seu_single_cases              | seu_triple.cases                    |  56 |   - | cases | seven storage nodes, two stored values, four strike times |
+| seu_single_copy_upsets        | seu_triple.copy_upsets              |   6 |   - | cases | cases in which the struck copy itself flipped             |
+| seu_double_upsets             | seu_double.voted_upsets             |   1 |   - | cases | two copies struck in one cycle flip the voted output      |
+| maj3_delay_vs_kit             | kit_compare_maj3.maj3_delay_ratio   |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, same ramp and load              |
+| maj3_energy_vs_kit            | kit_compare_maj3.maj3_energy_ratio  |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, one output rise and fall        |
+| maj3_leakage_vs_kit (stretch) | kit_compare_maj3.maj3_leakage_ratio |   - | 1.0 | -     | fuv_maj3_1 over kit_maj3, mean over input states          |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.
