@@ -385,8 +385,9 @@ proc char::main {arguments} {
 
     set workers [pool::workers [dict get $options -jobs]]
     set begin [clock milliseconds]
-    set outputs [pool::run $jobs $workers]
+    set outputs [pool::run [first_chains $jobs] $workers]
     set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    set jobs $pool::ran
 
     set library {}
     foreach cell $cells {
@@ -397,8 +398,71 @@ proc char::main {arguments} {
     set handle [open [dict get $options -out] w]
     puts -nonewline $handle $text
     close $handle
+    foreach note $flipflop::notes {
+        puts "char: note: $note"
+    }
+    foreach line [summary $jobs $outputs [pool::seconds]] {
+        puts "char: $name: $line"
+    }
     puts [format "char: %s: %d decks, %d workers, %.1f s" \
               $name [llength $jobs] $workers $seconds]
+}
+
+# Jobs with a follow-up go first, so that their chains of decks run
+# beside the others rather than after them.
+proc char::first_chains {jobs} {
+    set first {}
+    set rest {}
+    foreach job $jobs {
+        if {[dict exists $job then]} {
+            lappend first $job
+        } else {
+            lappend rest $job
+        }
+    }
+    return [concat $first $rest]
+}
+
+# One line for each kind of deck: decks, core seconds and, for the
+# bisections, trials and reruns over the whole bracket.
+proc char::summary {jobs outputs seconds} {
+    set kinds [dict create]
+    set time [dict create]
+    set counts [dict create trials 0 extended 0 reruns 0]
+    foreach job $jobs {
+        set kind [dict get $job kind]
+        set folder [dict get $job folder]
+        if {![dict exists $kinds $kind]} {
+            dict set time $kind 0.0
+        }
+        dict incr kinds $kind
+        dict set time $kind [expr {[dict get $time $kind] + [dict get $seconds $folder]}]
+        if {$kind eq "check"} {
+            set trials [numbered_lines [dict get $outputs $folder] trial \
+                            [expr {2 + [llength $flipflop::trial_fields]}] $job]
+            dict incr counts trials [llength $trials]
+            foreach trial $trials {
+                if {[lindex $trial end] > [dict get $job settle] * 1.001} {
+                    dict incr counts extended
+                }
+            }
+            if {[dict get $job whole] && [llength [dict get $job values]] > 0} {
+                dict incr counts reruns
+            }
+        }
+    }
+    set lines {}
+    foreach kind [lsort [dict keys $kinds]] {
+        set line [format "%-10s %4d decks %8.1f core-s" $kind [dict get $kinds $kind] \
+                      [dict get $time $kind]]
+        if {$kind eq "check"} {
+            append line [format ", %d trials, %d run longer, %d reruns" \
+                             [dict get $counts trials] [dict get $counts extended] \
+                             [dict get $counts reruns]]
+        }
+        lappend lines $line
+    }
+    return $lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,9 +8,13 @@ namespace eval decks {
     # settling time after the ramp: fixed part and per farad of load
     variable settle      1e-9
     variable settle_per  3e4
-    # least and largest share of a ramp per time step
-    variable least_step  1e-12
-    variable ramp_steps  200
+    # print step: a share of the ramp, at least least_step; longest time
+    # step: the print step or load_step times the load, whichever is
+    # longer; breakpoints along the input ramp
+    variable least_step    1e-12
+    variable ramp_steps    200
+    variable load_step     100
+    variable ramp_segments 10
     # share of the supply within which the output must end
     variable settled     0.01
     # closing window over which end currents are averaged
@@ -44,12 +48,22 @@ proc decks::supplies {powers grounds} {
 #         I1VDD I1VSS I1IN VEND TSTOP
 # with charges integrated over the whole run, and currents before the
 # edge (I0) and at the end (I1).
+#
+# The time step grows with the load, as in the event decks, so a heavy
+# load is not run at the step of a fast ramp. Two things keep the charges
+# as they were at the ramp's own step. The ramp is drawn through
+# ramp_segments collinear points, whose breakpoints bound the steps while
+# the input moves. The charges are trapezoidal sums over the time points,
+# because meas integ drifts from them by up to 0.2 % of the load's charge
+# at such steps, which is several per cent of an internal energy.
 proc decks::arc {job} {
     variable start
     variable settle
     variable settle_per
     variable least_step
     variable ramp_steps
+    variable load_step
+    variable ramp_segments
     variable tail
 
     dict with job {}
@@ -71,11 +85,12 @@ proc decks::arc {job} {
     lappend lines ".param ramp='slew/0.6'"
     lappend lines [instance $cell $ports]
     lappend lines {*}[supplies $powers $grounds]
-    if {$input_edge eq "rise"} {
-        lappend lines "v$node $pin 0 pwl(0 0 $start 0 '$start+ramp' {vdd})"
-    } else {
-        lappend lines "v$node $pin 0 pwl(0 {vdd} $start {vdd} '$start+ramp' 0)"
+    set points [list 0 [expr {$input_edge eq "rise" ? 0 : "{vdd}"}]]
+    for {set k 0} {$k <= $ramp_segments} {incr k} {
+        set share [expr {$input_edge eq "rise" ? $k : $ramp_segments - $k}]
+        lappend points "'$start+$k*ramp/$ramp_segments'" "'$share*vdd/$ramp_segments'"
     }
+    lappend lines "v$node $pin 0 pwl([join $points { }])"
     dict for {name value} $side {
         lappend lines "v[string tolower $name] $name 0 [expr {$value ? "{vdd}" : 0}]"
     }
@@ -98,16 +113,23 @@ proc decks::arc {job} {
     lappend lines "    if tstep < $least_step"
     lappend lines "      let tstep = $least_step"
     lappend lines "    end"
-    lappend lines "    tran \$&tstep \$&tstop"
+    lappend lines "    let tmax = $load_step * \$load"
+    lappend lines "    if tmax < tstep"
+    lappend lines "      let tmax = tstep"
+    lappend lines "    end"
+    lappend lines "    tran \$&tstep \$&tstop 0 \$&tmax"
     lappend lines "    meas tran delay trig v($node) val=$half $input_edge=1 targ v($load_node) val=$half $out=1"
     if {$out eq "rise"} {
         lappend lines "    meas tran transition trig v($load_node) val=$low rise=1 targ v($load_node) val=$high rise=1"
     } else {
         lappend lines "    meas tran transition trig v($load_node) val=$high fall=1 targ v($load_node) val=$low fall=1"
     }
-    lappend lines "    meas tran qvdd integ i(v$power) from=0 to=\$&tstop"
-    lappend lines "    meas tran qvss integ i(v$ground) from=0 to=\$&tstop"
-    lappend lines "    meas tran qin integ i(v$node) from=0 to=\$&tstop"
+    lappend lines "    let last = length(time) - 1"
+    lappend lines "    let interval = time\[1,last\] - time\[0,last-1\]"
+    foreach {name source} [list qvdd v$power qvss v$ground qin v$node] {
+        lappend lines "    let current = i($source)"
+        lappend lines "    let $name = mean(interval * (current\[1,last\] + current\[0,last-1\])) * last / 2"
+    }
     # Currents are averaged, not sampled, because trapezoidal integration
     # leaves a step-to-step ringing on supply currents.
     set early [expr {$start * 0.1}]
@@ -119,7 +141,6 @@ proc decks::arc {job} {
     lappend lines "    meas tran i1vdd avg i(v$power) from=\$&tail to=\$&tstop"
     lappend lines "    meas tran i1vss avg i(v$ground) from=\$&tail to=\$&tstop"
     lappend lines "    meas tran i1in avg i(v$node) from=\$&tail to=\$&tstop"
-    lappend lines "    let last = length(time) - 1"
     lappend lines "    let vend = v($load_node)\[last\]"
     lappend lines "    echo \"point \$slew \$load \$&delay \$&transition \$&qvdd \$&qvss \$&qin\
 \$&i0vdd \$&i0vss \$&i0in \$&i1vdd \$&i1vss \$&i1in \$&vend \$&tstop\""
@@ -203,7 +224,7 @@ namespace eval decks {
     variable arrange      1.15e-9
     # no measured edge starts before ready
     variable ready        1.5e-9
-    # settling after the last edge of a trial
+    # settling after the last edge of a probe and of an undecided trial
     variable trial_settle 1.5e-9
     # event decks: wait before the edge and longest time step, each a
     # fixed part and a part per farad of load
@@ -450,18 +471,21 @@ proc decks::event {job} {
 # and a longer gap is the easier one. The parameter reference is the 50 %
 # time of the related pin's edge, or of the pulse's first edge; each
 # trial sets it so that the earlier ramp starts at ready, and ends the run
-# trial_settle after the later ramp. The .control part tries the passing
-# end of the bracket and then the failing end, and when the first passes
-# and the second fails it halves the bracket steps times. Each trial
-# prints
-#   trial GAP PASS START START_N END END_N LOW HIGH LOW_N HIGH_N
-# with the outputs at ready and at the end, and their extremes after
-# ready.
+# the job's settle time after the later ramp. A trial whose outputs are
+# not both within the settled share of a rail by then is run again with
+# trial_settle, so that a flip-flop near metastability is judged as it
+# resolves. The .control part tries the passing end of the bracket and
+# then the failing end, and when the first passes and the second fails it
+# halves the bracket steps times. Each trial prints
+#   trial GAP PASS START START_N END END_N LOW HIGH LOW_N HIGH_N SETTLE
+# with the outputs at ready and at the end, their extremes after ready,
+# and the settle time of its last run.
 proc decks::check {job} {
     variable ready
     variable trial_settle
     variable trial_step
     variable resolved
+    variable settled
 
     dict with job {}
     lassign $slews pin_slew related_slew
@@ -527,24 +551,40 @@ proc decks::check {job} {
     lappend trial "  let trailing = offset + $pin_half"
     lappend trial "end"
     lappend trial "let reference = $ready + lead"
-    lappend trial "let tstop = reference + trailing + $trial_settle"
     lappend trial "alterparam gap = \$gap"
     lappend trial "alterparam reference = \$&reference"
-    lappend trial "reset"
-    lappend trial "tran $trial_step \$&tstop"
+    set run {}
+    lappend run "reset"
+    lappend run "let tstop = reference + trailing + settle"
+    lappend run "tran $trial_step \$&tstop"
     foreach output $outputs number {1 2} {
         set out [string tolower $output]
-        lappend trial "meas tran start$number find v($out) at=$ready"
-        lappend trial "meas tran low$number min v($out) from=$ready to=\$&tstop"
-        lappend trial "meas tran high$number max v($out) from=$ready to=\$&tstop"
+        lappend run "meas tran start$number find v($out) at=$ready"
+        lappend run "meas tran low$number min v($out) from=$ready to=\$&tstop"
+        lappend run "meas tran high$number max v($out) from=$ready to=\$&tstop"
     }
-    lappend trial "let last = length(time) - 1"
+    lappend run "let last = length(time) - 1"
     foreach output $outputs number {1 2} {
-        lappend trial "let end$number = v([string tolower $output])\[last\]"
+        lappend run "let end$number = v([string tolower $output])\[last\]"
     }
+    set low [expr {$settled * $vdd}]
+    set high [expr {(1 - $settled) * $vdd}]
+    set decided {}
+    foreach number {1 2} {
+        lappend decided "((end$number lt $low) or (end$number gt $high))"
+    }
+    lappend trial "let settle = [format %.9g $settle]"
+    lappend trial {*}$run
+    lappend trial "let decided = [join $decided { and }]"
+    lappend trial "if decided lt 0.5"
+    lappend trial "  let settle = [format %.9g $trial_settle]"
+    foreach line $run {
+        lappend trial "  $line"
+    }
+    lappend trial "end"
     lappend trial "let pass = [join $terms { and }]"
     lappend trial "echo \"trial \$gap \$&pass \$&start1 \$&start2 \$&end1 \$&end2\
-\$&low1 \$&high1 \$&low2 \$&high2\""
+\$&low1 \$&high1 \$&low2 \$&high2 \$&settle\""
 
     lappend lines ".control"
     lappend lines "set num_threads=1"
@@ -577,6 +617,86 @@ proc decks::check {job} {
     lappend lines "      set failing = \"\$gap\""
     lappend lines "    end"
     lappend lines "  end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Vectors to save of flip-flop copies 0 to count - 1: the outputs and,
+# when a source is named, the current through that copy's source.
+proc decks::copy_vectors {outputs count {source ""}} {
+    set saved {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$source ne ""} {
+            lappend saved "i(${source}_$index)"
+        }
+        foreach output $outputs {
+            lappend saved "v([string tolower $output]_$index)"
+        }
+    }
+    return $saved
+}
+
+# ----------------------------------------------------------------------------
+# Flip-flop settle probe deck
+# ----------------------------------------------------------------------------
+
+# How long the outputs take to resolve after an edge that moves them: the
+# clock capturing each value and the clear pin asserted, one flip-flop for
+# each event in the same circuit, over the slews of the timing checks, at
+# the trial step. Each event and slew prints
+#   resolve EVENT SLEW LATE LATE_N
+# with the time from the end of the ramp until each output is within the
+# resolved share of its new rail.
+proc decks::probe {job} {
+    variable ready
+    variable trial_settle
+    variable trial_step
+    variable resolved
+
+    dict with job {}
+    set outputs [list [dict get $ff output] [dict get $ff output_n]]
+    set lines [header $job "$cell settle probe, [llength $events] events"]
+    lappend lines ".param slew=[lindex $slews 0]"
+    lappend lines ".param ramp='slew/0.6'"
+    set index 0
+    foreach event $events {
+        lassign $event pin stored before after
+        set waves [add_edge [arrange $ff $stored $before] $pin [list "$ready+ramp/2" ramp]]
+        lappend lines {*}[flipflop $job $waves $load _$index]
+        incr index
+    }
+    lappend lines ""
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "save [join [copy_vectors $outputs [llength $events]] { }]"
+    lappend lines "foreach slew [join $slews { }]"
+    lappend lines "  alterparam slew = \$slew"
+    lappend lines "  reset"
+    lappend lines "  let ramp_end = $ready + \$slew / 0.6"
+    lappend lines "  let tstop = ramp_end + $trial_settle"
+    lappend lines "  tran $trial_step \$&tstop"
+    set index 0
+    foreach event $events {
+        lassign $event pin stored before after
+        set names {}
+        foreach output $outputs suffix {"" _n} {
+            set level [dict get [levels $ff $after] $output]
+            set name late${suffix}_$index
+            if {$level} {
+                set target "[expr {(1 - $resolved) * $vdd}] rise=1"
+            } else {
+                set target "[expr {$resolved * $vdd}] fall=1"
+            }
+            lappend lines "  meas tran $name when v([string tolower $output]_$index)=$target td=$ready"
+            lappend lines "  let $name = $name - ramp_end"
+            lappend names "\$&$name"
+        }
+        lappend lines "  echo \"resolve $index \$slew [join $names { }]\""
+        incr index
+    }
     lappend lines "end"
     lappend lines ".endc"
     lappend lines ".end"
@@ -618,14 +738,7 @@ proc decks::quiet {job} {
     set outputs [list [dict get $ff output] [dict get $ff output_n]]
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    set saved {}
-    for {set index 0} {$index < [llength $states]} {incr index} {
-        lappend saved "i(v${node}_$index)"
-        foreach output $outputs {
-            lappend saved "v([string tolower $output]_$index)"
-        }
-    }
-    lappend lines "save [join $saved { }]"
+    lappend lines "save [join [copy_vectors $outputs [llength $states] v$node] { }]"
     lappend lines "foreach slew [join $slews { }]"
     lappend lines "  alterparam slew = \$slew"
     lappend lines "  reset"

@@ -5,11 +5,19 @@
 namespace eval flipflop {
     # slews of the timing check tables (ns), taken from the delay index
     variable slews {0.01 0.3294 1.3}
-    # halvings of every bisection bracket, and its reach beyond the ramps (s)
+    # halvings of a whole bisection bracket, and its reach beyond the ramps (s)
     variable halvings 10
     variable reach    1e-9
+    # bracket around the neighbouring point's result: least half width (s),
+    # and share of the step already seen along the table line
+    variable least_half 0.5e-9
+    variable step_share 1.5
+    # settle time of a trial over the slowest resolve time of the probe
+    variable settle_share 2.0
+    # points run again over the whole bracket
+    variable notes {}
     # trial fields after GAP and PASS
-    variable trial_fields {start start_n end end_n low high low_n high_n}
+    variable trial_fields {start start_n end end_n low high low_n high_n settle}
 }
 
 # ----------------------------------------------------------------------------
@@ -139,6 +147,41 @@ proc flipflop::bracket {check pin_ramp related_ramp} {
     return [list [expr {-$ramps - $reach}] [expr {$ramps + $reach}]]
 }
 
+# A narrower bracket {failing passing halvings} around center, the result
+# of the neighbouring point. Its ends lie on the grid that the halvings of
+# the whole bracket reach, and its width is that grid step times a power
+# of 2, so that the bisection visits points of the whole bracket's grid
+# and ends at the same resolution. The half width is the larger of
+# least_half and step_share times step, the last change seen along the
+# line. The whole bracket is returned when no narrower one saves a
+# halving.
+proc flipflop::narrow {whole center step} {
+    variable halvings
+    variable least_half
+    variable step_share
+    lassign $whole failing passing
+    if {!($passing > $failing)} {
+        error "char: bracket $failing to $passing s does not rise to its passing end"
+    }
+    set grid [expr {($passing - $failing) / double(1 << $halvings)}]
+    set half [expr {max($least_half, $step_share * abs($step))}]
+
+    # grid positions counted from the failing end
+    set first [expr {int(floor(($center - $half - $failing) / $grid + 1e-9))}]
+    set last  [expr {int(ceil(($center + $half - $failing) / $grid - 1e-9))}]
+    set count 0
+    while {(1 << $count) < $last - $first} {
+        incr count
+    }
+    if {$count >= $halvings} {
+        return [list $failing $passing $halvings]
+    }
+    set size [expr {1 << $count}]
+    set first [expr {max(0, min($first, (1 << $halvings) - $size))}]
+    return [list [expr {$failing + $first * $grid}] \
+                [expr {$failing + ($first + $size) * $grid}] $count]
+}
+
 # ----------------------------------------------------------------------------
 # Jobs
 # ----------------------------------------------------------------------------
@@ -190,38 +233,146 @@ proc flipflop::jobs {cell card common run} {
                                slews [dict get $grid slews] load $light]]]
     }
 
-    # A width table has one row, over the slew of its pin.
-    set seconds [char::seconds $slews 1e-9]
-    set count [llength $seconds]
-    foreach check [checks $ff] {
-        set rows [expr {[dict get $check check] eq "width" ? 1 : $count}]
-        set points {}
-        for {set row 0} {$row < $rows} {incr row} {
-            for {set column 0} {$column < $count} {incr column} {
-                set related_slew [lindex $seconds $column]
-                set pin_slew [expr {$rows == 1 ? $related_slew : [lindex $seconds $row]}]
-                lappend points [list $row $column $pin_slew $related_slew]
+    # The timing checks wait for the settle probe, whose result sets the
+    # length of every trial.
+    lappend jobs [job $run $cell settle probe.sp probe decks::probe \
+                      [dict merge $common [dict create events [probe_events $ff] \
+                           slews [char::seconds $slews 1e-9] load $light \
+                           run $run then flipflop::start_checks]]]
+    return $jobs
+}
+
+# Events of the settle probe, each {pin stored before after}: the clock
+# capturing 1 and 0, and the clear pin asserted on a stored 1.
+proc flipflop::probe_events {ff} {
+    dict with ff {}
+    set released [expr {!$clear_active}]
+    set events {}
+    foreach after {1 0} {
+        lappend events [list $clock [expr {!$after}] \
+                            [dict create $clock 0 $data $after $clear $released] $after]
+    }
+    lappend events [list $clear 1 [dict create $clock 0 $data 1 $clear $released] 0]
+    return $events
+}
+
+# Settle time of a trial, in s, from the output of the settle probe.
+proc flipflop::settle_time {output job} {
+    variable settle_share
+    set count [expr {[llength [dict get $job events]] * [llength [dict get $job slews]]}]
+    set rows [char::numbered_lines $output resolve 4 $job]
+    if {[llength $rows] != $count} {
+        error "char: [dict get $job folder]: [llength $rows] resolve lines, not $count"
+    }
+    set slowest ""
+    foreach row $rows {
+        foreach value [lrange $row 2 3] {
+            if {$slowest eq "" || $value > $slowest} {
+                set slowest $value
             }
         }
+    }
+    if {$slowest <= 0} {
+        error "char: [dict get $job folder]: outputs resolve $slowest s after the ramp ends"
+    }
+    return [expr {$settle_share * $slowest}]
+}
+
+# Follow-up of the settle probe: the first point of every check table.
+proc flipflop::start_checks {probe output} {
+    set settle [settle_time $output $probe]
+    set common [dict remove $probe events slews then folder deck kind]
+    set jobs {}
+    foreach check [checks [dict get $probe ff]] {
         set index 0
         foreach case [dict get $check cases] {
             lassign $case stored before shown
-            foreach point $points {
-                lassign $point row column pin_slew related_slew
-                set bracket [bracket [dict get $check check] \
-                                 [expr {$pin_slew / 0.6}] [expr {$related_slew / 0.6}]]
-                set name [join [list [dict get $check check] [dict get $check pin] \
-                                    [dict get $check edge] $index $row $column] _]
-                lappend jobs [job $run $cell $name check.sp check decks::check \
-                    [dict merge $common [dict remove $check cases] [dict create \
-                        stored $stored before $before expected [decks::levels $ff $shown] \
-                        slews [list $pin_slew $related_slew] bracket $bracket \
-                        steps $halvings load $light row $row column $column]]]
-            }
+            set line [dict merge $common [dict remove $check cases] [dict create \
+                          stored $stored before $before \
+                          expected [decks::levels [dict get $probe ff] $shown] \
+                          index $index settle $settle]]
+            lappend jobs [check_job $line 0 0 {}]
             incr index
         }
     }
     return $jobs
+}
+
+# Deck of one table point of a check case. A width table has one row,
+# over the slew of its pin. The first point of a table takes the whole
+# bracket. Every other point follows a neighbour, whose results along its
+# table line are in values, and takes a narrower bracket around the last
+# of them.
+proc flipflop::check_job {line row column values {whole 0}} {
+    variable slews
+    variable halvings
+    set seconds [char::seconds $slews 1e-9]
+    set width [expr {[dict get $line check] eq "width"}]
+    set related_slew [lindex $seconds $column]
+    set pin_slew [expr {$width ? $related_slew : [lindex $seconds $row]}]
+    set bracket [bracket [dict get $line check] \
+                     [expr {$pin_slew / 0.6}] [expr {$related_slew / 0.6}]]
+    set steps $halvings
+    if {[llength $values] > 0 && !$whole} {
+        set step 0.0
+        if {[llength $values] > 1} {
+            set step [expr {[lindex $values end] - [lindex $values end-1]}]
+        }
+        lassign [narrow $bracket [lindex $values end] $step] failing passing steps
+        set bracket [list $failing $passing]
+    }
+    set name [join [list [dict get $line check] [dict get $line pin] [dict get $line edge] \
+                        [dict get $line index] $row $column] _]
+    if {$whole && [llength $values] > 0} {
+        append name _whole
+    }
+    return [job [dict get $line run] [dict get $line cell] $name check.sp check decks::check \
+                [dict merge $line [dict create slews [list $pin_slew $related_slew] \
+                     bracket $bracket steps $steps row $row column $column \
+                     values $values whole $whole then flipflop::next_points]]]
+}
+
+# Follow-up of a check deck: the points that take it as their neighbour,
+# or the same point over the whole bracket when a narrower one did not
+# bracket the result.
+proc flipflop::next_points {job output} {
+    variable slews
+    lassign [outcome $output $job] kind value
+    set line [dict remove $job slews bracket steps row column values whole then \
+                  folder deck kind]
+    set row [dict get $job row]
+    set column [dict get $job column]
+    set values [dict get $job values]
+    if {$kind eq "rerun"} {
+        variable notes
+        lappend notes "[regsub {^char: } $value {}]; rerun over the whole bracket"
+        return [list [check_job $line $row $column $values 1]]
+    }
+
+    set jobs {}
+    set rows [expr {[dict get $job check] eq "width" ? 1 : [llength $slews]}]
+    if {$column + 1 < [llength $slews]} {
+        set along [expr {$column == 0 ? [list $value] : [concat $values [list $value]]}]
+        lappend jobs [check_job $line $row [expr {$column + 1}] $along]
+    }
+    if {$column == 0 && $row + 1 < $rows} {
+        lappend jobs [check_job $line [expr {$row + 1}] 0 [concat $values [list $value]]]
+    }
+    return $jobs
+}
+
+# Result of a check deck: {value SECONDS}, or {rerun REASON} when a
+# narrower bracket's ends did not bracket the result.
+proc flipflop::outcome {output job} {
+    set status [catch {bisection $output $job} value options]
+    if {!$status} {
+        return [list value $value]
+    }
+    set narrowed [expr {[llength [dict get $job values]] > 0 && ![dict get $job whole]}]
+    if {$narrowed && [dict get $options -errorcode] eq {CHAR UNBRACKETED}} {
+        return [list rerun $value]
+    }
+    return -options $options $value
 }
 
 # Write one deck in a folder of its own and return its job.
@@ -345,11 +496,13 @@ proc flipflop::bisection {output job} {
                    [format %.6g $wanted] s"
         }
         if {$number == 0 && !$pass} {
-            error "char: $folder: the passing end [format %.6g $passing] s of the bracket\
-                   fails: [join $reasons {, }]"
+            return -code error -errorcode {CHAR UNBRACKETED} \
+                "char: $folder: the passing end [format %.6g $passing] s of the bracket\
+                 fails: [join $reasons {, }]"
         }
         if {$number == 1 && $pass} {
-            error "char: $folder: the failing end [format %.6g $failing] s of the bracket passes"
+            return -code error -errorcode {CHAR UNBRACKETED} \
+                "char: $folder: the failing end [format %.6g $failing] s of the bracket passes"
         }
         if {$number >= 2} {
             if {$pass} {
@@ -569,11 +722,14 @@ proc flipflop::figures {cell card jobs outputs} {
                     {*}[quiet_grids $output $job]
             }
             check {
+                lassign [outcome $output $job] kind value
+                if {$kind eq "rerun"} {
+                    continue
+                }
                 set key [list [dict get $job pin] [dict get $job related] \
                              [dict get $job timing_type] [dict get $job table]]
                 set point [list [dict get $job row] [dict get $job column]]
-                set values [keep_largest $values $key $point \
-                                [expr {[bisection $output $job] * 1e9}]]
+                set values [keep_largest $values $key $point [expr {$value * 1e9}]]
             }
         }
     }

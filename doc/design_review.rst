@@ -360,7 +360,58 @@ its fix.
        domino case.
 
 
-6. Later changes
+6. Review of the changed budget
+===============================
+
+The review of the landed block and strike benches changed the budget of the
+characteriser, the strike times and the Qcrit method. One reviewer read the
+changed plan with the characteriser's decks, the committed Liberty and the
+cells' CDL and recomputed the budgets, and nothing was simulated for these
+cases. The table below gives the two cases that concern the characteriser.
+Case V3 concerns the Qcrit bench and is added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The two measures first named cannot bring the Liberty build to
+       10 minutes on two cores. fuv_dfrbp_1 has 78 bisection decks a
+       corner of 12 trials of about 4.4 ns at a 20 ps step, 990 core-s for
+       both corners. A longest step of tstop/400 does not help them, and a
+       neighbour bracket with a fixed count of halvings saves only its two
+       end trials.
+     - high
+     - The budget counts trials and deck points. The settle time of a
+       trial comes from the cell's own clock-to-Q at the corner, and a
+       bracket around the neighbouring point saves one or two halvings at
+       the same resolution.
+     - The characteriser prints the core seconds of each kind of deck and
+       the count of trials in every run, and CI prints both. The closing
+       note of the issue gives the times on two cores before and after.
+   * - V2
+     - A bracket around the neighbouring point misses where a table
+       changes sign (setup of a falling D at ss: 0.167, 0.030 and
+       -0.184 ns along the first row) and over the last slew interval,
+       where the width of RESET_B steps by 0.44 ns. A bracket scaled by
+       the neighbour's value or sized from the first interval misses,
+       and the characteriser then stops.
+     - high
+     - The bracket is placed in absolute time, at the neighbour's value
+       plus or minus the larger of 0.5 ns and 1.5 times the step already
+       seen along that line. A point whose end trials do not bracket is
+       run again over the whole bracket with a note.
+     - tests/test_char_flipflop.tcl: narrow_sign_change,
+       narrow_last_interval_step, narrow_step_widens, chain_rerun_whole
+       and chain_rerun_failing_end.
+
+
+7. Later changes
 ================
 
 Later work that changes the architecture is reviewed in the same way before

@@ -286,6 +286,42 @@ test pool_failed_deck {
         [file exists [file join $scratch pool good deck.log]]
 } {1 1}
 
+# A follow-up adds a deck that runs in the same pool, and a follow-up
+# that fails fails the run after every deck has ended.
+proc pool_job {name {then ""}} {
+    global scratch
+    set folder [file join $scratch follow $name]
+    file mkdir $folder
+    write_file follow/$name/deck.sp "* $name\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"
+    set job [dict create folder $folder deck deck.sp name $name]
+    if {$then ne ""} {
+        dict set job then $then
+    }
+    return $job
+}
+proc add_second {job output} {
+    return [list [pool_job second]]
+}
+proc broken_follow_up {job output} {
+    error "no next point"
+}
+test pool_follow_up {
+    set outputs [pool::run [list [pool_job first add_second] [pool_job third]] 1]
+    list [lmap job $pool::ran {dict get $job name}] [dict size $outputs] \
+        [dict size [pool::seconds]]
+} {{first second third} 3 3}
+test pool_follow_up_fails {
+    set text [message {pool::run [list [pool_job first broken_follow_up] [pool_job third]] 1}]
+    list [string match "pool: ngspice failed: deck.sp in SCRATCH/follow/first\
+                        (follow-up failed: no next point)" $text] \
+        [file exists [file join $scratch follow third deck.log]]
+} {1 1}
+test first_chains {
+    lmap job [char::first_chains {{kind a} {kind b then x} {kind c} {kind d then y}}] {
+        dict get $job kind
+    }
+} {b d a c}
+
 test workers_given {pool::workers 2} 2
 test workers_zero {message {pool::workers 0}} \
     "pool: worker count must be a positive integer, not '0'"

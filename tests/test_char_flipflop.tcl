@@ -118,8 +118,8 @@ test pwl_edges {decks::pwl D 0 {{1e-9 1e-10} {2e-9 2e-10}}} \
 set setup_job [dict create folder RUN vdd 1.2 ff $ff stored 0 expected {Q 1 Q_N 0} \
                    bracket {0 1.024e-9} steps 10]
 set removal_job [dict merge $setup_job {expected {Q 0 Q_N 1}}]
-set shown_one  {start 0 start_n 1.2 end 1.2 end_n 0 low 0 high 1.2 low_n 0 high_n 1.2}
-set stayed     {start 0 start_n 1.2 end 0 end_n 1.2 low 0 high 0.01 low_n 1.19 high_n 1.2}
+set shown_one  {start 0 start_n 1.2 end 1.2 end_n 0 low 0 high 1.2 low_n 0 high_n 1.2 settle 5e-10}
+set stayed     {start 0 start_n 1.2 end 0 end_n 1.2 low 0 high 0.01 low_n 1.19 high_n 1.2 settle 5e-10}
 
 # Outputs must end within 10 % of the rail, 1.08 V and 0.12 V at 1.2 V.
 test judge_shown {flipflop::judge $setup_job $shown_one} {{} 0}
@@ -161,7 +161,8 @@ proc trials {job boundary {steps ""}} {
     if {$steps eq ""} {
         set steps [dict get $job steps]
     }
-    set failed {start 0 start_n 1.2 end 0 end_n 1.2 low 0 high 0.01 low_n 1.19 high_n 1.2}
+    set failed {start 0 start_n 1.2 end 0 end_n 1.2 low 0 high 0.01 low_n 1.19 high_n 1.2 \
+                settle 5e-10}
     lassign [dict get $job bracket] failing passing
     set lines {}
     set gaps [list $passing $failing]
@@ -256,6 +257,214 @@ test bisection_inverse_start_outside {
     set text [join [lreplace $lines 3 3 [lreplace [lindex $lines 3] 4 4 1.1879]] \n]
     message {flipflop::bisection $text $setup_job}
 } "char: RUN: trial at 2.56e-10 s starts with Q_N at 1.1879 V, not settled"
+
+# ----------------------------------------------------------------------------
+# Bracket around the neighbouring point
+# ----------------------------------------------------------------------------
+
+# Whole bracket of the setup at slews 0.01 ns: plus or minus (1 ns + half
+# of both ramps, 1/60 ns), 2.0333 ns wide, which ten halvings take to a
+# grid of 1.9857 ps.
+set whole [flipflop::bracket setup [expr {0.01e-9 / 0.6}] [expr {0.01e-9 / 0.6}]]
+set grid [expr {([lindex $whole 1] - [lindex $whole 0]) / 1024.0}]
+
+# Position of a time on the grid of the whole bracket, in grid steps.
+proc on_grid {time} {
+    global whole grid
+    set steps [expr {($time - [lindex $whole 0]) / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Plus or minus 0.5 ns around 0.03 ns needs 504 grid steps, so the
+# bracket is 512 steps, 1.0167 ns, with 9 halvings: one fewer, at the
+# same resolution.
+test narrow_least_half {
+    lassign [flipflop::narrow $whole 0.03e-9 0] failing passing halvings
+    list $halvings [format %.5g [expr {($passing - $failing) / $grid}]] \
+        [on_grid $failing] [on_grid $passing] \
+        [expr {$failing <= -0.47e-9 && $passing >= 0.53e-9}]
+} {9 512 1 1 1}
+
+# At ss the first row of the setup of a falling D changes sign, 0.167,
+# 0.030 and -0.184 ns. The bracket after the second point holds the third.
+test narrow_sign_change {
+    lassign [flipflop::narrow $whole 0.030e-9 [expr {0.030e-9 - 0.167e-9}]] failing passing
+    expr {$failing < -0.184e-9 && $passing > -0.184e-9 && $failing < 0 && $passing > 0}
+} 1
+
+# The width of RESET_B steps by 0.44 ns over the last slew interval. A
+# first step of 0.1 ns leaves the half width at 0.5 ns, which holds it;
+# a step seen of 0.44 ns widens the half width to 0.66 ns.
+test narrow_last_interval_step {
+    set width [flipflop::bracket width [expr {1.3e-9 / 0.6}] [expr {1.3e-9 / 0.6}]]
+    lassign [flipflop::narrow $width 0.35e-9 0.1e-9] failing passing
+    expr {$failing < 0.35e-9 && $passing > 0.79e-9}
+} 1
+test narrow_step_widens {
+    lassign [flipflop::narrow $whole 0.1e-9 -0.44e-9] failing passing
+    expr {$failing <= -0.56e-9 && $passing >= 0.76e-9}
+} 1
+
+# Unequal steps in both orders give the same half width.
+test narrow_step_sign {
+    expr {[flipflop::narrow $whole 0.1e-9 -0.44e-9] eq [flipflop::narrow $whole 0.1e-9 0.44e-9]}
+} 1
+
+# A center near an end keeps the bracket inside the whole one.
+test narrow_at_failing_end {
+    lassign [flipflop::narrow $whole -1.0e-9 0] failing passing halvings
+    list [expr {$failing == [lindex $whole 0]}] $halvings [on_grid $passing]
+} {1 9 1}
+test narrow_at_passing_end {
+    lassign [flipflop::narrow $whole 1.0e-9 0] failing passing halvings
+    list [expr {abs($passing - [lindex $whole 1]) < 1e-18}] $halvings [on_grid $failing]
+} {1 9 1}
+
+# A step too large to save a halving gives the whole bracket.
+test narrow_no_saving {flipflop::narrow $whole 0 1e-9} [concat $whole 10]
+test narrow_falling_bracket {message {flipflop::narrow {1e-9 -1e-9} 0 0}} \
+    "char: bracket 1e-9 to -1e-9 s does not rise to its passing end"
+
+# ----------------------------------------------------------------------------
+# Chains of table points
+# ----------------------------------------------------------------------------
+
+set line [dict create cell fuv_test_ff corner tt header H netlist N ports {Q Q_N CLK D RESET_B VDD VSS} \
+              vdd 1.2 powers VDD grounds VSS ff $ff run [file join $scratch chain] load 1e-15 \
+              settle 5e-10 stored 0 before {CLK 0 D 0 RESET_B 1} expected {Q 1 Q_N 0} index 0]
+set setup_line [dict merge $line [dict remove [lindex [flipflop::checks $ff] 0] cases]]
+set width_line [dict merge $line [dict remove [lindex [flipflop::checks $ff] 6] cases]]
+
+proc point_names {jobs} {
+    lmap job $jobs {list [dict get $job row] [dict get $job column] [dict get $job values] \
+                        [dict get $job steps]}
+}
+
+# Trials of a deck whose boundary lies at boundary, replayed.
+proc replay {job boundary} {
+    return [trials $job $boundary]
+}
+
+test chain_first_point {
+    set job [flipflop::check_job $setup_line 0 0 {}]
+    list [dict get $job bracket] [dict get $job steps] [file tail [dict get $job folder]]
+} [list [flipflop::bracket setup [expr {0.01e-9 / 0.6}] [expr {0.01e-9 / 0.6}]] 10 setup_D_rise_0_0_0]
+
+# The first point hands its result along its row and down its column.
+test chain_from_first {
+    set job [flipflop::check_job $setup_line 0 0 {}]
+    set value [flipflop::bisection [replay $job 0.1e-9] $job]
+    expr {[point_names [flipflop::next_points $job [replay $job 0.1e-9]]]
+          eq [list [list 0 1 [list $value] 9] [list 1 0 [list $value] 9]]}
+} 1
+test chain_along_row {
+    set job [flipflop::check_job $setup_line 0 1 {1.0e-10}]
+    set value [flipflop::bisection [replay $job 0.05e-9] $job]
+    expr {[point_names [flipflop::next_points $job [replay $job 0.05e-9]]]
+          eq [list [list 0 2 [list 1.0e-10 $value] 8]]}
+} 1
+test chain_row_end {
+    set job [flipflop::check_job $setup_line 2 2 {1.0e-10 5e-11}]
+    flipflop::next_points $job [replay $job 0.05e-9]
+} {}
+test chain_down_column {
+    set job [flipflop::check_job $setup_line 1 0 {1.0e-10}]
+    set value [flipflop::bisection [replay $job 0.2e-9] $job]
+    expr {[point_names [flipflop::next_points $job [replay $job 0.2e-9]]]
+          eq [list [list 1 1 [list $value] 9] [list 2 0 [list 1.0e-10 $value] 8]]}
+} 1
+test chain_width_one_row {
+    set job [flipflop::check_job $width_line 0 0 {}]
+    lmap next [flipflop::next_points $job [replay $job 0.2e-9]] {
+        list [dict get $next row] [dict get $next column]
+    }
+} {{0 1}}
+
+# A narrower bracket whose passing end fails is run again over the whole
+# bracket, with a note; a whole bracket that fails stops the run.
+test chain_rerun_whole {
+    set flipflop::notes {}
+    set job [flipflop::check_job $setup_line 0 1 {-0.9e-9}]
+    set next [flipflop::next_points $job [replay $job 0.1e-9]]
+    list [llength $next] [dict get [lindex $next 0] bracket] [dict get [lindex $next 0] steps] \
+        [file tail [dict get [lindex $next 0] folder]] \
+        [lindex [flipflop::outcome [replay $job 0.1e-9] $job] 0] \
+        [string match "SCRATCH/chain/fuv_test_ff/setup_D_rise_0_0_1: the passing end * s of\
+                       the bracket fails: *; rerun over the whole bracket" \
+             [string map [list $scratch SCRATCH] [lindex $flipflop::notes 0]]]
+} [list 1 [flipflop::bracket setup [expr {0.01e-9 / 0.6}] [expr {0.3294e-9 / 0.6}]] 10 \
+       setup_D_rise_0_0_1_whole rerun 1]
+test chain_rerun_failing_end {
+    set job [flipflop::check_job $setup_line 0 1 {0.9e-9}]
+    lindex [flipflop::outcome [replay $job -0.5e-9] $job] 0
+} rerun
+test chain_whole_unbracketed {
+    set job [flipflop::check_job $setup_line 0 1 {-0.9e-9} 1]
+    string match "char: *: the passing end * s of the bracket fails: *" \
+        [message {flipflop::outcome [replay $job 2e-9] $job}]
+} 1
+test chain_garbled_trial {
+    set job [flipflop::check_job $setup_line 0 1 {1.0e-10}]
+    set lines [split [replay $job 0.05e-9] \n]
+    set text [join [lreplace $lines 0 0 [lreplace [lindex $lines 0] 3 3 x]] \n]
+    string match "char: *: unparsed line 'trial *'" [message {flipflop::next_points $job $text}]
+} 1
+
+# ----------------------------------------------------------------------------
+# Settle probe
+# ----------------------------------------------------------------------------
+
+set probe_job [dict create folder RUN events [flipflop::probe_events $ff] \
+                   slews {1e-11 3.294e-10 1.3e-09}]
+
+# Each event and slew prints the time to resolve both outputs.
+proc resolve_lines {changes} {
+    set lines {}
+    foreach slew {1e-11 3.294e-10 1.3e-09} {
+        foreach event {0 1 2} {
+            set late {1e-10 9e-11}
+            if {[dict exists $changes $event,$slew]} {
+                set late [dict get $changes $event,$slew]
+            }
+            lappend lines "resolve $event $slew [join $late { }]"
+        }
+    }
+    return [join $lines \n]
+}
+
+test probe_events {
+    lmap event [flipflop::probe_events $ff] {lassign $event pin stored - after; list $pin $stored $after}
+} {{CLK 0 1} {CLK 1 0} {RESET_B 1 0}}
+
+# The slowest output of any event and slew sets the settle time, twice
+# over, whichever output and event it is.
+test settle_slowest_q {
+    format %.6g [flipflop::settle_time [resolve_lines {2,3.294e-10 {2.5e-10 1e-10}}] $probe_job]
+} 5e-10
+test settle_slowest_q_n {
+    format %.6g [flipflop::settle_time [resolve_lines {0,1e-11 {1e-10 2.5e-10}}] $probe_job]
+} 5e-10
+test settle_negative_kept {
+    format %.6g [flipflop::settle_time [resolve_lines {0,1.3e-09 {-5e-10 -6e-10}}] $probe_job]
+} 2e-10
+test settle_never_late {
+    set changes {}
+    foreach slew {1e-11 3.294e-10 1.3e-09} {
+        foreach event {0 1 2} {
+            dict set changes $event,$slew {-1e-10 -2e-10}
+        }
+    }
+    message {flipflop::settle_time [resolve_lines $changes] $probe_job}
+} "char: RUN: outputs resolve -1e-10 s after the ramp ends"
+test settle_missing_line {
+    set lines [lrange [split [resolve_lines {}] \n] 0 end-1]
+    message {flipflop::settle_time [join $lines \n] $probe_job}
+} "char: RUN: 8 resolve lines, not 9"
+test settle_garbled_line {
+    set lines [split [resolve_lines {}] \n]
+    set text [join [lreplace $lines 4 4 "resolve 1 3.294e-10 1e-10 nan"] \n]
+    message {flipflop::settle_time $text $probe_job}
+} "char: RUN: unparsed line 'resolve 1 3.294e-10 1e-10 nan'"
 
 # Cases of one check keep the largest value, in either order.
 test keep_largest_low_first {

@@ -100,6 +100,17 @@ proc check_of {timing_type table} {
     error "no check $timing_type $table"
 }
 
+# Settle time of every trial, from the characteriser's settle probe on
+# the same netlist.
+proc probe_settle {} {
+    global scratch ff
+    set job [flipflop::job [file join $scratch run] fuv_dfrbp_1 settle probe.sp probe decks::probe \
+                 [dict merge [common_job] [dict create events [flipflop::probe_events $ff] \
+                      slews [char::seconds $flipflop::slews 1e-9] load 1e-15]]]
+    set outputs [pool::run [list $job] 1]
+    return [flipflop::settle_time [dict get $outputs [dict get $job folder]] $job]
+}
+
 # Job of one check deck as the characteriser writes it, at a point of
 # the check slews.
 proc check_job {check row column bracket} {
@@ -117,7 +128,8 @@ proc check_job {check row column bracket} {
                 [dict merge [common_job] [dict remove $check cases] [dict create \
                     stored $stored before $before expected [decks::levels $ff $shown] \
                     slews [list $pin_slew $related_slew] bracket $bracket \
-                    steps $flipflop::halvings load 1e-15 row $row column $column]]]
+                    steps $flipflop::halvings load 1e-15 row $row column $column \
+                    settle [once probe_settle] values {} whole 0]]]
 }
 
 # ----------------------------------------------------------------------------

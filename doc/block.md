@@ -218,10 +218,10 @@ worse edge of each step.
 | Launch clock buffers        | 2 x fuv_inv_2, A to Y      |   216.2 |
 | Clock to Q                  | fuv_dfrbp_1, CLK to Q      |   466.8 |
 | Voter                       | fuv_maj3_1, A to Y         |   280.1 |
-| Filter of the next block    | fuv_tfilt_1, A to Y        |   858.2 |
+| Filter of the next block    | fuv_tfilt_1, A to Y        |   858.1 |
 | Setup                       | fuv_dfrbp_1, D             |   199.1 |
 | Capture clock buffers       | 2 x fuv_inv_2, A to Y      |  -216.2 |
-| Total                       |                            |  1804.2 |
+| Total                       |                            |  1804.1 |
 
 OpenSTA's 1813 ps is 0.5 % above it. tests/test_timing.tcl takes the sum
 from the datasheets and fails beyond 15 %. The leakage is the sum of

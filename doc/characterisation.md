@@ -68,8 +68,15 @@ not booked on one edge alone.
 A run fails when a measurement is missing or unparsed, when the output
 has not settled within 1 % of a rail at the end of the run, or when a
 delay or transition is not positive. Each run ends at a fixed time of
-100 ps + slew / 0.6 + 1 ns + 30 ns/pF times the load. The time step is
-capped at 1/200 of the ramp or at 1 ps, whichever is larger.
+100 ps + slew / 0.6 + 1 ns + 30 ns/pF times the load. The print step is
+1/200 of the ramp or 1 ps, whichever is larger, and the longest time step
+is the print step or 100 ps/pF times the load, whichever is larger, as in
+the flip-flop event decks. The ramp is written as ten collinear segments,
+whose breakpoints bound the step while the input moves. The charges are
+trapezoidal sums over the time points of the run, taken in the deck,
+because ngspice's meas integ drifted from them by up to 0.2 % of the
+load's charge at the longer steps, which is several per cent of the
+internal energy of fuv_inv_2 at 0.3 pF.
 
 ## 5. Flip-flops
 
@@ -91,21 +98,47 @@ measured edge and at the end of the run.
 
 The constraint tables use the slews 0.01, 0.3294 and 1.3 ns, rows for the
 constrained pin and columns for CLK; the widths use the slew of their own
-pin. Each table point is one deck in which ngspice runs ten halvings of a
-bracket of plus or minus (half of both ramps + 1 ns), or 0 to ramp + 1 ns
-for a width, after a first run of each end: the passing end must pass and
-the failing end must fail, or the characteriser stops and writes no
-Liberty. The table holds the passing end of the last bracket. A trial
-passes when both outputs end within 10 % of the right rail and an output
-that should hold never reaches half the supply; no push-out of clock to Q
-is used, because sign-off requires the cell to be disturbed when a check is
-cut 30 % short. Times are taken between 50 % points: setup and recovery
-before the rising edge of CLK, hold and removal after it, so a negative
-hold lets D change before the edge. Leakage is the mean of a 1 ms gear run
-in each of the 12 states of CLK, D, RESET_B and the stored value, the
-cleared states with Q low only. The energy of an edge that moves both Q and
-Q_N is split evenly between their tables, and CLK edges that move no output
-carry no internal power.
+pin. Each table point is one deck, which first runs the passing end and
+then the failing end of its bracket and then halves the bracket. The
+passing end must pass and the failing end must fail. The table holds the
+passing end of the last bracket. A trial passes when both outputs end
+within 10 % of the right rail and an output that should hold never reaches
+half the supply; no push-out of clock to Q is used, because sign-off
+requires the cell to be disturbed when a check is cut 30 % short. Times
+are taken between 50 % points: setup and recovery before the rising edge
+of CLK, hold and removal after it, so a negative hold lets D change before
+the edge.
+
+The whole bracket of a point is plus or minus (half of both ramps + 1 ns),
+or 0 to ramp + 1 ns for a width, and ten halvings of it set the
+resolution. Only the first point of each table and case takes the whole
+bracket. The others follow a neighbour, along the first column and then
+along each row, and take a bracket in absolute time around the
+neighbour's result, plus or minus the larger of 0.5 ns and 1.5 times the
+last step seen along that line. Its ends lie on the grid that the whole
+bracket's halvings reach and its width is that grid step times a power of
+2, so it ends at the same resolution with one or two halvings fewer. A
+point whose narrower bracket does not bracket its result is run again over
+the whole bracket, and the characteriser prints a note. A whole bracket
+that does not bracket stops the characteriser, which then writes no
+Liberty.
+
+Each trial runs 1.5 ns of set-up edges, the two edges of the check, and a
+settle time after the later ramp. The settle time is twice the longest
+time that a probe deck measures at the corner, with the light load, from
+the end of a clock or clear ramp to both outputs within 10 % of their
+rails, over the three check slews. A trial whose outputs are not both
+within 1 % of a rail by then is run again with a settle time of 1.5 ns,
+so that a flip-flop near metastability is judged only once it has
+resolved. Against the Liberty files built with 1.5 ns for every trial,
+every timing check entry of fuv_dfrbp_1 moved by less than 0.003 % at
+both corners in the characterisation that introduced this rule, where
+ngspice's six printed digits round the bisection's midpoints.
+
+Leakage is the mean of a 1 ms gear run in each of the 12 states of CLK, D,
+RESET_B and the stored value, the cleared states with Q low only. The
+energy of an edge that moves both Q and Q_N is split evenly between their
+tables, and CLK edges that move no output carry no internal power.
 
 ## 6. Files
 

@@ -54,7 +54,7 @@ sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).
 
 | Cell         | Arc    | Edge | Delay (ps) | Transition (ps) |
 |--------------|--------|------|-----------:|----------------:|
-| fuv_inv_2    | A to Y | rise |      108.1 |            83.6 |
+| fuv_inv_2    | A to Y | rise |      108.1 |            83.7 |
 | fuv_inv_2    | A to Y | fall |      100.2 |            67.5 |
 | sg13g2_inv_1 | A to Y | rise |      172.2 |           159.3 |
 | sg13g2_inv_1 | A to Y | fall |      162.2 |           131.6 |
@@ -75,7 +75,7 @@ sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).
 
 | Cell         | Arc    | Edge | Energy (fJ) |
 |--------------|--------|------|------------:|
-| fuv_inv_2    | A to Y | rise |       2.962 |
+| fuv_inv_2    | A to Y | rise |       2.963 |
 | fuv_inv_2    | A to Y | fall |       3.209 |
 | sg13g2_inv_1 | A to Y | rise |       1.711 |
 | sg13g2_inv_1 | A to Y | fall |       1.753 |
@@ -90,7 +90,7 @@ sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).
 | Cell         | Arc    | Edge | Energy (fJ) |
 |--------------|--------|------|------------:|
 | fuv_inv_2    | A to Y | rise |       2.493 |
-| fuv_inv_2    | A to Y | fall |       2.712 |
+| fuv_inv_2    | A to Y | fall |       2.713 |
 | sg13g2_inv_1 | A to Y | rise |       1.470 |
 | sg13g2_inv_1 | A to Y | fall |       1.503 |
 | sg13g2_inv_2 | A to Y | rise |       2.375 |

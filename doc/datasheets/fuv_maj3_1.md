@@ -31,7 +31,7 @@ fuvote_tt.lib at corner tt (1.20 V, 25 C) and fuvote_ss.lib at corner ss
 | Pin | Direction | Rise tt | Fall tt | Rise ss | Fall ss |
 |-----|-----------|--------:|--------:|--------:|--------:|
 | A   | input     |   5.663 |   5.663 |   5.456 |   5.450 |
-| B   | input     |   5.864 |   5.881 |   5.656 |   5.668 |
+| B   | input     |   5.864 |   5.882 |   5.656 |   5.669 |
 | C   | input     |   3.257 |   3.257 |   3.153 |   3.153 |
 | Y   | output    |       - |       - |       - |       - |
 | VDD | power     |       - |       - |       - |       - |
@@ -51,7 +51,7 @@ V, 25 C).
 
 | Cell       | Arc    | Edge | Delay (ps) | Transition (ps) |
 |------------|--------|------|-----------:|----------------:|
-| fuv_maj3_1 | A to Y | rise |      177.0 |           105.8 |
+| fuv_maj3_1 | A to Y | rise |      177.1 |           105.8 |
 | fuv_maj3_1 | A to Y | fall |      185.1 |            85.5 |
 | fuv_maj3_1 | B to Y | rise |      179.4 |           106.3 |
 | fuv_maj3_1 | B to Y | fall |      185.8 |            85.8 |
@@ -91,7 +91,7 @@ V, 25 C).
 | fuv_maj3_1 | B to Y | rise |       8.691 |
 | fuv_maj3_1 | B to Y | fall |       8.354 |
 | fuv_maj3_1 | C to Y | rise |       7.384 |
-| fuv_maj3_1 | C to Y | fall |       7.111 |
+| fuv_maj3_1 | C to Y | fall |       7.110 |
 
 ### 4.2 Corner ss
 
@@ -103,9 +103,9 @@ V, 125 C).
 | fuv_maj3_1 | A to Y | rise |       7.111 |
 | fuv_maj3_1 | A to Y | fall |       6.439 |
 | fuv_maj3_1 | B to Y | rise |       7.131 |
-| fuv_maj3_1 | B to Y | fall |       6.030 |
+| fuv_maj3_1 | B to Y | fall |       6.031 |
 | fuv_maj3_1 | C to Y | rise |       6.032 |
-| fuv_maj3_1 | C to Y | fall |       5.763 |
+| fuv_maj3_1 | C to Y | fall |       5.764 |
 
 ## 5. Leakage
 

@@ -57,8 +57,8 @@ sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).
 
 | Cell                 | Arc    | Edge | Delay (ps) | Transition (ps) |
 |----------------------|--------|------|-----------:|----------------:|
-| fuv_tfilt_1          | A to Y | rise |      858.2 |           216.3 |
-| fuv_tfilt_1          | A to Y | fall |      855.4 |           184.4 |
+| fuv_tfilt_1          | A to Y | rise |      858.1 |           216.3 |
+| fuv_tfilt_1          | A to Y | fall |      855.5 |           184.4 |
 | sg13g2_dlygate4sd3_1 | A to Y | rise |      708.6 |           177.7 |
 | sg13g2_dlygate4sd3_1 | A to Y | fall |      737.9 |           161.4 |
 
@@ -76,7 +76,7 @@ sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).
 
 | Cell                 | Arc    | Edge | Energy (fJ) |
 |----------------------|--------|------|------------:|
-| fuv_tfilt_1          | A to Y | rise |      19.766 |
+| fuv_tfilt_1          | A to Y | rise |      19.767 |
 | fuv_tfilt_1          | A to Y | fall |      28.316 |
 | sg13g2_dlygate4sd3_1 | A to Y | rise |      21.106 |
 | sg13g2_dlygate4sd3_1 | A to Y | fall |      20.813 |
@@ -88,8 +88,8 @@ sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).
 
 | Cell                 | Arc    | Edge | Energy (fJ) |
 |----------------------|--------|------|------------:|
-| fuv_tfilt_1          | A to Y | rise |      15.714 |
-| fuv_tfilt_1          | A to Y | fall |      21.161 |
+| fuv_tfilt_1          | A to Y | rise |      15.713 |
+| fuv_tfilt_1          | A to Y | fall |      21.163 |
 | sg13g2_dlygate4sd3_1 | A to Y | rise |      16.420 |
 | sg13g2_dlygate4sd3_1 | A to Y | fall |      16.283 |
 
