@@ -133,6 +133,7 @@ proc pool::finish {job status output message} {
     variable queue
     set folder [dict get $job folder]
     set deck   [dict get $job deck]
+    set seconds [expr {([clock milliseconds] - [dict get $starts $folder]) / 1000.0}]
     set handle [open [file join $folder [file rootname $deck].log] w]
     puts -nonewline $handle $output
     close $handle
@@ -151,7 +152,6 @@ proc pool::finish {job status output message} {
             set queue [concat $more $queue]
         }
     }
-    set seconds [expr {([clock milliseconds] - [dict get $starts $folder]) / 1000.0}]
     dict set results $folder [dict create deck $deck status $status \
                                   output $output message $message seconds $seconds]
     set event 1
