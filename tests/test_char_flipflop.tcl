@@ -466,6 +466,39 @@ test settle_garbled_line {
     message {flipflop::settle_time $text $probe_job}
 } "char: RUN: unparsed line 'resolve 1 3.294e-10 1e-10 nan'"
 
+# ----------------------------------------------------------------------------
+# Deck summary
+# ----------------------------------------------------------------------------
+
+# Two check decks and one arc deck. A trial counts as run longer when its
+# settle time exceeds the job's by more than 0.1 %; the rerun deck is the
+# one over the whole bracket after a narrower one.
+proc summary_trials {settles} {
+    set lines {}
+    foreach settle $settles {
+        lappend lines "trial 1e-10 1 0 1.2 1.2 0 0 1.2 0 1.2 $settle"
+    }
+    return [join $lines \n]
+}
+set summary_jobs [list \
+    {folder a kind check settle 5e-10 whole 0 values {}} \
+    {folder b kind check settle 5e-10 whole 1 values {1e-10}} \
+    {folder c kind arc}]
+test summary_counts {
+    char::summary $summary_jobs \
+        [dict create a [summary_trials {5e-10 5.004e-10 1.5e-9}] \
+             b [summary_trials {5e-10 5.006e-10}] c ""] \
+        {a 2.0 b 3.5 c 1.3}
+} [list "arc           1 decks      1.3 core-s" \
+       "check         2 decks      5.5 core-s, 5 trials, 2 run longer, 1 reruns"]
+test summary_garbled_trial {
+    string match "char: a: unparsed line 'trial *'" [message {char::summary $summary_jobs \
+        [dict create a "trial 1e-10 1 0 1.2" b "" c ""] {a 1 b 1 c 1}}]
+} 1
+test summary_missing_time {
+    message {char::summary $summary_jobs [dict create a "" b "" c ""] {a 1 b 1}}
+} {key "c" not known in dictionary}
+
 # Cases of one check keep the largest value, in either order.
 test keep_largest_low_first {
     set values [flipflop::keep_largest {} key {0 0} 0.1]
