@@ -418,24 +418,30 @@ proc seu::workers {} {
     return $count
 }
 
-proc seu::main {arguments} {
+# Run folder, model header, netlist and supply that signoff hands a
+# command bench, as a list in that order.
+proc seu::signoff_run {bench} {
     global env
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {triple double}} {
-        error "seu: usage: tclsh benches/seu.tcl triple|double"
-    }
-    set kind [lindex $arguments 0]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)]} {
-            error "seu: $name is not set; run this bench from signoff"
+            error "$bench: $name is not set; run this bench from signoff"
         }
     }
     set vdd $env(SIGNOFF_VDD)
     if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "seu: SIGNOFF_VDD is '$vdd', not a supply"
+        error "$bench: SIGNOFF_VDD is '$vdd', not a supply"
     }
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
+}
+
+proc seu::main {arguments} {
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {triple double}} {
+        error "seu: usage: tclsh benches/seu.tcl triple|double"
+    }
+    set kind [lindex $arguments 0]
+    lassign [signoff_run seu] folder header netlist vdd
     set struck [expr {$kind eq "triple" ? {a} : {a b}}]
-    set outcomes [run $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd \
-                      $struck [workers]]
+    set outcomes [run $folder $header $netlist $vdd $struck [workers]]
 
     foreach entry $outcomes {
         lassign $entry case result
