@@ -367,8 +367,8 @@ The review of the landed block and strike benches changed the budget of the
 characteriser, the strike times and the Qcrit method. One reviewer read the
 changed plan with the characteriser's decks, the committed Liberty and the
 cells' CDL and recomputed the budgets, and nothing was simulated for these
-cases. The table below gives the two cases that concern the characteriser.
-Case V3 concerns the Qcrit bench and is added with it.
+cases. The table below gives the two cases that concern the characteriser
+and the case V3 that concerns the Qcrit bench.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +409,22 @@ Case V3 concerns the Qcrit bench and is added with it.
      - tests/test_char_flipflop.tcl: narrow_sign_change,
        narrow_last_interval_step, narrow_step_widens, chain_rerun_whole
        and chain_rerun_failing_end.
+   * - V3
+     - The C-element node guard of fuv_tfilt_1 cannot be bisected like a
+       latch node. With A steady, guard is driven by a series stack and
+       recovers from any strike, so it never flips at 1 pC, and in the
+       keeper-only window after an edge of A it reaches the new level with
+       no strike at all. Eight plain halvings would return 1 pC or 1 fC
+       without a warning.
+     - high
+     - guard is struck with A held steady and counts as flipped when Y
+       crosses half the supply. A latch node is struck in its holding
+       phase and counts as flipped when the wrong value lasts to the end
+       of the run, 3 ns after the strike. Both ends of the range run
+       first, and a case that they do not bracket fails the bench.
+     - The qcrit bench (benches/qcrit.tcl, figure qcrit.tfilt_least_fC).
+       tests/test_qcrit.tcl: filter_flipped, filter_held,
+       walk_flips_at_least and walk_held_at_greatest.
 
 
 7. Later changes

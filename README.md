@@ -22,7 +22,9 @@ the library and Magic streams out (doc/block.md). Icarus Verilog runs an
 upset testbench on its routed netlist, OpenSTA times it, and the same
 register built from kit cells is routed beside it for comparison. Two
 strike benches hit every storage node of one copy of a voted bit, and of
-two copies at once (doc/hardness.md).
+two copies at once, and the qcrit bench finds the critical charge of every
+storage node of the lone flip-flop and filter, and of the kit's flip-flop
+(doc/hardness.md).
 
 ## 2. Cells
 

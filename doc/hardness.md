@@ -158,14 +158,154 @@ between 0 and 100 fC, brackets its threshold at tt between 40.6 and
 43.8 fC, and at the lower end of the bracket neither the lone flip-flop
 nor copy A flips. The test repeats this in every `make check`.
 
-## 5. Fault
+## 5. Critical charge
+
+### 5.1 Method
+
+The qcrit bench (benches/qcrit.tcl) finds the least strike charge that
+upsets each storage node of a lone fuv_dfrbp_1, of a lone sg13g2_dfrbp_1
+and of a lone fuv_tfilt_1, on the netlists that signoff extracts, at tt
+and ss. It strikes a renamed copy of the cell with the code of the strike
+benches, so the strike is the same double exponential of 20 ps and
+200 ps. D is held at the stored value and RESET_B high, and every output
+drives the datasheets' 23.4 fF.
+
+Each node is struck while its own latch holds. CLK rises at 0.3 ns with
+a 50 ps ramp, and a master node is struck 1.0 ns into the high phase. For
+a slave node CLK falls again after 1.0 ns, and the strike lands 1.0 ns
+into the low phase. The C-element node guard of fuv_tfilt_1 is struck
+1.35 ns after the start with A held at the stored value. Each run ends
+3.0 ns after the strike, with a longest time step of 20 ps. The direction
+of each strike comes from the node's level in an unstruck run of the
+same cell, stored value and phase, in which every struck node must lie
+within 10 % of the supply of one rail both 40 ps before the strike time
+and at the end.
+
+A latch node counts as flipped when it ends the run within 10 % of the
+other rail, and the bench fails when it ends at neither rail. guard
+always recovers, because a series stack drives it while A is steady, so
+it counts as flipped when Y crosses half the supply after the strike
+(design review case V3). Each case is a geometric bisection between 1 fC
+and 1 pC. Both ends run first, and a case that holds at 1 pC or flips at
+1 fC fails the bench. Eight halvings follow, which leave a bracket of
+1000^(1/256), or 2.7 %. The bench prints the held and flipped ends of
+each bracket, and the flipped end is the Qcrit given below.
+
+### 5.2 Latch nodes of the kit's flip-flop
+
+The extracted nets of sg13g2_dfrbp_1 carry generic names. The bench finds
+its four latch nodes from the transistors of the extracted netlist, and
+fails unless each has exactly one candidate. The nets found on the
+netlists of the runs in section 7, and the rules that found them, are
+given below.
+
+| Role     | Net  | Found as                                                           |
+|----------|------|--------------------------------------------------------------------|
+| clock    | clkneg, clkpos | the output of the inverter on CLK, and of the inverter on that |
+| master   | net6 | the side of the pass gate open while CLK is low (n gate on clkneg, p gate on clkpos) whose inverter output is a side of the other pass gate |
+| master_n | net4 | the output of that inverter, which drives net6 back through a clocked stack |
+| slave    | net5 | the other side of the pass gate open while CLK is high              |
+| slave_n  | net2 | the only net that a gate on net5 drives and that feeds back onto net5 through a clocked stack |
+
+The same rules applied to the extracted fuv_dfrbp_1 find two pass gates
+of each kind, because it closes both loops through pass gates, and fail.
+Its nodes carry their schematic names.
+
+### 5.3 Results
+
+The Qcrit of every case is given below in fC, with each kit node on the
+row of the fuv_dfrbp_1 node in the same place of the loop. The kit closes
+its loops through clocked stacks, so it has no node in the place of mfb
+and sfb.
+
+| Node of fuv_dfrbp_1 | Kit node | Stored value | fuv_dfrbp_1, tt | Kit, tt | fuv_dfrbp_1, ss | Kit, ss |
+|-------|------|:-:|------:|------:|------:|------:|
+| m     | net6 | 0 | 17.94 | 17.47 | 12.98 | 12.30 |
+| m     | net6 | 1 | 22.27 | 21.67 | 14.86 | 14.46 |
+| m_n   | net4 | 0 | 95.60 | 106.5 | 62.08 | 72.99 |
+| m_n   | net4 | 1 | 72.99 | 77.04 | 52.80 | 58.82 |
+| mfb   |      | 0 | 32.49 |       | 22.88 |       |
+| mfb   |      | 1 | 32.49 |       | 22.27 |       |
+| s     | net5 | 0 | 35.23 | 30.78 | 24.14 | 20.54 |
+| s     | net5 | 1 | 24.14 | 19.99 | 18.43 | 14.46 |
+| s_n   | net2 | 0 | 29.96 | 26.90 | 21.10 | 18.43 |
+| s_n   | net2 | 1 | 29.16 | 26.90 | 19.46 | 16.55 |
+| sfb   |      | 0 | 62.08 |       | 42.55 |       |
+| sfb   |      | 1 | 40.32 |       | 29.96 |       |
+
+guard of fuv_tfilt_1 needs 46.14 fC (stored 0) and 42.55 fC (stored 1) at
+tt, and 30.78 fC and 26.18 fC at ss. The figures and the rows that judge
+them are given below.
+
+| Figure                | tt    | ss    | Row                | Limit       |
+|-----------------------|------:|------:|--------------------|-------------|
+| qcrit.dfrbp_cases     | 12    | 12    | qcrit_nodes        | at least 12 |
+| qcrit.dfrbp_least_fC  | 17.94 | 12.98 |                    |             |
+| qcrit.kit_least_fC    | 17.47 | 12.30 |                    |             |
+| qcrit.dfrbp_vs_kit    | 1.027 | 1.055 | qcrit_dfrbp_vs_kit | at least 1.0 (stretch 2.0) |
+| qcrit.tfilt_least_fC  | 42.55 | 26.18 |                    |             |
+
+The weakest node of both flip-flops is the master node behind the input
+gate (m, net6) storing 0, where it sits at VDD and is discharged while
+CLK is high. fuv_dfrbp_1 held at 17.47 fC at tt, the charge at which the
+kit's cell flipped, and at 12.63 fC at ss against the kit's 12.30 fC, so
+its least Qcrit is above the kit's at both corners. The margin is one
+bisection step at tt and two at ss, 3 % and 6 %. fuv_dfrbp_1 is therefore
+no harder than the kit's flip-flop in any useful sense, and the stretch
+of 2.0 is missed by a wide margin. Its master node m is restored by a
+0.42 um nand through a 0.42 um pass gate, much as the kit's net6 is
+restored by its clocked stack. The slave nodes s and s_n are 8 % to 27 %
+harder than the kit's, and m_n is softer, but it needs over 50 fC at both
+corners.
+
+For the library this means that single-event tolerance comes from the
+triple, its voter and the filters (sections 2 and 3), not from the
+flip-flop. A strike of about 13 fC at ss on one copy's master node upsets
+that copy, and the voted output holds only while the other two copies
+hold. guard of the filter needs at least twice the flip-flop's least
+charge.
+
+### 5.4 Second source
+
+tests/test_qcrit.tcl compares the bench's bisection with the charge
+balance of a strike against a constant restoring current Ir,
+
+    I0 tf - Ir tf (1 + ln(I0 / Ir)) = C Vsw,   Q = I0 (tf - tr),
+
+with Vsw half the supply, for the weakest node, m of fuv_dfrbp_1 storing
+0 at tt. C is the sum of the diagonal capacitances of every transistor
+terminal on the node (cdd and cjd at a drain, cgg at a gate, css and cjs
+at a source), read from the kit's models at the held state that ends an
+unstruck run, and of the extracted wiring capacitances on it. An
+operating point with .nodeset on the slave nodes, tried first, settled in
+the other state of the slave latch, so the held state of the transient
+run is used. Ir is the current of
+a DC operating point with the node pulled to half the supply and its
+partner in the loop held at its stored level, as it is before the loop
+responds. The test runs both and the bisection of the node alone.
+
+The comparison is given below for the tested node and for the node that
+was tried first.
+
+| Node, stored value | C       | Ir      | Balance  | Bisection | Difference | Test |
+|--------------------|--------:|--------:|---------:|----------:|-----------:|------|
+| m, 0 (CLK high)    | 3.00 fF | 38.5 uA | 12.8 fC  | 17.94 fC  | -29 %      | second_source_weakest_node, within 30 % |
+| s, 1 (CLK low)     | 6.45 fF | 38.5 uA | 16.4 fC  | 24.14 fC  | -32 %      | second_source_slave_node, a listed miss |
+
+The balance reads low because it ignores the loop's own delay. A node
+pulled past half the supply still recovers when the strike current falls
+below Ir before the opposite node has moved, so the bisection needs more
+charge than the balance. The node s is listed as a miss of the 30 %
+bound.
+
+## 6. Fault
 
 The fault seu_voter_bypass (tests/faults/seu_voter_bypass.patch) replaces
 the voter in the benches' deck by a 1 ohm wire from the Q of copy A, so
 every strike that flips copy A reaches Y. It must fail
 spec:seu_single_misses.
 
-## 6. Runs
+## 7. Runs
 
 The figures of section 3 come from four runs of `signoff sim
 signoff/fuvote.toml BENCH --corner CORNER`, for seu_triple and
@@ -198,3 +338,12 @@ and run one at a time, the benches took the wall times below.
 |------------|------:|------:|
 | seu_triple |  57 s |  58 s |
 | seu_double |  60 s |  59 s |
+
+The figures of section 5 come from `signoff run signoff/fuvote.toml
+--only spec` on the working tree of the change that added the qcrit
+bench, read from its command.log at each corner. Direct runs of the
+bench on the netlists of `make`, under the same environment variables,
+printed the same lines. Each corner runs 10 unstruck decks and 22 cases
+of 10 trials, 230 decks of about 0.6 s of one core each. Pinned to two
+cores, with the other cores busy with the Liberty build, the bench took
+74 s at tt and 69 s at ss.

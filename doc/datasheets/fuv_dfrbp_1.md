@@ -256,15 +256,18 @@ The kit peers' areas come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt
 The specification rows that bear on fuv_dfrbp_1 are listed below, from
 fuvote.limits.toml and fuvote.toml.
 
-| Name                         | Figure                        | Min |   Max | Unit  | About                                                     |
-|------------------------------|-------------------------------|----:|------:|-------|-----------------------------------------------------------|
-| seu_single_misses            | seu_triple.misses             |   - |     0 | cases | single-copy strikes of 100 fC that flip the voted output  |
-| seu_single_cases             | seu_triple.cases              |  56 |     - | cases | seven storage nodes, two stored values, four strike times |
-| seu_single_copy_upsets       | seu_triple.copy_upsets        |   6 |     - | cases | cases in which the struck copy itself flipped             |
-| seu_double_upsets            | seu_double.voted_upsets       |   1 |     - | cases | two copies struck in one cycle flip the voted output      |
-| inv_2_delay_vs_kit (stretch) | kit_compare.inv_2_delay_ratio |   - |   1.2 | -     | fuv_inv_2 over sg13g2_inv_2, same ramp and load           |
-| dfrbp_clk_q_vs_kit (stretch) | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -     | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load       |
-| goal                         | fuv_dfrbp_1.area_um2          |   - | 157.8 | -     | -                                                         |
+| Name                                 | Figure                        | Min |   Max | Unit  | About                                                             |
+|--------------------------------------|-------------------------------|----:|------:|-------|-------------------------------------------------------------------|
+| seu_single_misses                    | seu_triple.misses             |   - |     0 | cases | single-copy strikes of 100 fC that flip the voted output          |
+| seu_single_cases                     | seu_triple.cases              |  56 |     - | cases | seven storage nodes, two stored values, four strike times         |
+| seu_single_copy_upsets               | seu_triple.copy_upsets        |   6 |     - | cases | cases in which the struck copy itself flipped                     |
+| seu_double_upsets                    | seu_double.voted_upsets       |   1 |     - | cases | two copies struck in one cycle flip the voted output              |
+| qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit            | 1.0 |     - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1 |
+| qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit            | 2.0 |     - | -     | -                                                                 |
+| qcrit_nodes                          | qcrit.dfrbp_cases             |  12 |     - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed  |
+| inv_2_delay_vs_kit (stretch)         | kit_compare.inv_2_delay_ratio |   - |   1.2 | -     | fuv_inv_2 over sg13g2_inv_2, same ramp and load                   |
+| dfrbp_clk_q_vs_kit (stretch)         | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -     | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load               |
+| goal                                 | fuv_dfrbp_1.area_um2          |   - | 157.8 | -     | -                                                                 |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.

@@ -146,18 +146,21 @@ The kit peers' areas come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt
 The specification rows that bear on fuv_tfilt_1 are listed below, from
 fuvote.limits.toml and fuvote.toml.
 
-| Name                     | Figure                         | Min | Max | Unit  | About                                                     |
-|--------------------------|--------------------------------|----:|----:|-------|-----------------------------------------------------------|
-| seu_single_misses        | seu_triple.misses              |   - |   0 | cases | single-copy strikes of 100 fC that flip the voted output  |
-| seu_single_cases         | seu_triple.cases               |  56 |   - | cases | seven storage nodes, two stored values, four strike times |
-| seu_single_copy_upsets   | seu_triple.copy_upsets         |   6 |   - | cases | cases in which the struck copy itself flipped             |
-| seu_double_upsets        | seu_double.voted_upsets        |   1 |   - | cases | two copies struck in one cycle flip the voted output      |
-| tfilt_width_high         | tfilt_width.high_ps            | 300 | 900 | ps    | -                                                         |
-| tfilt_width_low          | tfilt_width.low_ps             | 300 | 900 | ps    | -                                                         |
-| tfilt_high_under_removed | tfilt_width.high_under_removed |   1 |   - | -     | -                                                         |
-| tfilt_high_over_passed   | tfilt_width.high_over_passed   |   1 |   - | -     | -                                                         |
-| tfilt_low_under_removed  | tfilt_width.low_under_removed  |   1 |   - | -     | -                                                         |
-| tfilt_low_over_passed    | tfilt_width.low_over_passed    |   1 |   - | -     | -                                                         |
+| Name                                 | Figure                         | Min | Max | Unit  | About                                                             |
+|--------------------------------------|--------------------------------|----:|----:|-------|-------------------------------------------------------------------|
+| seu_single_misses                    | seu_triple.misses              |   - |   0 | cases | single-copy strikes of 100 fC that flip the voted output          |
+| seu_single_cases                     | seu_triple.cases               |  56 |   - | cases | seven storage nodes, two stored values, four strike times         |
+| seu_single_copy_upsets               | seu_triple.copy_upsets         |   6 |   - | cases | cases in which the struck copy itself flipped                     |
+| seu_double_upsets                    | seu_double.voted_upsets        |   1 |   - | cases | two copies struck in one cycle flip the voted output              |
+| qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit             | 1.0 |   - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1 |
+| qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit             | 2.0 |   - | -     | -                                                                 |
+| qcrit_nodes                          | qcrit.dfrbp_cases              |  12 |   - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed  |
+| tfilt_width_high                     | tfilt_width.high_ps            | 300 | 900 | ps    | -                                                                 |
+| tfilt_width_low                      | tfilt_width.low_ps             | 300 | 900 | ps    | -                                                                 |
+| tfilt_high_under_removed             | tfilt_width.high_under_removed |   1 |   - | -     | -                                                                 |
+| tfilt_high_over_passed               | tfilt_width.high_over_passed   |   1 |   - | -     | -                                                                 |
+| tfilt_low_under_removed              | tfilt_width.low_under_removed  |   1 |   - | -     | -                                                                 |
+| tfilt_low_over_passed                | tfilt_width.low_over_passed    |   1 |   - | -     | -                                                                 |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.
