@@ -1168,6 +1168,10 @@ rlabel metal1 0 1210 3264 1310 0 VDD
 port 6 nsew power bidirectional
 rlabel metal1 0 -50 3264 50 0 VSS
 port 7 nsew ground bidirectional
+rlabel ndiff 477 297 477 297 0 m
+rlabel ndiff 952 241 952 241 0 m_n
+rlabel ndiff 850 297 850 297 0 s
+rlabel poly 676 395 676 395 0 s_n
 << properties >>
 string FIXED_BBOX 0 0 3264 1260
 string LEFclass CORE

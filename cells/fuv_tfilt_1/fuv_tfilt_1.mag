@@ -420,6 +420,7 @@ rlabel metal1 541 270 567 318 0 Y
 port 1 nsew signal output
 rlabel metal1 349 270 378 318 0 A
 port 2 nsew signal input
+rlabel ndiff 386 150 386 150 0 guard
 << properties >>
 string FIXED_BBOX 0 0 624 630
 string LEFclass CORE
