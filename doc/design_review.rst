@@ -197,13 +197,12 @@ The table below gives the two cases of the second review in the same form.
        of the build order (fuvote architecture, section 11) and fails
        unless all 384 pairs of the block and the 48 of the triple are
        measured.
-     - Spacing bench on the triple and on the routed DEF, rows
-       spacing_violations and spacing_pairs, fault spacing_copy_moved (not
-       written yet). The routed block keeps a 6.30 um band between its
-       fenced regions, and its placement report fails the build below
-       5.0 um, but that report measures cell outlines, not diffusions.
-       The spacing rows stay on the pending list, and the row
-       todo:block:tmr8 carries this case.
+     - The spacing bench (benches/spacing.tcl) on block/triple/triple.mag
+       and on the routed DEF, rows spacing_violations, spacing_pairs,
+       spacing_block_violations and spacing_block_pairs, with the pair
+       counts raised to 75 and 600 by T4. It fails when a copy of a bit
+       is missing. Fault spacing_copy_moved. tests/test_spacing.tcl:
+       def_s1_pairs and def_s1_cross.
    * - S2
      - The domino voter fuv_dmaj3_1 has no input timing checks, so STA
        accepts a wrong vote. When it is clocked by the same rising edge as
@@ -277,8 +276,10 @@ The table below gives each case with its fix.
        of its 1.30 um distance. The fault spacing_block_band removes the
        band, places without routing and must fail the row
        spacing_block_violations.
-     - Spacing check tests and fault spacing_block_band (not written yet).
-       The row todo:block:tmr8 carries this case.
+     - tests/cases/spacing_s1.def with tests/test_spacing.tcl:
+       def_s1_transform, def_s1_pairs, def_s1_cross and def_turned. Fault
+       spacing_block_band, which leaves 6 pairs below the rule in the
+       placed block.
    * - T4
      - Filter nodes are outside the spacing rule. The C-element node of
        fuv_tfilt_1 stores a value (a 100 fC strike on a filter output is
@@ -289,10 +290,10 @@ The table below gives each case with its fix.
      - Each copy's filters stay in its fenced region, the band holds no
        cell of any copy, and the spacing check takes five nodes a copy:
        75 pairs a triple and 600 in the block.
-     - Spacing bench on the triple and on the routed DEF (not written yet).
-       In tmr8 every filter and buffer is fenced with its copy, and the
-       placement report fails the build when one lies outside. The row
-       todo:block:tmr8 carries the spacing part of this case.
+     - The spacing bench on the triple and on the routed DEF, with guard
+       of fuv_tfilt_1 among the five nodes of a copy. In tmr8 every filter
+       and buffer is fenced with its copy, and the placement report fails
+       the build when one lies outside.
 
 
 5. Review of the demonstrator block plan

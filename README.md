@@ -23,8 +23,10 @@ upset testbench on its routed netlist, OpenSTA times it, and the same
 register built from kit cells is routed beside it for comparison. Two
 strike benches hit every storage node of one copy of a voted bit, and of
 two copies at once, and the qcrit bench finds the critical charge of every
-storage node of the lone flip-flop and filter, and of the kit's flip-flop
-(doc/hardness.md).
+storage node of the lone flip-flop and filter, and of the kit's flip-flop.
+The spacing bench measures the distance between the storage diffusions
+of redundant copies in a placed triple (block/triple) and in the routed
+block (doc/hardness.md).
 
 ## 2. Cells
 
@@ -98,9 +100,10 @@ The repository is laid out as follows.
 | cells/CELL | layout, schematic and card of one cell                 |
 | tech       | template numbers and Magic procs, site LEF, tracks     |
 | char       | Liberty characteriser                                  |
-| tools      | view scripts, Verilog and datasheet writers, Liberty, LEF and DEF readers, template check |
+| tools      | view scripts, Verilog and datasheet writers, Liberty, LEF and DEF readers, template check, spacing check |
 | benches    | signoff benches                                        |
 | block/tmr8 | demonstrator generator, OpenROAD flow and settings, placement report, GDS merge, gate-level testbench, timing, twin comparison |
+| block/triple | one voted bit placed as in tmr8, for the spacing bench, and the script that writes it |
 | lef, lib, verilog | committed views, copied from build/ by the update target |
 | doc        | template, characterisation, block, hardness, datasheets, design review |
 | signoff    | configuration, locked limits, pending list             |

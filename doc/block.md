@@ -121,11 +121,13 @@ the router cannot place a via whose cut merges with a cut inside the cell
 
 ## 7. Separation of the copies
 
-The closest flip-flops of different copies of one bit are 12.60 um apart,
-edge to edge between cell outlines (flop_a_0 and flop_b_0). This is read
-from the routed DEF by the placement report. The spacing rule of 5.0 um
-between storage diffusions is measured by the spacing bench, which does
-not read the routed DEF yet.
+The closest storage nodes of different copies of one bit are 8.542 um
+apart, edge to edge between the diffusions that drive them (guard of
+filt_a_1 and of filt_b_1), against the rule of 5.0 um. The closest
+flip-flops are 15.000 um apart (m_n of flop_a_0 and of flop_b_0). The
+spacing bench reads both from the routed DEF, over all 600 pairs of the
+block (doc/hardness.md, section 6). The placement report keeps its own
+check, that the fences of neighbouring copies are at least 5.0 um apart.
 
 ## 8. Gate-level test
 

@@ -196,7 +196,7 @@ each bracket, and the flipped end is the Qcrit given below.
 The extracted nets of sg13g2_dfrbp_1 carry generic names. The bench finds
 its four latch nodes from the transistors of the extracted netlist, and
 fails unless each has exactly one candidate. The nets found on the
-netlists of the runs in section 7, and the rules that found them, are
+netlists of the runs in section 8, and the rules that found them, are
 given below.
 
 | Role     | Net  | Found as                                                           |
@@ -298,14 +298,124 @@ below Ir before the opposite node has moved, so the bisection needs more
 charge than the balance. The node s is listed as a miss of the 30 %
 bound.
 
-## 6. Fault
+## 6. Spacing of the copies
 
-The fault seu_voter_bypass (tests/faults/seu_voter_bypass.patch) replaces
-the voter in the benches' deck by a 1 ohm wire from the Q of copy A, so
-every strike that flips copy A reaches Y. It must fail
-spec:seu_single_misses.
+### 6.1 Rule
 
-## 7. Runs
+Two storage nodes that hold copies of one bit must be at least 5.0 um
+apart, edge to edge, between the diffusions of the transistors that drive
+them. This is the project's own rule. The storage nodes of a copy are m,
+m_n, s and s_n of its fuv_dfrbp_1 and guard of its fuv_tfilt_1, so two
+copies give 25 node pairs, a voted triple 75 and tmr8 600.
+
+### 6.2 Method
+
+The storage nets carry labels in the cell layouts (m, m_n, s and s_n in
+fuv_dfrbp_1.mag, guard in fuv_tfilt_1.mag). tools/spacing.tcl extracts
+each cell with Magic, takes every transistor with a channel end on a
+storage net, and reads from the .mag the whole diffusion island under it
+(ndiff or pdiff, their contacts and the gate). The diffusion of a node is
+the union of those islands. An island holds every transistor of its
+series stack, so the distance can only read short. The transistors found
+for each node must match, model for model, those of the netlist that
+signoff extracts, or the bench fails.
+
+Instances come from a layout (the use and transform lines of a .mag) or
+from a DEF (location and orientation N, S, FN or FS, the cell's size
+taken from its FIXED_BBOX). Instances named flop_COPY_BIT and
+filt_COPY_BIT are grouped by bit, and a bit that lacks the flip-flop or
+the filter of any copy fails the bench, because a pair that is not found
+is not a pass (design review S1). The distance of two nodes is the least
+Euclidean distance between their rectangles.
+
+The spacing bench (benches/spacing.tcl) runs once, with a no_corners
+reason, on block/triple/triple.mag and on the routed DEF of tmr8
+(build/block/tmr8.def). It prints every pair below the rule and the least
+pair of each kind.
+
+### 6.3 The triple
+
+block/triple/triple.mag places one bit as tmr8 does. It is written by
+block/triple/triple.tcl, and a test checks that the committed file is
+what the script writes. The rows, 51 sites wide between fuv_tap end
+caps, are given below from the bottom.
+
+| Row | Orientation | Cells                        |
+|-----|-------------|------------------------------|
+| 0   | N           | filt_a, flop_a               |
+| 1   | FS          | vote (fuv_maj3_1) and fill   |
+| 2   | N           | filt_b, flop_b               |
+| 3   | FS          | fill                         |
+| 4   | N           | filt_c, flop_c               |
+
+The triple holds no signal wiring, because the rule reads diffusions only.
+Magic's own DRC of the sg13g2 technology finds no error in it. The kit's
+KLayout deck was not run on it.
+
+### 6.4 Results
+
+The least distance of each kind of pair is given below, with the pair
+that sets it.
+
+| Pair kind                | Triple   | Pair                    | tmr8      | Pair                        |
+|--------------------------|---------:|-------------------------|----------:|-----------------------------|
+| Flip-flop to flip-flop   | 8.880 um | flop_a m_n, flop_b m_n  | 15.000 um | flop_a_0 m_n, flop_b_0 m_n  |
+| Flip-flop to filter      | 9.037 um | filt_a guard, flop_b m  |  9.424 um | filt_a_1 guard, flop_b_1 m  |
+| Filter to filter         | 8.542 um | filt_a guard, filt_b guard | 8.542 um | filt_a_1 guard, filt_b_1 guard |
+
+The figures and the rows that judge them are given below.
+
+| Figure                    | Value | Row                      | Limit       |
+|---------------------------|------:|--------------------------|-------------|
+| spacing.violations        | 0     | spacing_violations       | at most 0   |
+| spacing.pairs             | 75    | spacing_pairs            | at least 75 |
+| spacing.block_violations  | 0     | spacing_block_violations | at most 0   |
+| spacing.block_pairs       | 600   | spacing_block_pairs      | at least 600 |
+
+The closest nodes are the guard nodes of two filters facing each other
+across the one-row band, 8.542 um apart in both layouts. The band is
+6.30 um high and each filter's islands lie about 1.1 um inside its cell.
+The flip-flops of two copies of one bit are farther apart in tmr8 than in
+the triple (15.000 um against 8.880 um), because the placer put no two of
+them face to face across a band.
+
+### 6.5 Second sources
+
+tests/test_spacing.tcl measures layouts whose distances were worked out
+by hand. The test cell tests/cases/spacing_cell.mag, 2.40 by 6.30 um, has
+node x on an nmos diffusion at x 0.40 to 1.33 um and y 1.00 to 1.40 um,
+and node y on a pmos diffusion at y 5.25 to 5.65 um, 0.65 um below its top
+edge. The cases are given below.
+
+| Case                                | Layout                                   | Hand calculation | Result |
+|-------------------------------------|------------------------------------------|------------------|--------|
+| just under the rule                 | tests/cases/spacing_pair.mag, copy B 5.92 um right of A | 5.92 - 0.93 = 4.99 um | 2 pairs below the rule |
+| just over the rule                  | the same with copy B at 5.94 um          | 5.01 um          | none below |
+| across nodes                        | x of A to y of B, same layout            | hypot(4.99, 3.85) = 6.303 um | 6.303 um |
+| S1 (design review)                  | tests/cases/spacing_s1.def, A in an N row, B in the FS row above, sharing the VDD rail | 2 x 0.65 = 1.30 um | 1.300 um, 1 pair below |
+| S1, across nodes                    | the same                                 | 6.95 - 1.40 = 5.55 um | 5.550 um |
+
+Further tests turn a cell to S and FN, and fail on a node with no driving
+transistor, a missing copy, a cell of the wrong master, a garbled .mag or
+DEF line and a transform that scales.
+
+## 7. Faults
+
+The faults of the hardness benches are given below. Each is a patch in
+tests/faults that a signoff run applies to a copy of the project.
+
+| Fault              | Planted change                                          | Must fail                      |
+|--------------------|---------------------------------------------------------|--------------------------------|
+| seu_voter_bypass   | the voter of the strike benches' deck replaced by a 1 ohm wire from the Q of copy A, so every strike that flips copy A reaches Y | spec:seu_single_misses |
+| spacing_copy_moved | copy B of triple.mag swapped with the band row, so it stands in the FS row right above copy A | spec:spacing_violations |
+| spacing_block_band | tmr8 floorplanned without the band rows and only placed, the placed DEF standing where the routed one is read | spec:spacing_block_violations |
+
+Run by hand on a copy of the project, spacing_copy_moved left 23 pairs of
+the triple below the rule (the least 2.220 um, between the two filters)
+and spacing_block_band 6 pairs of tmr8 (the least 2.200 um, between the
+filters of bit 6 in copies B and C).
+
+## 8. Runs
 
 The figures of section 3 come from four runs of `signoff sim
 signoff/fuvote.toml BENCH --corner CORNER`, for seu_triple and

@@ -265,6 +265,10 @@ fuvote.limits.toml and fuvote.toml.
 | qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit            | 1.0 |     - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1 |
 | qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit            | 2.0 |     - | -     | -                                                                 |
 | qcrit_nodes                          | qcrit.dfrbp_cases             |  12 |     - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed  |
+| spacing_violations                   | spacing.violations            |   - |     0 | pairs | redundant storage nodes closer than 5.0 um                        |
+| spacing_pairs                        | spacing.pairs                 |  75 |     - | pairs | node pairs of different copies measured in the triple             |
+| spacing_block_violations             | spacing.block_violations      |   - |     0 | pairs | redundant storage nodes of the routed block closer than 5.0 um    |
+| spacing_block_pairs                  | spacing.block_pairs           | 600 |     - | pairs | node pairs of different copies measured in the routed block       |
 | inv_2_delay_vs_kit (stretch)         | kit_compare.inv_2_delay_ratio |   - |   1.2 | -     | fuv_inv_2 over sg13g2_inv_2, same ramp and load                   |
 | dfrbp_clk_q_vs_kit (stretch)         | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -     | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load               |
 | goal                                 | fuv_dfrbp_1.area_um2          |   - | 157.8 | -     | -                                                                 |

@@ -155,6 +155,10 @@ fuvote.limits.toml and fuvote.toml.
 | qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit             | 1.0 |   - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1 |
 | qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit             | 2.0 |   - | -     | -                                                                 |
 | qcrit_nodes                          | qcrit.dfrbp_cases              |  12 |   - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed  |
+| spacing_violations                   | spacing.violations             |   - |   0 | pairs | redundant storage nodes closer than 5.0 um                        |
+| spacing_pairs                        | spacing.pairs                  |  75 |   - | pairs | node pairs of different copies measured in the triple             |
+| spacing_block_violations             | spacing.block_violations       |   - |   0 | pairs | redundant storage nodes of the routed block closer than 5.0 um    |
+| spacing_block_pairs                  | spacing.block_pairs            | 600 |   - | pairs | node pairs of different copies measured in the routed block       |
 | tfilt_width_high                     | tfilt_width.high_ps            | 300 | 900 | ps    | -                                                                 |
 | tfilt_width_low                      | tfilt_width.low_ps             | 300 | 900 | ps    | -                                                                 |
 | tfilt_high_under_removed             | tfilt_width.high_under_removed |   1 |   - | -     | -                                                                 |
