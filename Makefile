@@ -2,7 +2,7 @@
 # Makefile    fuvote views, own tests and sign-off
 # ============================================================================
 
-CELLS    := fuv_inv_2 fuv_tap fuv_maj3_1 fuv_tfilt_1 fuv_dfrbp_1 fuv_fill
+CELLS    := fuv_inv_2 fuv_tap fuv_maj3_1 fuv_tfilt_1 fuv_dfrbp_1 fuv_dmaj3_1 fuv_fill
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -14,6 +14,7 @@ source [file join $char_folder arcs.tcl]
 source [file join $char_folder decks.tcl]
 source [file join $char_folder pool.tcl]
 source [file join $char_folder flipflop.tcl]
+source [file join $char_folder domino.tcl]
 source [file join $char_folder library.tcl]
 
 namespace eval char {
@@ -105,6 +106,9 @@ proc char::jobs {cell card corner header netlist ports run} {
                     powers [card::pins $card power] grounds [card::pins $card ground]]
     if {[card::is_sequential $card]} {
         return [flipflop::jobs $cell $card $common $run]
+    }
+    if {[card::is_domino $card]} {
+        return [domino::jobs $cell $card $common $run]
     }
     set inputs [card::pins $card input]
     set jobs {}
@@ -274,6 +278,9 @@ proc char::cell_figures {cell card jobs outputs} {
     if {[card::is_sequential $card]} {
         return [flipflop::figures $cell $card $jobs $outputs]
     }
+    if {[card::is_domino $card]} {
+        return [domino::figures $cell $card $jobs $outputs]
+    }
     set inputs [card::pins $card input]
     set figures [dict create name $cell card $card inputs $inputs \
                      area [expr {[dict get $card sites] * $template::site_width
@@ -428,7 +435,7 @@ proc char::first_chains {jobs} {
 proc char::summary {jobs outputs seconds} {
     set kinds [dict create]
     set time [dict create]
-    set counts [dict create trials 0 extended 0 reruns 0]
+    set counts [dict create trials 0 extended 0 reruns 0 domino_trials 0]
     foreach job $jobs {
         set kind [dict get $job kind]
         set folder [dict get $job folder]
@@ -450,6 +457,10 @@ proc char::summary {jobs outputs seconds} {
                 dict incr counts reruns
             }
         }
+        if {$kind eq "domino_check"} {
+            dict incr counts domino_trials \
+                [llength [numbered_lines [dict get $outputs $folder] trial 7 $job]]
+        }
     }
     set lines {}
     foreach kind [lsort [dict keys $kinds]] {
@@ -459,6 +470,9 @@ proc char::summary {jobs outputs seconds} {
             append line [format ", %d trials, %d run longer, %d reruns" \
                              [dict get $counts trials] [dict get $counts extended] \
                              [dict get $counts reruns]]
+        }
+        if {$kind eq "domino_check"} {
+            append line [format ", %d trials" [dict get $counts domino_trials]]
         }
         lappend lines $line
     }

@@ -143,7 +143,7 @@ proc library::text {corner cells file} {
     }
     set sequential 0
     foreach cell $cells {
-        if {[dict exists $cell ff]} {
+        if {[dict exists $cell ff] || [dict exists $cell domino]} {
             set sequential 1
         }
     }
@@ -163,6 +163,8 @@ proc library::text {corner cells file} {
     foreach cell $cells {
         if {[dict exists $cell ff]} {
             lappend lines {*}[flipflop_cell $cell]
+        } elseif {[dict exists $cell domino]} {
+            lappend lines {*}[domino_cell $cell]
         } else {
             lappend lines {*}[cell $cell]
         }
@@ -398,5 +400,72 @@ proc library::flipflop_cell {figures} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Domino cell
+# ----------------------------------------------------------------------------
+
+# A precharged cell: the clock pin is a clock, each data pin carries the
+# checks of its fall against the clock, and an arc from a data pin has a
+# rising edge alone.
+proc library::domino_cell {figures} {
+    set card [dict get $figures card]
+    set roles [dict get $figures domino]
+    set inputs [dict get $figures inputs]
+    set lines [cell_head $figures]
+    set leakage [dict get $figures leakage]
+    foreach vector [card::vectors $inputs] {
+        lappend lines {*}[leakage_group $vector [dict get $leakage [join [dict values $vector] ""]]]
+    }
+    lappend lines {*}[pg_pins $card]
+    foreach pin $inputs {
+        if {$pin eq [dict get $roles clock]} {
+            lappend lines {*}[input_pin $figures $pin {"clock : true"} {}]
+        } else {
+            lappend lines {*}[input_pin $figures $pin {} [check_groups [dict get $figures checks] $pin]]
+        }
+    }
+
+    set output [dict get $roles output]
+    set power [lindex [card::pins $card power] 0]
+    set ground [lindex [card::pins $card ground] 0]
+    set timing [dict get $figures timing]
+    lappend lines "    pin ($output) \{"
+    lappend lines "      direction : output;"
+    lappend lines "      related_power_pin : $power;"
+    lappend lines "      related_ground_pin : $ground;"
+    lappend lines "      function : \"[dict get $card functions $output]\";"
+    lappend lines "      max_capacitance : [number [lindex $char::loads end]];"
+    foreach pin $inputs {
+        set edges {}
+        foreach edge {rise fall} {
+            if {[dict exists $timing [list $output $pin positive_unate $edge]]} {
+                lappend edges $edge
+            }
+        }
+        if {![llength $edges]} {
+            continue
+        }
+        lappend lines "      timing () \{"
+        lappend lines "        related_pin : \"$pin\";"
+        lappend lines "        timing_sense : positive_unate;"
+        lappend lines "        timing_type : combinational;"
+        foreach edge $edges {
+            set grids [dict get $timing [list $output $pin positive_unate $edge]]
+            lappend lines {*}[table 8 cell_$edge delay_7x7 [dict get $grids delay]]
+            lappend lines {*}[table 8 ${edge}_transition delay_7x7 [dict get $grids transition]]
+        }
+        lappend lines "      \}"
+        lappend lines "      internal_power () \{"
+        lappend lines "        related_pin : \"$pin\";"
+        foreach edge $edges {
+            set grids [dict get $timing [list $output $pin positive_unate $edge]]
+            lappend lines {*}[table 8 ${edge}_power energy_7x7 [dict get $grids energy]]
+        }
+        lappend lines "      \}"
+    }
+    lappend lines "    \}" "  \}"
     return $lines
 }

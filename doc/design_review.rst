@@ -217,9 +217,11 @@ The table below gives the two cases of the second review in the same form.
        CLK are characterised and written into the Liberty files and the
        specify block of the Verilog model. A test checks that OpenSTA
        reports a late falling input.
-     - Liberty setup and hold arcs of fuv_dmaj3_1 and an OpenSTA test with
-       a late falling input (not written yet). The cell is not drawn, and
-       its pending row todo:cell:fuv_dmaj3_1 carries this case.
+     - The setup_rising and hold_falling fall_constraint tables of A, B
+       and C in the Liberty of fuv_dmaj3_1 (char/domino.tcl), the $setup
+       and $hold lines of its Verilog model, and the OpenSTA test
+       tests/test_domino_timing.tcl (demonstrator_short_period and the
+       other cases named under T1).
 
 
 4. Review of the S1 and S2 fixes
@@ -252,8 +254,12 @@ The table below gives each case with its fix.
        arrangement with a zero-cycle multicycle exception, which must
        report too. The block's netlist check refuses a domino clocked by
        the flip-flops' own clock.
-     - OpenSTA test of fuv_dmaj3_1 and the block's netlist check (not
-       written yet). The row todo:cell:fuv_dmaj3_1 carries this case.
+     - tests/test_domino_timing.tcl runs both arrangements: the
+       demonstrator arrangement reports the late fall, and the same-edge
+       arrangement reports it with the zero-cycle exception and is the
+       listed miss same_edge_plain without it. The generator of tmr8
+       refuses a domino clocked on the edge that launches its inputs
+       (tmr8::domino_clocks, tests in tests/test_block.tcl).
    * - T2
      - signoff does not simulate the domino's input checks. Under a
        precharge condition its arcs check finds no input sequence that
@@ -264,8 +270,11 @@ The table below gives each case with its fix.
        falling input 30 % inside the setup limit must leave Y at a stale 1,
        and one at the limit must give the correct 0. Hold is tested in the
        same way.
-     - Own test of the fuv_dmaj3_1 input checks (not written yet). The row
-       todo:cell:fuv_dmaj3_1 carries this case.
+     - tests/test_char_domino.tcl: second_source_setup_inside,
+       second_source_setup_limit and second_source_hold_limit. The hold
+       30 % inside its limit is the listed miss second_source_hold_inside,
+       because the hold of a falling input is the end of the evaluation
+       itself, within a few ps of 0.
    * - T3
      - The block spacing rows cannot fail. With the band, every routed pair
        is at least 6.24 um apart, so a DEF reader with a wrong FS

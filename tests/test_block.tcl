@@ -58,6 +58,75 @@ test generator_usage {failure tmr8::main {}} \
 test generator_unknown_cells {failure tmr8::main {-cells nokit out.v}} \
     {tmr8: no cell set nokit, expected one of fuvote, kit}
 
+# ----------------------------------------------------------------------------
+# Domino clock check
+# ----------------------------------------------------------------------------
+
+set inverted  [read_file [file join $root tests cases domino_inverted.v]]
+set same_edge [read_file [file join $root tests cases domino_same_edge.v]]
+
+test domino_check_instances {llength [tmr8::instances $netlist]} 68
+test domino_check_block {
+    list [tmr8::domino_clocks $netlist] [tmr8::domino_clocks [tmr8::netlist kit] kit]
+} {0 0}
+test domino_check_inverted {tmr8::domino_clocks $inverted} 1
+
+# The domino on CLK and its flip-flops on CLK inverted is the same case
+# the other way round.
+test domino_check_flops_inverted {
+    tmr8::domino_clocks [string map {
+        ".CLK(CLK), .RESET_B" ".CLK(clock_n), .RESET_B" ".CLK(clock_n), .Y(Y)" ".CLK(CLK), .Y(Y)"
+    } $inverted]
+} 1
+
+test domino_check_same_net {
+    lrange [split [failure tmr8::domino_clocks $same_edge] ";"] 0 1
+} {{tmr8: fuv_dmaj3_1 domino evaluates on the edge that launches its A from flop_a (CLK on CLK, CLK of flop_a on CLK)} { fuv_dmaj3_1 domino evaluates on the edge that launches its B from flop_b (CLK on CLK, CLK of flop_b on CLK)}}
+test domino_check_one_input {
+    failure tmr8::domino_clocks [string map {
+        ".D(D[2]), .CLK(CLK)" ".D(D[2]), .CLK(clock_n)"} $inverted]
+} {tmr8: fuv_dmaj3_1 domino evaluates on the edge that launches its C from flop_c (CLK on clock_n, CLK of flop_c on clock_n)}
+
+# One inverter between the clocks passes, two do not.
+test domino_check_two_inverters {
+    failure tmr8::domino_clocks [string map {
+        "wire clock_n;" "wire clock_n, clock_p;"
+        ".CLK(clock_n), .Y(Y));" ".CLK(clock_p), .Y(Y));\n    fuv_inv_2 clock_again (.A(clock_n), .Y(clock_p));"
+    } $inverted]
+} {tmr8: fuv_dmaj3_1 domino evaluates on the edge that launches its A from flop_a (CLK on clock_p, CLK of flop_a on CLK); fuv_dmaj3_1 domino evaluates on the edge that launches its B from flop_b (CLK on clock_p, CLK of flop_b on CLK); fuv_dmaj3_1 domino evaluates on the edge that launches its C from flop_c (CLK on clock_p, CLK of flop_c on CLK)}
+
+test domino_check_open_clock {
+    failure tmr8::domino_clocks [string map {".CLK(clock_n), .Y(Y)" ".CLK(), .Y(Y)"} $inverted]
+} {tmr8: fuv_dmaj3_1 domino has no CLK net}
+test domino_check_inverter_loop {
+    failure tmr8::domino_clocks [string map {".A(CLK), .Y(clock_n)" ".A(clock_n), .Y(clock_n)"} $inverted]
+} {tmr8: inverter loop through clock_n}
+test domino_check_garbled {
+    failure tmr8::domino_clocks [string map {".CLK(clock_n)" ".CLK clock_n"} $inverted]
+} {tmr8: garbled connection of domino: .CLK clock_n}
+test domino_check_garbled_statement {
+    failure tmr8::domino_clocks [string map {"fuv_inv_2 clock_inverter (" "fuv_inv_2 clock_inverter "} $inverted]
+} {tmr8: garbled statement: fuv_inv_2 clock_inverter .A(CLK), .Y(clock_n))}
+test domino_check_missing {failure tmr8::domino_clocks ""} {tmr8: no module in the netlist}
+test domino_check_no_end {
+    failure tmr8::domino_clocks [string map {endmodule ""} $inverted]
+} {tmr8: no module in the netlist}
+
+# The generator refuses such a netlist and writes no file.
+test generator_refuses_same_edge {
+    rename tmr8::netlist tmr8::generated
+    proc tmr8::netlist {cells} {
+        global same_edge
+        return $same_edge
+    }
+    set path [file join $scratch refused.v]
+    set message [failure tmr8::main [list $path]]
+    rename tmr8::netlist {}
+    rename tmr8::generated tmr8::netlist
+    list [string match "tmr8: fuv_dmaj3_1 domino evaluates on the edge that launches its A *" $message] \
+         [file exists $path]
+} {1 0}
+
 # The twin has no filter and votes with and2, or2 and a21o.
 set twin [tmr8::netlist kit]
 test twin_masters {masters $twin sg13g2} \

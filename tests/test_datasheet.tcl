@@ -800,20 +800,189 @@ test flop_peer_timing {row [section $flop_peer "### 3.2 Corner ss"] kit_flop "RE
     {285.0 114.0}
 
 # ----------------------------------------------------------------------------
+# Domino voter
+# ----------------------------------------------------------------------------
+
+# The hand-written domino libraries hold fuv_dmaj3_1 and its peer
+# fuv_maj3_1, which is read from the same files. No kit file is named, so
+# a page that needed the kit would fail.
+set domino_card [file join $root cells fuv_dmaj3_1 fuv_dmaj3_1.card.tcl]
+
+proc domino_arguments {args} {
+    global domino_card root cases
+    return [list card $domino_card lef [file join $root lef fuv_dmaj3_1.lef] \
+                tt [file join $cases domino_small_tt.lib] \
+                ss [file join $cases domino_small_ss.lib] {*}$args]
+}
+
+proc domino_page {args} {
+    return [page {*}[domino_arguments {*}$args]]
+}
+
+proc domino_failure {args} {
+    return [failure {*}[domino_arguments {*}$args]]
+}
+
+# The tt library with its text changed
+proc domino_library {name args} {
+    global cases
+    return [write_file $name [string map $args [read_file [file join $cases domino_small_tt.lib]]]]
+}
+
+# The check group of one type on one pin cut out of the tt library
+proc domino_without_check {name pin type} {
+    global cases
+    set text [read_file [file join $cases domino_small_tt.lib]]
+    set start [string first "    pin ($pin) \{" $text]
+    set start [string first "      timing () \{\n        related_pin : \"CLK\";\n        timing_type : $type;" \
+                   $text $start]
+    set end [string first "\n      \}\n" $text $start]
+    return [write_file $name [string replace $text $start $end+8 ""]]
+}
+
+set domino [domino_page]
+
+test domino_sections {lsearch -all -inline -glob [split $domino \n] "## *"} \
+    {{## 1. Function} {## 2. Pins} {## 3. Timing} {## 4. Input checks} {## 5. Energy} {## 6. Leakage} {## 7. Physical} {## 8. Comparison} {## 9. Limits}}
+test domino_tables_introduced {bare_tables $domino} {}
+test domino_peer_named {lindex [paragraphs $domino] 0} \
+    {Footed domino majority of three, drive 1. It is 10 sites wide on the FuvSite row. It is compared below with fuv_maj3_1 of the same library.}
+
+test domino_function_text {lindex [paragraphs [section $domino "## 1. Function"]] 0} \
+    {The function is Y = CLK & ((A & B) | (B & C) | (C & A)), in Liberty notation. While CLK is low the node dyn precharges and Y is low, whatever A, B and C do. While CLK is high the cell evaluates, and A, B and C may then only rise. The table below is computed from fuv_dmaj3_1.card.tcl, and a pin marked any can take either level.}
+test domino_function_table {
+    set function [section $domino "## 1. Function"]
+    list [llength [lsearch -all [split $function \n] "|*"]] [row $function A B C CLK] \
+        [row $function any any any 0] [row $function 0 1 1 1] [row $function 1 0 0 1]
+} {11 Y 0 1 0}
+test domino_notes {
+    string match "*set_multicycle_path -setup 0 and -hold -1 on A, B and C." \
+        [lindex [paragraphs [section $domino "## 1. Function"]] end]
+} 1
+test domino_pins {
+    set pins [section $domino "## 2. Pins"]
+    list [row $pins CLK] [row $pins B]
+} {{input 3.000 2.900 3.000 2.900} {input 4.200 4.000 4.200 4.000}}
+
+# Halfway along index_1 and a quarter along index_2, as for the inverter.
+# CLK cell_rise: (0.050 + 0.070) / 2 = 0.060, (0.130 + 0.170) / 2 = 0.150,
+#                0.060 + 0.25 * 0.090 = 0.0825 ns
+# CLK cell_fall: 0.040 + 0.25 * (0.080 - 0.040) = 0.050 ns
+# A cell_rise:   0.070 + 0.25 * (0.160 - 0.070) = 0.0925 ns
+# The ss library is twice the tt one.
+test domino_timing_tt {
+    set timing [section $domino "### 3.1 Corner tt"]
+    list [row $timing fuv_dmaj3_1 "CLK to Y" rise] [row $timing fuv_dmaj3_1 "CLK to Y" fall] \
+        [row $timing fuv_dmaj3_1 "A to Y" rise] [row $timing fuv_dmaj3_1 "A to Y" fall]
+} {{82.5 60.0} {50.0 44.0} {92.5 60.0} {no row fuv_dmaj3_1 {A to Y} fall}}
+test domino_timing_ss {row [section $domino "### 3.2 Corner ss"] fuv_dmaj3_1 "B to Y" rise} \
+    {193.0 120.0}
+test domino_timing_no_peer_rows {row [section $domino "### 3.1 Corner tt"] fuv_maj3_1} \
+    {no row fuv_maj3_1}
+
+# The point lies halfway along both slew indices, so each check is the mean
+# of the first two values of the first two rows.
+# setup of A: (0.040 + 0.060 + 0.080 + 0.100) / 4 = 0.070 ns
+# hold of A:  (-0.020 + 0.000 + 0.020 + 0.040) / 4 = 0.010 ns
+# setup of B: (0.050 + 0.070 + 0.090 + 0.110) / 4 = 0.080 ns
+# hold of C:  (-0.030 - 0.010 + 0.010 + 0.030) / 4 = 0
+test domino_checks_tt {
+    set checks [section $domino "### 4.1 Corner tt"]
+    list [row $checks setup A] [row $checks hold A] [row $checks setup B] [row $checks hold C]
+} {{fall {CLK rise} 70.0} {fall {CLK fall} 10.0} {fall {CLK rise} 80.0} {fall {CLK fall} 0.0}}
+test domino_checks_ss {lindex [row [section $domino "### 4.2 Corner ss"] setup B] end} 160.0
+
+# CLK rise_power: 0.0032 + 0.25 * (0.0042 - 0.0032) = 0.00345 pJ
+# CLK fall_power: 0.0022 + 0.25 * (0.0026 - 0.0022) = 0.0023 pJ
+# A rise_power:   0.0028 + 0.25 * (0.0038 - 0.0028) = 0.00305 pJ
+test domino_energy_tt {
+    set energy [section $domino "### 5.1 Corner tt"]
+    list [row $energy fuv_dmaj3_1 "CLK to Y" rise] [row $energy fuv_dmaj3_1 "CLK to Y" fall] \
+        [row $energy fuv_dmaj3_1 "A to Y" rise] [row $energy fuv_dmaj3_1 "A to Y" fall]
+} {3.450 2.300 3.050 {no row fuv_dmaj3_1 {A to Y} fall}}
+test domino_energy_ss {row [section $domino "### 5.2 Corner ss"] fuv_dmaj3_1 "CLK to Y" fall} 4.600
+
+# Sixteen states over A, B, C and CLK, counting up by 10 pW from 100 pW in
+# that order, with four times as much at ss.
+test domino_leakage {
+    set leakage [section $domino "### 6.1 Corner tt"]
+    list [llength [lsearch -all [split $leakage \n] "| A=*"]] \
+        [row $leakage "A=0, B=1, C=1, CLK=1, Y=1"] [row $leakage "A=0, B=1, C=1, CLK=0, Y=0"] \
+        [row $leakage cell_leakage_power] \
+        [row [section $domino "### 6.2 Corner ss"] "A=1, B=1, C=1, CLK=1, Y=1"]
+} {16 170.00 160.00 175.00 1000.00}
+test domino_physical {
+    set physical [section $domino "## 7. Physical"]
+    list [row $physical Area] [row $physical fuv_maj3_1]
+} {{30.240 um2} {no row fuv_maj3_1}}
+
+# fuv_dmaj3_1: slowest rise is B to Y, 96.5 ps; the only fall is from CLK,
+# 50.0 ps; energy 3.450 + 2.300 = 5.750 fJ. fuv_maj3_1: B to Y rise
+# 0.094 + 0.25 * (0.224 - 0.094) = 0.1265 ns, A to Y fall
+# 0.070 + 0.25 * (0.160 - 0.070) = 0.0925 ns, energy from A
+# 0.00445 + 0.0033 = 0.00775 pJ. Ratios: 96.5 / 126.5 = 0.763,
+# 50.0 / 92.5 = 0.541, 5.750 / 7.750 = 0.742, 175 / 120 = 1.458.
+test domino_comparison_tt {
+    set comparison [section $domino "### 8.1 Corner tt"]
+    lmap label {{Slowest rise delay (ps)} {Slowest fall delay (ps)} {Energy of a rise and a fall (fJ)}
+        {Leakage (pW)} {Area (um2)}} {row $comparison $label}
+} {{96.5 126.5 0.76} {50.0 92.5 0.54} {5.750 7.750 0.74} {175.00 120.00 1.46} {30.240 30.240 1.00}}
+test domino_comparison_ss {row [section $domino "### 8.2 Corner ss"] "Leakage (pW)"} \
+    {700.00 480.00 1.46}
+test domino_comparison_sources {lindex [paragraphs [section $domino "### 8.1 Corner tt"]] 0} \
+    {The figures below come from domino_small_tt.lib at corner tt (1.20 V, 25 C).}
+
+# The peer is the library's own cell, so one that the library lacks fails
+# even where the kit file holds it.
+test domino_peer_missing {
+    set text [string map {"peer      fuv_maj3_1" "peer      fuv_maj3_9"} [read_file $domino_card]]
+    domino_failure card [write_file lost_voter.card.tcl $text]
+} {liberty: ROOT/tests/cases/domino_small_tt.lib: no cell fuv_maj3_9}
+test domino_peer_in_kit_only {
+    domino_failure tt [domino_library no_voter.lib "cell (fuv_maj3_1)" "cell (fuv_maj3_2)"] \
+        kit_tt [file join $cases domino_small_tt.lib] kit_ss [file join $cases domino_small_ss.lib]
+} {liberty: SCRATCH/no_voter.lib: no cell fuv_maj3_1}
+test domino_peer_output_missing {
+    domino_failure tt [domino_library peer_unwired.lib \
+        "pin (Y) \{\n      direction : output;\n      function : \"(A" \
+        "pin (X) \{\n      direction : output;\n      function : \"(A"]
+} {peer_unwired.lib: fuv_maj3_1 has no pin Y}
+
+test domino_setup_missing {domino_failure tt [domino_without_check no_setup.lib B setup_rising]} \
+    {no_setup.lib: fuv_dmaj3_1 setup of B: liberty: cell fuv_dmaj3_1 has no setup_rising timing group on pin B related to CLK}
+test domino_hold_missing {domino_failure tt [domino_without_check no_hold.lib C hold_falling]} \
+    {no_hold.lib: fuv_dmaj3_1 hold of C: liberty: cell fuv_dmaj3_1 has no hold_falling timing group on pin C related to CLK}
+test domino_hold_garbled {
+    domino_failure tt [domino_library rising_hold.lib "timing_type : hold_falling;" "timing_type : hold_rising;"]
+} {rising_hold.lib: fuv_dmaj3_1 hold of A: liberty: cell fuv_dmaj3_1 has no hold_falling timing group on pin A related to CLK}
+test domino_clock_unmarked {
+    set text [string map {"clock : true;" ""} [read_file [file join $cases domino_small_ss.lib]]]
+    domino_failure ss [write_file no_clock.lib $text]
+} {no_clock.lib: pin CLK of fuv_dmaj3_1 is not marked clock : true}
+test domino_precharge_missing {
+    domino_failure tt [domino_library no_precharge.lib "cell_fall (delay_2x2)" "cell_low (delay_2x2)"]
+} {no_precharge.lib: fuv_dmaj3_1 CLK to Y cell_fall: liberty: no group has a cell_fall table}
+
+# ----------------------------------------------------------------------------
 # Committed pages
 # ----------------------------------------------------------------------------
 
-# Every committed page comes out again, byte for byte, from the committed
-# views and the kit's own files.
+# Page regenerated from the committed views and the kit's own files, 1
+# when it matches its committed copy.
+proc committed_matches {name} {
+    global root scratch
+    set output [datasheet::write [list -card cells/$name/$name.card.tcl \
+        -lef lef/$name.lef -lib tt=lib/fuvote_tt.lib -lib ss=lib/fuvote_ss.lib \
+        -limits signoff/fuvote.limits.toml -config signoff/fuvote.toml \
+        -out [file join $scratch committed $name.md]]]
+    expr {[read_file $output] eq [read_file [file join $root doc datasheets $name.md]]}
+}
+
 test committed_pages {
     set differ {}
     foreach path [lsort [glob -directory [file join $root doc datasheets] *.md]] {
         set name [file rootname [file tail $path]]
-        set output [datasheet::write [list -card cells/$name/$name.card.tcl \
-            -lef lef/$name.lef -lib tt=lib/fuvote_tt.lib -lib ss=lib/fuvote_ss.lib \
-            -limits signoff/fuvote.limits.toml -config signoff/fuvote.toml \
-            -out [file join $scratch committed $name.md]]]
-        if {[read_file $output] ne [read_file $path]} {
+        if {![committed_matches $name]} {
             lappend differ $name
         }
     }

@@ -23,8 +23,8 @@ proc card::read {path} {
         }
     }
     set ::card::current [dict create path $path pins {} functions {} peers {} \
-                             peer_pins {} composites {} flipflop {}]
-    foreach command {cell sites pin function peer composite note flipflop} {
+                             peer_pins {} composites {} flipflop {} domino {}]
+    foreach command {cell sites pin function peer composite note flipflop domino} {
         $interp alias $command ::card::command_$command
     }
     set status [catch {$interp eval $text} message]
@@ -58,6 +58,9 @@ proc card::read {path} {
     }
     if {[dict size [dict get $card flipflop]]} {
         check_flipflop $card
+    }
+    if {[dict size [dict get $card domino]]} {
+        check_domino $card
     }
     dict for {peer map} [dict get $card peer_pins] {
         dict for {pin name} $map {
@@ -192,6 +195,52 @@ proc card::command_flipflop {state state_n args} {
     }
     dict set ::card::current flipflop \
         [dict create state $state state_n $state_n groups $groups]
+}
+
+# A precharged cell, as its clock pin and dynamic node:
+#   domino CLK dyn
+# The node precharges while the clock is low and evaluates while it is
+# high, so the data inputs may only rise while the clock is high.
+proc card::command_domino {clock node} {
+    if {[dict size [dict get $::card::current domino]]} {
+        error "domino given twice"
+    }
+    foreach name [list $clock $node] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "domino: '$name' is not a name"
+        }
+    }
+    dict set ::card::current domino [dict create clock $clock node $node]
+}
+
+# A domino clock is an input that every function needs high, and a
+# domino cell stores nothing else.
+proc card::check_domino {card} {
+    set path [dict get $card path]
+    set clock [dict get $card domino clock]
+    if {[is_sequential $card]} {
+        error "card: $path: a domino cell cannot be a flipflop too"
+    }
+    if {$clock ni [pins $card input]} {
+        error "card: $path: domino clock $clock is not an input pin"
+    }
+    dict for {output expression} [dict get $card functions] {
+        foreach vector [vectors [pins $card input]] {
+            if {![dict get $vector $clock] && [evaluate $expression $vector]} {
+                error "card: $path: $output is high with $clock low, which a domino cell cannot give"
+            }
+        }
+    }
+}
+
+# Value, 0 or 1, of a card function under a vector of pin values.
+proc card::evaluate {expression vector} {
+    set tcl [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [parenthesize $expression] {[dict get $vector &]}]
+    return [expr [subst -nobackslashes $tcl]]
+}
+
+proc card::is_domino {card} {
+    return [expr {[dict exists $card domino] && [dict size [dict get $card domino]] > 0}]
 }
 
 # Every flipflop expression parses and names input pins only.

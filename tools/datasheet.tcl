@@ -153,6 +153,22 @@ proc datasheet::site {config name} {
 # Sources
 # ----------------------------------------------------------------------------
 
+# The kit has no precharged cells, so the peers of a domino card are the
+# library's own cells and are read from its -lib files.
+proc datasheet::own_peers {card} {
+    if {[card::is_domino $card]} {
+        return [dict get $card peers]
+    }
+    return {}
+}
+
+proc datasheet::kit_peers {card} {
+    if {[card::is_domino $card]} {
+        return {}
+    }
+    return [dict get $card peers]
+}
+
 proc datasheet::kit_path {corner} {
     variable kit_folder
     variable kit_process
@@ -212,8 +228,7 @@ proc datasheet::gather {options} {
             error "-kit $corner: the limits name no corner $corner"
         }
     }
-    set peers [dict get $card peers]
-    set kit_cells $peers
+    set kit_cells [kit_peers $card]
     foreach cells [dict values [dict get $card composites]] {
         foreach cell $cells {
             if {$cell ni $kit_cells} {
@@ -226,7 +241,9 @@ proc datasheet::gather {options} {
             error "no -lib $corner=PATH for corner $corner of the limits"
         }
         set path [dict get $options lib $corner]
-        dict set sources lib $corner [library $path [list $name] $values]
+        set own [library $path [list $name {*}[own_peers $card]] $values]
+        check_peer_pins $card $own [own_peers $card]
+        dict set sources lib $corner $own
 
         if {[llength $kit_cells]} {
             if {[dict exists $options kit $corner]} {
@@ -235,7 +252,7 @@ proc datasheet::gather {options} {
                 set path [kit_path $values]
             }
             set kit [library $path $kit_cells $values]
-            check_peer_pins $card $kit
+            check_peer_pins $card $kit [kit_peers $card]
             dict set sources kit $corner $kit
         } elseif {[dict exists $options kit $corner]} {
             # A kit file that is named must exist, even with no peer to read.
@@ -265,11 +282,11 @@ proc datasheet::gather {options} {
 
 # A pin that the card maps must exist on the peer, so that a misspelt map
 # cannot pass as a peer that lacks the pin.
-proc datasheet::check_peer_pins {card kit} {
-    set file [file tail [dict get $kit path]]
-    dict for {peer map} [dict get $card peer_pins] {
-        set present [liberty::pins [liberty::cell $kit $peer]]
-        dict for {pin name} $map {
+proc datasheet::check_peer_pins {card library peers} {
+    set file [file tail [dict get $library path]]
+    foreach peer $peers {
+        set present [liberty::pins [liberty::cell $library $peer]]
+        dict for {pin name} [dict get $card peer_pins $peer] {
             if {$name ni $present} {
                 error "$file: $peer has no pin $name, to which the card maps $pin"
             }
@@ -403,7 +420,7 @@ proc datasheet::series {names} {
 
 proc datasheet::libraries_of {sources corner} {
     set paths [list [dict get $sources options lib $corner]]
-    if {[llength [dict get $sources card peers]]} {
+    if {[llength [kit_peers [dict get $sources card]]]} {
         lappend paths [dict get [dict get $sources kit $corner] path]
     }
     return $paths
@@ -431,9 +448,23 @@ proc datasheet::stored_outputs {card state} {
 # Signal arcs of a card as {input output timing_types edges}. A
 # combinational arc takes any timing group and both output edges. A
 # flipflop has arcs from its clock and from each asynchronous pin, and
-# the latter move each output one way only.
+# the latter move each output one way only. A domino cell's clock moves
+# its output both ways, and a data input only rises while the clock is
+# high, so its arc has a rising edge alone.
 proc datasheet::signal_arcs {card} {
     set arcs {}
+    if {[card::is_domino $card]} {
+        set clock [dict get $card domino clock]
+        dict for {output expression} [dict get $card functions] {
+            foreach input [signal_inputs $card] {
+                if {$input in [pin_names $expression]} {
+                    set edges [expr {$input eq $clock ? {rise fall} : {rise}}]
+                    lappend arcs [list $input $output {} $edges]
+                }
+            }
+        }
+        return $arcs
+    }
     if {![card::is_sequential $card]} {
         dict for {output expression} [dict get $card functions] {
             foreach input [signal_inputs $card] {
@@ -501,7 +532,7 @@ proc datasheet::compared {sources corner} {
                           [file tail [dict get $library path]] cell]]
     if {[dict exists $sources kit $corner]} {
         set kit [dict get $sources kit $corner]
-        foreach peer [dict get $card peers] {
+        foreach peer [kit_peers $card] {
             lappend result [list $peer [liberty::cell $kit $peer] \
                                 [file tail [dict get $kit path]] peer]
         }
@@ -537,8 +568,14 @@ proc datasheet::section_function {sources section} {
         return $lines
     }
 
+    set special ""
     if {[card::is_sequential $card]} {
-        lappend lines {*}[sequential_function $sources]
+        set special sequential_function
+    } elseif {[card::is_domino $card]} {
+        set special domino_function
+    }
+    if {$special ne ""} {
+        lappend lines {*}[$special $sources]
         if {[dict exists $card notes]} {
             lappend lines [join [dict get $card notes] " "] ""
         }
@@ -644,8 +681,59 @@ proc datasheet::sequential_function {sources} {
     return $lines
 }
 
-# The characterised function of each output must agree with the card, and
-# so must the ff group of a sequential card.
+# Function table of a domino cell: the precharge while the clock is low,
+# then each data vector while it is high.
+proc datasheet::domino_function {sources} {
+    set card [dict get $sources card]
+    set clock [dict get $card domino clock]
+    set inputs [signal_inputs $card]
+    set data [lsearch -all -inline -exact -not $inputs $clock]
+    set outputs [dict keys [dict get $card functions]]
+
+    # The card reader has checked that no output is high with the clock low.
+    set low [dict create]
+    foreach input $inputs {
+        dict set low $input 0
+    }
+    set precharged [outputs $card $low]
+    set levels {}
+    dict for {output level} $precharged {
+        lappend levels "$output is [level_word $level]"
+    }
+
+    set equations {}
+    dict for {output expression} [dict get $card functions] {
+        lappend equations "$output = $expression"
+    }
+    set verb [expr {[llength $data] == 1 ? "does" : "do"}]
+    set text "The function is [series $equations], in Liberty notation. While $clock\
+        is low the node [dict get $card domino node] precharges and [series $levels],\
+        whatever [series $data] $verb. While $clock is high the cell evaluates, and\
+        [series $data] may then only rise. The table below is computed from\
+        [file tail [dict get $sources options card]], and a pin marked any can\
+        take either level."
+    set lines [list $text ""]
+
+    set row {}
+    foreach input $inputs {
+        lappend row [expr {$input eq $clock ? 0 : "any"}]
+    }
+    set rows [list [concat $row [dict values $precharged]]]
+    foreach vector [card::vectors $data] {
+        dict set vector $clock 1
+        set row {}
+        foreach input $inputs {
+            lappend row [dict get $vector $input]
+        }
+        lappend rows [concat $row [dict values [outputs $card $vector]]]
+    }
+    set header [concat $inputs $outputs]
+    lappend lines [table $header [lrepeat [llength $header] r] $rows] ""
+    return $lines
+}
+
+# The characterised function of each output must agree with the card, as
+# must the ff group of a sequential card and the clock of a domino cell.
 proc datasheet::check_functions {sources} {
     set card [dict get $sources card]
     set inputs [signal_inputs $card]
@@ -660,6 +748,15 @@ proc datasheet::check_functions {sources} {
             set difference [liberty::flipflop_difference [dict get $card flipflop] $found]
             if {$difference ne ""} {
                 error "$file: ff group of [dict get $card name]: $difference"
+            }
+        }
+        if {[card::is_domino $card]} {
+            set clock [dict get $card domino clock]
+            if {[catch {liberty::pin $cell $clock} pin]} {
+                error "$file: [dict get $card name] has no pin $clock"
+            }
+            if {[liberty::attribute $pin clock ""] ne "true"} {
+                error "$file: pin $clock of [dict get $card name] is not marked clock : true"
             }
         }
         dict for {output expression} [dict get $card functions] {
@@ -835,6 +932,14 @@ proc datasheet::section_timing {sources section} {
                 so each output moves one way only."
         }
     }
+    if {[card::is_domino [dict get $sources card]]} {
+        set clock [dict get $sources card domino clock]
+        set data [lsearch -all -inline -exact -not [signal_inputs [dict get $sources card]] $clock]
+        append text " The rise from $clock starts at its rising edge, which begins the\
+            evaluation, and the fall at its falling edge, which begins the precharge.\
+            [series $data] move the output only by rising while $clock is high,\
+            so their arcs have a rising edge alone."
+    }
     append text " Where an arc has several timing groups with different when\
         conditions, the largest value at the point is given."
     lappend lines $text ""
@@ -945,6 +1050,69 @@ proc datasheet::section_constraints {sources section} {
         }
         lappend lines {*}[corner_block $sources "$section.$number" $corner ps \
                               $header $alignments $rows $notes]
+        incr number
+    }
+    return $lines
+}
+
+# Checks of each data input of a domino cell: setup of its fall before
+# the clock rises and hold of its fall after the clock falls.
+proc datasheet::domino_checks {card} {
+    set clock [dict get $card domino clock]
+    set checks {}
+    foreach pin [signal_inputs $card] {
+        if {$pin eq $clock} {
+            continue
+        }
+        lappend checks [dict create kind setup pin $pin related $clock \
+                            timing_type setup_rising table fall_constraint clock_edge rise]
+        lappend checks [dict create kind hold pin $pin related $clock \
+                            timing_type hold_falling table fall_constraint clock_edge fall]
+    }
+    return $checks
+}
+
+proc datasheet::section_checks {sources section} {
+    variable slew_ps
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set clock [dict get $card domino clock]
+    set outputs [dict keys [dict get $card functions]]
+
+    set lines [list "## $section. Input checks" ""]
+    lappend lines "Setup and hold are read at an input slew of $slew_ps ps on both the\
+        data pin and $clock, interpolated in each table. Each check is of a\
+        falling data input. Setup is the time from the fall to the rising edge of\
+        $clock, and hold the time from the falling edge of $clock to the fall, both\
+        at 50 %, so a negative setup lets the input fall after the rising edge and\
+        a negative hold before the falling edge. A fall between the two limits can\
+        leave [series $outputs] at a stale 1. Where several timing groups give a\
+        check, the largest value at the point is given."
+    lappend lines ""
+
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set library [dict get $sources lib $corner]
+        set file [file tail [dict get $library path]]
+        set cell [liberty::cell $library $name]
+        set slew [lindex [point $library] 0]
+        set rows {}
+        foreach check [domino_checks $card] {
+            set pin [dict get $check pin]
+            set status [catch {
+                set groups [liberty::required_timings $cell $pin $clock \
+                                [dict get $check timing_type]]
+                liberty::constraint $groups [dict get $check table] $slew $slew
+            } value]
+            if {$status} {
+                error "$file: $name [dict get $check kind] of $pin: $value"
+            }
+            set value [expr {$value * [liberty::scale $library time] / 1e-12}]
+            lappend rows [list [dict get $check kind] $pin fall \
+                              "$clock [dict get $check clock_edge]" [format %.1f $value]]
+        }
+        lappend lines {*}[corner_block $sources "$section.$number" $corner ps \
+                              {Constraint Pin Edge Against {Time (ps)}} {l l l l r} $rows {}]
         incr number
     }
     return $lines
@@ -1156,7 +1324,7 @@ proc datasheet::section_physical {sources section} {
         [list Area [format %.3f [expr {$width * $height}]] um2]]
     lappend lines [table {Figure Value Unit} {l r l} $rows] ""
 
-    set peers [dict get $card peers]
+    set peers [kit_peers $card]
     if {[llength $peers]} {
         set corner [lindex [dict keys [dict get $sources corners]] 0]
         set kit [dict get $sources kit $corner]
@@ -1185,6 +1353,112 @@ proc datasheet::section_physical {sources section} {
         }
         lappend rows [list "$composite, total" [format %.3f $total]]
         lappend lines [table {Cell {Area (um2)}} {l r} $rows] ""
+    }
+    return $lines
+}
+
+# Slowest delay on each output edge, energy of one output rise and fall,
+# leakage and area of one cell of a library, in ps, fJ, pW and um2.
+proc datasheet::comparison_figures {card library name} {
+    set file [file tail [dict get $library path]]
+    set cell [liberty::cell $library $name]
+    lassign [point $library] slew load
+    set time [expr {[liberty::scale $library time] / 1e-12}]
+    set energy [expr {[liberty::scale $library energy] / 1e-15}]
+    set figures [dict create]
+    foreach output [dict keys [dict get $card functions]] {
+        set pin [card::peer_pin $card $name $output]
+        if {$pin ni [liberty::pins $cell]} {
+            error "$file: $name has no pin $pin"
+        }
+        foreach {key groups tables} [list \
+            delay [liberty::timings $cell $pin] {rise cell_rise fall cell_fall} \
+            energy [liberty::powers $cell $pin] {rise rise_power fall fall_power}] {
+            foreach {edge table} $tables {
+                if {[catch {liberty::largest $groups $table $slew $load} value]} {
+                    error "$file: $name $table of $pin: $value"
+                }
+                set scale [expr {$key eq "delay" ? $time : $energy}]
+                set value [expr {$value * $scale}]
+                if {![dict exists $figures $key$edge] || $value > [dict get $figures $key$edge]} {
+                    dict set figures $key$edge $value
+                }
+            }
+        }
+    }
+    if {[catch {liberty::cell_leakage $cell} leakage]} {
+        error "$file: $name has no cell_leakage_power"
+    }
+    if {[catch {liberty::area $cell} area]} {
+        error "$file: $name has no area"
+    }
+    set scale [expr {[liberty::scale $library leakage_power] / 1e-12}]
+    return [list [dict get $figures delayrise] [dict get $figures delayfall] \
+                [expr {[dict get $figures energyrise] + [dict get $figures energyfall]}] \
+                [expr {$leakage * $scale}] $area]
+}
+
+# The cell against its peers of the same library, with the ratio of the
+# cell's figure to each peer's.
+proc datasheet::section_comparison {sources section} {
+    set card [dict get $sources card]
+    set name [dict get $card name]
+    set peers [own_peers $card]
+    set outputs [dict keys [dict get $card functions]]
+
+    set lines [list "## $section. Comparison" ""]
+    set text "$name is compared below with [series $peers], read from the same\
+        files at [point_text]. The delays are the slowest of each cell's arcs to\
+        [series $outputs] on each output edge, and the energy is the largest\
+        rise energy plus the largest fall energy, for one output rise and fall.\
+        Leakage is the cell_leakage_power and area the area of each cell. Each\
+        ratio is that of $name over the peer."
+    if {[card::is_domino $card]} {
+        append text " The fall of $name is its precharge, from the falling edge of\
+            [dict get $card domino clock]."
+    }
+    lappend lines $text ""
+
+    set labels {
+        {Slowest rise delay (ps)} %.1f
+        {Slowest fall delay (ps)} %.1f
+        {Energy of a rise and a fall (fJ)} %.3f
+        {Leakage (pW)} %.2f
+        {Area (um2)} %.3f
+    }
+    set header [list Figure $name]
+    set alignments {l r}
+    foreach peer $peers {
+        lappend header $peer [expr {[llength $peers] == 1 ? "Ratio" : "Ratio to $peer"}]
+        lappend alignments r r
+    }
+    set number 1
+    foreach corner [dict keys [dict get $sources corners]] {
+        set library [dict get $sources lib $corner]
+        set own [comparison_figures $card $library $name]
+        set others [lmap peer $peers {comparison_figures $card $library $peer}]
+        set rows {}
+        set index 0
+        foreach {label format} $labels {
+            set value [lindex $own $index]
+            set row [list $label [format $format $value]]
+            foreach figures $others {
+                set other [lindex $figures $index]
+                lappend row [format $format $other]
+                if {$other == 0} {
+                    lappend row -
+                } else {
+                    lappend row [format %.2f [expr {$value / $other}]]
+                }
+            }
+            lappend rows $row
+            incr index
+        }
+        lappend lines "### $section.$number Corner $corner" ""
+        lappend lines "The figures below come from\
+            [file_list [libraries_of $sources $corner]] at [corner_text $sources $corner]."
+        lappend lines "" [table $header $alignments $rows] ""
+        incr number
     }
     return $lines
 }
@@ -1265,11 +1539,15 @@ proc datasheet::page {sources} {
     set sites [dict get $card sites]
     set text "[dict get $card summary]. It is $sites [expr {$sites == 1 ? "site" : "sites"}]\
         wide on the [dict get $sources macro site] row."
-    set peers [dict get $card peers]
+    set peers [kit_peers $card]
     if {[llength $peers]} {
         append text " It is compared below with [series $peers] from the kit."
     }
-    foreach peer $peers {
+    set own [own_peers $card]
+    if {[llength $own]} {
+        append text " It is compared below with [series $own] of the same library."
+    }
+    foreach peer [dict get $card peers] {
         set map [dict get $card peer_pins $peer]
         if {[dict size $map] == 1} {
             append text " Pin [dict keys $map] is compared with pin [dict values $map] of $peer."
@@ -1288,6 +1566,12 @@ proc datasheet::page {sources} {
     set sections {function pins timing energy leakage physical limits}
     if {[card::is_sequential $card]} {
         set sections {function pins timing constraints energy leakage physical limits}
+    } elseif {[card::is_domino $card]} {
+        set sections {function pins timing checks energy leakage physical}
+        if {[llength $own]} {
+            lappend sections comparison
+        }
+        lappend sections limits
     }
     set number 1
     foreach section $sections {

@@ -204,6 +204,138 @@ proc verilog::storage {card} {
     return $lines
 }
 
+# ----------------------------------------------------------------------------
+# Domino cells
+# ----------------------------------------------------------------------------
+
+proc verilog::previous {pin} {
+    return previous_$pin
+}
+
+proc verilog::data_pins {card} {
+    set clock [dict get $card domino clock]
+    return [lsearch -all -inline -exact -not [card::pins $card {input}] $clock]
+}
+
+# The one output of a domino card. Its function must never fall when a
+# data input rises, because the model only discharges the node.
+proc verilog::domino_output {card} {
+    set functions [dict get $card functions]
+    if {[dict size $functions] != 1} {
+        error "a domino cell needs one output function, not [dict size $functions]"
+    }
+    lassign $functions output function
+    set inputs [card::pins $card {input}]
+    foreach vector [card::vectors $inputs] {
+        if {![card::evaluate $function $vector]} {
+            continue
+        }
+        foreach pin [data_pins $card] {
+            if {[dict get $vector $pin]} {
+                continue
+            }
+            if {![card::evaluate $function [dict replace $vector $pin 1]]} {
+                error "domino function of $output, '$function', falls when $pin rises"
+            }
+        }
+    }
+    return $output
+}
+
+# IEEE 1364 allows negative limits only in $setuphold and $recrem, and
+# the two checks here refer to different clock edges, so they cannot be
+# paired. A negative limit is written as 0, which is the stricter check.
+proc verilog::limit {value} {
+    return [delay [expr {max(0.0, $value)}]]
+}
+
+# Specify lines of a domino cell: the clock paths, the rise of each data
+# input, then the setup of a falling input to the clock rising and its
+# hold to the clock falling.
+proc verilog::domino_specify {card library} {
+    variable slew
+    variable load
+    set cell [liberty::cell $library [dict get $card name]]
+    set clock [dict get $card domino clock]
+    set output [domino_output $card]
+
+    set lines {}
+    set groups [liberty::required_timings $cell $output $clock combinational]
+    set rise [liberty::largest $groups cell_rise $slew $load]
+    set fall [liberty::largest $groups cell_fall $slew $load]
+    lappend lines "        (posedge $clock => ($output +: 1'b1)) = [delay $rise];"
+    lappend lines "        (negedge $clock => ($output +: 1'b0)) = [delay $fall];"
+    foreach pin [data_pins $card] {
+        set groups [liberty::required_timings $cell $output $pin combinational]
+        set rise [liberty::largest $groups cell_rise $slew $load]
+        lappend lines "        ($pin => $output) = [delay $rise];"
+    }
+
+    # Falling input checks
+    foreach pin [data_pins $card] {
+        set groups [liberty::required_timings $cell $pin $clock setup_rising]
+        set setup [liberty::constraint $groups fall_constraint $slew $slew]
+        set groups [liberty::required_timings $cell $pin $clock hold_falling]
+        set hold [liberty::constraint $groups fall_constraint $slew $slew]
+        lappend lines "        \$setup(negedge $pin, posedge $clock, [limit $setup]);"
+        lappend lines "        \$hold(negedge $clock, negedge $pin, [limit $hold]);"
+    }
+    return $lines
+}
+
+# Dynamic node, stale flag and always block of a domino cell. The node
+# is 1 when precharged, and while the clock is high it can only
+# discharge. A data input that falls while the clock is high sets the
+# flag, which holds the output at x until the clock falls, even when the
+# other inputs still hold the vote. Falls are found by comparing each
+# input with its value at the previous event, because read_slang refuses
+# an always block on several edges whose body does not test them.
+proc verilog::domino {card} {
+    set clock [dict get $card domino clock]
+    set node [dict get $card domino node]
+    set output [domino_output $card]
+    set function [expression [dict get $card functions $output]]
+    set pins [data_pins $card]
+    set previous [lmap pin $pins {previous $pin}]
+    set taken [list {*}[dict keys [dict get $card pins]] {*}$previous stale falls fell evaluate]
+    if {$node in $taken} {
+        error "domino node $node has the name of a pin or of a signal of the model"
+    }
+
+    set lines {}
+    lappend lines "    reg  $node;"
+    lappend lines "    reg  stale;"
+    lappend lines "    reg  [join $previous {, }];"
+    lappend lines ""
+    lappend lines "    assign $output = stale ? 1'bx : ~$node;"
+    lappend lines ""
+    lappend lines "    function falls(input old_level, input new_level);"
+    lappend lines "        falls = (old_level === 1'b1 && new_level !== 1'b1)"
+    lappend lines "            || (old_level !== 1'b0 && new_level === 1'b0);"
+    lappend lines "    endfunction"
+    lappend lines ""
+    lappend lines "    always @([join [list $clock {*}$pins] { or }]) begin : evaluate"
+    lappend lines "        reg fell;"
+    lappend lines "        fell = [join [lmap pin $pins {string cat "falls([previous $pin], $pin)"}] { || }];"
+    lappend lines "        if ($clock === 1'b0) begin"
+    lappend lines "            $node <= 1'b1;"
+    lappend lines "            stale <= 1'b0;"
+    lappend lines "        end else if ($clock === 1'b1) begin"
+    lappend lines "            $node <= $node & ~$function;"
+    lappend lines "            if (fell)"
+    lappend lines "                stale <= 1'b1;"
+    lappend lines "        end else begin"
+    lappend lines "            $node <= 1'bx;"
+    lappend lines "            if (fell)"
+    lappend lines "                stale <= 1'bx;"
+    lappend lines "        end"
+    foreach pin $pins {
+        lappend lines "        [previous $pin] <= $pin;"
+    }
+    lappend lines "    end"
+    return $lines
+}
+
 proc verilog::model {card source library library_path} {
     variable slew
     variable load
@@ -213,6 +345,8 @@ proc verilog::model {card source library library_path} {
     set outputs [card::pins $card {output}]
     if {[card::is_sequential $card]} {
         set specify [sequential_specify $card $library]
+    } elseif {[card::is_domino $card]} {
+        set specify [domino_specify $card $library]
     } else {
         set specify [specify $card $library]
     }
@@ -248,6 +382,9 @@ proc verilog::model {card source library library_path} {
     if {[card::is_sequential $card]} {
         lappend lines ""
         lappend lines {*}[storage $card]
+    } elseif {[card::is_domino $card]} {
+        lappend lines ""
+        lappend lines {*}[domino $card]
     } elseif {[dict size $functions] > 0} {
         lappend lines ""
         dict for {output liberty} $functions {

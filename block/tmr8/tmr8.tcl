@@ -7,6 +7,7 @@
 namespace eval tmr8 {
     variable width   8
     variable copies  {a b c}
+    variable domino  {fuv_dmaj3_1 CLK {A B C}}
 
     # Masters and their pins for each cell set. The kit set has no filter,
     # and its voter is the composite of and2, or2 and a21o that the kit
@@ -31,6 +32,10 @@ namespace eval tmr8 {
         }
     }
 }
+
+# ----------------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------------
 
 proc tmr8::instance {master name connections} {
     set pins {}
@@ -142,6 +147,131 @@ proc tmr8::netlist {{cells fuvote}} {
     return [join $lines \n]
 }
 
+# ----------------------------------------------------------------------------
+# Netlist check
+# ----------------------------------------------------------------------------
+
+# Instances of a structural netlist in the generator's form, each as
+# {master name connections} with the connections a dict of pin and net.
+proc tmr8::instances {text} {
+    set text [regsub -all -line {//.*$} $text ""]
+    if {![regexp {\mmodule\s+\w+\s*\([^)]*\)\s*;(.*)\mendmodule\M} $text -> body]} {
+        error "tmr8: no module in the netlist"
+    }
+    set instances {}
+    foreach statement [split $body ";"] {
+        set statement [string trim $statement]
+        if {$statement eq "" || [regexp {^(input|output|inout|wire)\M} $statement]} {
+            continue
+        }
+        if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $statement -> master name pins]} {
+            error "tmr8: garbled statement: $statement"
+        }
+        set connections [dict create]
+        foreach pin [split $pins ,] {
+            if {![regexp {^\s*\.(\w+)\(\s*([^()\s]*)\s*\)\s*$} $pin -> pin_name net]} {
+                error "tmr8: garbled connection of $name: [string trim $pin]"
+            }
+            dict set connections $pin_name $net
+        }
+        lappend instances [list $master $name $connections]
+    }
+    return $instances
+}
+
+# Net on a pin of one instance, empty when the pin is open or missing.
+proc tmr8::net {connections pin} {
+    return [expr {[dict exists $connections $pin] ? [dict get $connections $pin] : ""}]
+}
+
+# The net that a net's clock comes from through inverters, and whether
+# an odd number of them lies on the way.
+proc tmr8::clock_phase {net inverted} {
+    set odd 0
+    set seen {}
+    while {[dict exists $inverted $net]} {
+        if {$net in $seen} {
+            error "tmr8: inverter loop through $net"
+        }
+        lappend seen $net
+        set net [dict get $inverted $net]
+        set odd [expr {!$odd}]
+    }
+    return [list $net $odd]
+}
+
+# A domino must not evaluate on the edge that launches its inputs, because
+# an input that falls during evaluation leaves Y at a stale 1 and OpenSTA
+# pairs its setup with the next edge. The check refuses every fuv_dmaj3_1
+# whose CLK is the clock of a flip-flop driving its A, B or C, on the same
+# net or through an even number of inverters. It returns the number of
+# dominoes checked.
+proc tmr8::domino_clocks {text {cells fuvote}} {
+    variable domino
+    set set [cell_set $cells]
+    lassign [dict get $set flop] flop_master - flop_clock - flop_q flop_qn
+    lassign [dict get $set buffer] inverter_master inverter_in inverter_out
+    lassign $domino domino_master domino_clock domino_inputs
+
+    # drivers
+    set inverted [dict create]
+    set launches [dict create]
+    set dominoes {}
+    foreach instance [instances $text] {
+        lassign $instance master name connections
+        if {$master eq $inverter_master} {
+            set in  [net $connections $inverter_in]
+            set out [net $connections $inverter_out]
+            if {$in ne "" && $out ne ""} {
+                dict set inverted $out $in
+            }
+        } elseif {$master eq $flop_master} {
+            foreach pin [list $flop_q $flop_qn] {
+                if {[net $connections $pin] ne ""} {
+                    dict set launches [net $connections $pin] [list $name $connections]
+                }
+            }
+        } elseif {$master eq $domino_master} {
+            lappend dominoes [list $name $connections]
+        }
+    }
+
+    # dominoes against the flip-flops that feed them
+    set problems {}
+    foreach entry $dominoes {
+        lassign $entry name connections
+        set clock [net $connections $domino_clock]
+        if {$clock eq ""} {
+            lappend problems "$domino_master $name has no $domino_clock net"
+            continue
+        }
+        foreach pin $domino_inputs {
+            set input [net $connections $pin]
+            if {$input eq "" || ![dict exists $launches $input]} {
+                continue
+            }
+            lassign [dict get $launches $input] flop flop_connections
+            set launch [net $flop_connections $flop_clock]
+            if {$launch eq ""} {
+                lappend problems "$flop_master $flop has no $flop_clock net"
+                continue
+            }
+            if {[clock_phase $clock $inverted] eq [clock_phase $launch $inverted]} {
+                lappend problems "$domino_master $name evaluates on the edge that launches\
+                    its $pin from $flop ($domino_clock on $clock, $flop_clock of $flop on $launch)"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "tmr8: [join $problems {; }]"
+    }
+    return [llength $dominoes]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
 proc tmr8::main {arguments} {
     set usage "tmr8: usage: tclsh block/tmr8/tmr8.tcl \[-cells fuvote|kit\] OUTPUT.v"
     set cells fuvote
@@ -156,6 +286,7 @@ proc tmr8::main {arguments} {
         error $usage
     }
     set text [netlist $cells]
+    domino_clocks $text $cells
     set path [lindex $arguments 0]
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -39,9 +39,11 @@ The cells of this release are listed below.
 | fuv_maj3_1  | Y = AB + BC + CA, static            | 10    | sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 wired as a voter |
 | fuv_tfilt_1 | Y = A, pulses narrower than the filter width removed | 13 | sg13g2_dlygate4sd3_1 (delay only) |
 | fuv_dfrbp_1 | D flip-flop, rising edge, active-low reset, Q and Q_N | 34 | sg13g2_dfrbp_1 (29 sites at 3.78 um) |
+| fuv_dmaj3_1 | Y = CLK(AB + BC + CA), footed domino, precharged while CLK is low | 10 | fuv_maj3_1 (own static voter) |
 | fuv_fill    | row filler, rails, wells and rings only | 1 | sg13g2_fill_1         |
 
-The row cells fuv_dmaj3_1, fuv_buf_4 and fuv_tie are not drawn yet.
+The row cells fuv_buf_4 and fuv_tie are not drawn yet, and tmr8 does not
+use fuv_dmaj3_1 until the full demonstrator adds its output Y0.
 signoff/pending lists every item that is still open.
 
 ## 3. Use

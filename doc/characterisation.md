@@ -140,14 +140,44 @@ RESET_B and the stored value, the cleared states with Q low only. The
 energy of an edge that moves both Q and Q_N is split evenly between their
 tables, and CLK edges that move no output carry no internal power.
 
-## 6. Files
+## 6. Domino cells
+
+A card with a domino line (fuv_dmaj3_1) names its clock pin and dynamic
+node. The cell precharges while the clock is low and evaluates while it is
+high, so char/domino.tcl characterises the arcs and checks below, and
+signoff simulates the cell with the inputs only rising while the clock is
+high (precharge = "!CLK" in signoff/fuvote.toml).
+
+| Liberty group   | Pin     | Related | Table                              | Measured |
+|-----------------|---------|---------|------------------------------------|----------|
+| combinational   | Y       | CLK     | 7 by 7, rise and fall              | slowest of the four votes of 1; rise from precharge, fall into precharge |
+| combinational   | Y       | A, B, C | 7 by 7, rise only                  | slowest of the two states of the other inputs that pass the vote, CLK high |
+| setup_rising    | A, B, C | CLK     | 3 by 3, fall_constraint            | bisection, larger of the two states |
+| hold_falling    | A, B, C | CLK     | 3 by 3, fall_constraint            | bisection, larger of the two states |
+
+A data input that falls while the clock is high leaves Y at a stale 1,
+so its arc to Y has a rising edge only, and its fall capacitance comes from
+a deck of its own in which the input falls while the clock is low. A
+setup trial precharges, lets the input fall gap before the clock rises,
+and fails when Y reaches half the supply at any time before the clock
+falls again, or does not end within 1 % of 0 V. A hold trial evaluates to
+1, lowers the clock, and lets the input fall gap after it. Once the node
+has discharged, nothing that the input does moves Y, so a hold trial
+fails only when the input has crossed half the supply before the clock
+has while Y shows 1, and the hold tables lie within one bisection step of
+0. Each table point is one deck that runs one bisection for each of the
+two states of the other inputs, nine halvings of plus or minus (half of
+both ramps + 0.3 ns), or from minus half the 1.0 ns evaluation for a
+hold, with a longest time step of 20 ps.
+
+## 7. Files
 
 The characteriser writes build/lib/fuvote_tt.lib and fuvote_ss.lib, which
 `make update` copies to lib/. Sign-off compares the committed copies with
 the rebuilt ones and simulates their tables again. The Verilog models and
 the datasheets are built from the rebuilt Liberty files.
 
-## 7. Bench figures
+## 8. Bench figures
 
 Three signoff benches measure what Liberty cannot hold. All drive the cell
 with straight ramps of 96.6 ps between 20 % and 80 % of the supply into
