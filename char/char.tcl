@@ -308,24 +308,34 @@ proc char::cell_figures {cell card jobs outputs} {
         error "char: $cell has no leakage run"
     }
 
+    dict set figures timing [slowest_timing $arc_grids]
+    dict set figures pins [pin_capacitances $cell $inputs $capacitances arc]
+    return $figures
+}
+
+# Slowest side state of every arc and edge, from their grids.
+proc char::slowest_timing {arc_grids} {
     set timing [dict create]
     dict for {key list} $arc_grids {
         dict set timing $key [arcs::slowest $list]
     }
-    dict set figures timing $timing
+    return $timing
+}
 
+# Capacitance figures of every input and edge, from the grids of the
+# decks that moved it. source names those decks in the error.
+proc char::pin_capacitances {cell inputs capacitances source} {
     set pins [dict create]
     foreach pin $inputs {
         foreach edge {rise fall} {
             set key [list $pin $edge]
             if {![dict exists $capacitances $key]} {
-                error "char: input $pin of $cell has no arc, so no $edge capacitance"
+                error "char: input $pin of $cell has no $source, so no $edge capacitance"
             }
             dict set pins $pin $edge [capacitance [dict get $capacitances $key]]
         }
     }
-    dict set figures pins $pins
-    return $figures
+    return $pins
 }
 
 # ----------------------------------------------------------------------------

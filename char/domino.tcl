@@ -451,22 +451,8 @@ proc domino::figures {cell card jobs outputs} {
     if {![dict exists $figures leakage]} {
         error "char: $cell has no leakage run"
     }
-    set timing [dict create]
-    dict for {key list} $arc_grids {
-        dict set timing $key [arcs::slowest $list]
-    }
-    dict set figures timing $timing
-    set pins [dict create]
-    foreach pin $inputs {
-        foreach edge {rise fall} {
-            set key [list $pin $edge]
-            if {![dict exists $capacitances $key]} {
-                error "char: input $pin of $cell has no $edge capacitance"
-            }
-            dict set pins $pin $edge [char::capacitance [dict get $capacitances $key]]
-        }
-    }
-    dict set figures pins $pins
+    dict set figures timing [char::slowest_timing $arc_grids]
+    dict set figures pins [char::pin_capacitances $cell $inputs $capacitances deck]
     dict set figures checks [check_tables $card $checks]
     return $figures
 }

@@ -757,17 +757,7 @@ proc flipflop::figures {cell card jobs outputs} {
     }
     dict set figures timing $timing
 
-    set pins [dict create]
-    foreach pin $inputs {
-        foreach edge {rise fall} {
-            set key [list $pin $edge]
-            if {![dict exists $capacitances $key]} {
-                error "char: input $pin of $cell has no run, so no $edge capacitance"
-            }
-            dict set pins $pin $edge [char::capacitance [dict get $capacitances $key]]
-        }
-    }
-    dict set figures pins $pins
+    dict set figures pins [char::pin_capacitances $cell $inputs $capacitances run]
     dict set figures checks [check_tables $ff $values]
     return $figures
 }
