@@ -446,12 +446,8 @@ proc spacing::copies {placements} {
 proc spacing::distance {first second} {
     set least ""
     foreach a $first {
-        lassign $a ax1 ay1 ax2 ay2
         foreach b $second {
-            lassign $b bx1 by1 bx2 by2
-            set dx [expr {max(0, max($ax1, $bx1) - min($ax2, $bx2))}]
-            set dy [expr {max(0, max($ay1, $by1) - min($ay2, $by2))}]
-            set value [expr {hypot($dx, $dy)}]
+            set value [def::distance $a $b]
             if {$least eq "" || $value < $least} {
                 set least $value
             }
