@@ -283,8 +283,7 @@ proc char::cell_figures {cell card jobs outputs} {
     }
     set inputs [card::pins $card input]
     set figures [dict create name $cell card $card inputs $inputs \
-                     area [expr {[dict get $card sites] * $template::site_width
-                                 * $template::height}]]
+                     area [cell_area $card]]
     set arc_grids [dict create]
     set capacitances [dict create]
     foreach job $jobs {
@@ -311,6 +310,11 @@ proc char::cell_figures {cell card jobs outputs} {
     dict set figures timing [slowest_timing $arc_grids]
     dict set figures pins [pin_capacitances $cell $inputs $capacitances arc]
     return $figures
+}
+
+# Area in um2 of a card's sites on the template row.
+proc char::cell_area {card} {
+    return [expr {[dict get $card sites] * $template::site_width * $template::height}]
 }
 
 # Slowest side state of every arc and edge, from their grids.

@@ -413,8 +413,7 @@ proc domino::fall_capacitance {output job} {
 proc domino::figures {cell card jobs outputs} {
     set inputs [card::pins $card input]
     set figures [dict create name $cell card $card inputs $inputs domino [pins $card] \
-                     area [expr {[dict get $card sites] * $template::site_width
-                                 * $template::height}]]
+                     area [char::cell_area $card]]
     set arc_grids [dict create]
     set capacitances [dict create]
     set checks [dict create]

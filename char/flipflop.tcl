@@ -688,8 +688,7 @@ proc flipflop::figures {cell card jobs outputs} {
     set ff [pins $card]
     set inputs [card::pins $card input]
     set figures [dict create name $cell card $card inputs $inputs ff $ff \
-                     area [expr {[dict get $card sites] * $template::site_width
-                                 * $template::height}]]
+                     area [char::cell_area $card]]
     set clock_grids [dict create]
     set clear_grids [dict create]
     set capacitances [dict create]
