@@ -12,6 +12,8 @@ namespace eval domino {
     variable ready    0.3e-9
     # longest time step of a trial (s), as in the flip-flop trials
     variable step     20e-12
+    # slews of the check tables (ns)
+    variable slews    {0.01 0.3294 1.3}
 }
 
 # ----------------------------------------------------------------------------
@@ -310,7 +312,7 @@ proc domino::jobs {cell card common run} {
         lappend jobs [dict merge $job [dict create folder $folder deck fall.sp kind fall]]
     }
 
-    set seconds [char::seconds $flipflop::slews 1e-9]
+    set seconds [char::seconds $domino::slews 1e-9]
     foreach check [checks $card] {
         foreach pin_slew $seconds row {0 1 2} {
             foreach clock_slew $seconds column {0 1 2} {
@@ -459,7 +461,7 @@ proc domino::figures {cell card jobs outputs} {
 # Check tables in ns, rows over the data pin's slew and columns over the
 # clock's, as a dict from {pin related timing_type table}.
 proc domino::check_tables {card values} {
-    set count [llength $flipflop::slews]
+    set count [llength $domino::slews]
     set tables [dict create]
     foreach check [checks $card] {
         set key [list [dict get $check pin] [dict get $check related] \

@@ -3,8 +3,10 @@
 # ============================================================================
 
 namespace eval flipflop {
-    # slews of the timing check tables (ns), taken from the delay index
-    variable slews {0.01 0.3294 1.3}
+    # slews of the timing check tables (ns), taken from the delay index.
+    # The stated point 0.0966 is one of them, because the checks bend
+    # between 0.01 and 0.3294, where the datasheets and Verilog read them.
+    variable slews {0.01 0.0966 0.3294 1.3}
     # halvings of a whole bisection bracket, and its reach beyond the ramps (s)
     variable halvings 10
     variable reach    1e-9

@@ -141,25 +141,7 @@ proc library::text {corner cells file} {
         lappend lines "    index_2 (\"[numbers $char::loads]\");"
         lappend lines "  \}"
     }
-    set sequential 0
-    foreach cell $cells {
-        if {[dict exists $cell ff] || [dict exists $cell domino]} {
-            set sequential 1
-        }
-    }
-    set count [llength $flipflop::slews]
-    if {$sequential} {
-        lappend lines "  lu_table_template (constraint_${count}x$count) \{"
-        lappend lines "    variable_1 : constrained_pin_transition;"
-        lappend lines "    variable_2 : related_pin_transition;"
-        lappend lines "    index_1 (\"[numbers $flipflop::slews]\");"
-        lappend lines "    index_2 (\"[numbers $flipflop::slews]\");"
-        lappend lines "  \}"
-        lappend lines "  lu_table_template (width_$count) \{"
-        lappend lines "    variable_1 : related_pin_transition;"
-        lappend lines "    index_1 (\"[numbers $flipflop::slews]\");"
-        lappend lines "  \}"
-    }
+    lappend lines {*}[check_templates $cells]
     foreach cell $cells {
         if {[dict exists $cell ff]} {
             lappend lines {*}[flipflop_cell $cell]
@@ -243,6 +225,48 @@ proc library::cell {figures} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# Templates of the timing check tables. Flip-flops and domino cells keep
+# indices of their own, named by their size, and widths are flip-flop
+# checks alone.
+proc library::check_templates {cells} {
+    set indices [dict create]
+    set widths 0
+    foreach cell $cells {
+        if {[dict exists $cell ff]} {
+            set index $flipflop::slews
+            set widths 1
+        } elseif {[dict exists $cell domino]} {
+            set index $domino::slews
+        } else {
+            continue
+        }
+        set count [llength $index]
+        if {[dict exists $indices $count] && [dict get $indices $count] ne $index} {
+            error "char: two check indices of $count slews differ"
+        }
+        dict set indices $count $index
+    }
+
+    set lines {}
+    foreach count [lsort -integer [dict keys $indices]] {
+        set index [numbers [dict get $indices $count]]
+        lappend lines "  lu_table_template (constraint_${count}x$count) \{"
+        lappend lines "    variable_1 : constrained_pin_transition;"
+        lappend lines "    variable_2 : related_pin_transition;"
+        lappend lines "    index_1 (\"$index\");"
+        lappend lines "    index_2 (\"$index\");"
+        lappend lines "  \}"
+    }
+    if {$widths} {
+        set count [llength $flipflop::slews]
+        lappend lines "  lu_table_template (width_$count) \{"
+        lappend lines "    variable_1 : related_pin_transition;"
+        lappend lines "    index_1 (\"[numbers $flipflop::slews]\");"
+        lappend lines "  \}"
+    }
     return $lines
 }
 

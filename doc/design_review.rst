@@ -442,3 +442,20 @@ and the case V3 that concerns the Qcrit bench.
 
 Later work that changes the architecture is reviewed in the same way before
 design starts, and its findings are added to this document as new rows.
+The table below gives the findings of later work in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Hold of a falling D at 96.6 ps, tt: the 3 by 3 tables gave
+       -68.6 ps, the cell -62.7 ps.
+     - high
+     - The flip-flop's check index holds 0.0966 ns (4 by 4).
+     - Row dfrbp_checks_stated_point, tests/test_checks_point.tcl.

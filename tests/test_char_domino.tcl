@@ -237,7 +237,7 @@ proc check_value {check} {
 proc stale {check gap side} {
     global scratch
     set vdd 1.08
-    set slew [lindex $flipflop::slews 1]
+    set slew [lindex $domino::slews 1]
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set edge 1.5e-9
     set lines [list "* T2 $check of A at gap $gap" ".include [file normalize [built char/ss/header.spice]]" \

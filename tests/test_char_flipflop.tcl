@@ -361,17 +361,17 @@ test chain_along_row {
     set job [flipflop::check_job $setup_line 0 1 {1.0e-10}]
     set value [flipflop::bisection [replay $job 0.05e-9] $job]
     expr {[point_names [flipflop::next_points $job [replay $job 0.05e-9]]]
-          eq [list [list 0 2 [list 1.0e-10 $value] 8]]}
+          eq [list [list 0 2 [list 1.0e-10 $value] 9]]}
 } 1
 test chain_row_end {
-    set job [flipflop::check_job $setup_line 2 2 {1.0e-10 5e-11}]
+    set job [flipflop::check_job $setup_line 3 3 {1.0e-10 5e-11}]
     flipflop::next_points $job [replay $job 0.05e-9]
 } {}
 test chain_down_column {
     set job [flipflop::check_job $setup_line 1 0 {1.0e-10}]
     set value [flipflop::bisection [replay $job 0.2e-9] $job]
     expr {[point_names [flipflop::next_points $job [replay $job 0.2e-9]]]
-          eq [list [list 1 1 [list $value] 9] [list 2 0 [list 1.0e-10 $value] 8]]}
+          eq [list [list 1 1 [list $value] 9] [list 2 0 [list 1.0e-10 $value] 9]]}
 } 1
 test chain_width_one_row {
     set job [flipflop::check_job $width_line 0 0 {}]
@@ -392,7 +392,7 @@ test chain_rerun_whole {
         [string match "SCRATCH/chain/fuv_test_ff/setup_D_rise_0_0_1: the passing end * s of\
                        the bracket fails: *; rerun over the whole bracket" \
              [string map [list $scratch SCRATCH] [lindex $flipflop::notes 0]]]
-} [list 1 [flipflop::bracket setup [expr {0.01e-9 / 0.6}] [expr {0.3294e-9 / 0.6}]] 10 \
+} [list 1 [flipflop::bracket setup [expr {0.01e-9 / 0.6}] [expr {0.0966e-9 / 0.6}]] 10 \
        setup_D_rise_0_0_1_whole rerun 1]
 test chain_rerun_failing_end {
     set job [flipflop::check_job $setup_line 0 1 {0.9e-9}]
@@ -692,8 +692,9 @@ proc ff_figures {card ff} {
     foreach check [flipflop::checks $ff] {
         set key [list [dict get $check pin] [dict get $check related] \
                      [dict get $check timing_type] [dict get $check table]]
-        foreach row {0 1 2} {
-            foreach column {0 1 2} {
+        set count [llength $flipflop::slews]
+        for {set row 0} {$row < $count} {incr row} {
+            for {set column 0} {$column < $count} {incr column} {
                 dict set values $key [list $row $column] [expr {0.1 * $row + 0.01 * $column}]
             }
         }
@@ -729,6 +730,36 @@ proc ff_cell {} {
     set library [liberty::read [write_file ff_tt.lib $text]]
     return [liberty::cell $library fuv_test_ff]
 }
+
+# A flip-flop and a domino cell each keep their own check index, and
+# widths are the flip-flop's alone.
+test check_templates_both {
+    set lines [lmap line [library::check_templates {{ff 1} {domino 1}}] {
+        if {![regexp {lu_table_template \((\w+)\)|index_1 \("([^"]*)"\)} $line -> name index]} {
+            continue
+        }
+        string cat $name $index
+    }]
+    join $lines |
+} "constraint_3x3|0.01, 0.3294, 1.3|constraint_4x4|0.01, 0.0966, 0.3294, 1.3|width_4|0.01, 0.0966, 0.3294, 1.3"
+test check_templates_domino_only {
+    lmap line [library::check_templates {{domino 1} {name inv}}] {
+        if {![regexp {lu_table_template \((\w+)\)} $line -> name]} {
+            continue
+        }
+        set name
+    }
+} constraint_3x3
+test check_templates_none {library::check_templates {{name inv}}} {}
+
+# Two indices of one size would share a template name.
+test check_templates_clash {
+    set saved $domino::slews
+    set domino::slews {0.01 0.2 0.3294 1.3}
+    set message [message {library::check_templates {{ff 1} {domino 1}}}]
+    set domino::slews $saved
+    set message
+} "char: two check indices of 4 slews differ"
 
 proc timing_groups {cell pin} {
     set result {}
@@ -781,12 +812,12 @@ test liberty_setup_table {
     set table [dict get [lindex [dict get $group groups] 0] table]
     list [dict get $table variable_1] [dict get $table variable_2] [dict get $table index_1] \
         [lindex [dict get $table values] 2]
-} {constrained_pin_transition related_pin_transition {0.01 0.3294 1.3} {0.2 0.21 0.22}}
+} {constrained_pin_transition related_pin_transition {0.01 0.0966 0.3294 1.3} {0.2 0.21 0.22 0.23}}
 test liberty_width_table {
     set group [lindex [liberty::children [liberty::pin [ff_cell] CLK] timing] 0]
     set table [dict get [lindex [dict get $group groups] 1] table]
     list [dict get $table variable_1] [dict get $table values]
-} {related_pin_transition {{0.0 0.01 0.02}}}
+} {related_pin_transition {{0.0 0.01 0.02 0.03}}}
 
 # Twelve states: eight with RESET_B high and both stored values, four
 # cleared ones with Q low only.

@@ -14,11 +14,11 @@ set ff        [flipflop::pins $card]
 # Point and limits
 # ----------------------------------------------------------------------------
 
-# Setup of D at row 2 and column 1 of its table, D slew 1.3 ns against
+# Setup of D at row 3 and column 2 of its table, D slew 1.3 ns against
 # CLK slew 0.3294 ns. The row and column differ so that exchanged axes
 # show. The bracket there halves to 4.6 ps.
-set row          2
-set column       1
+set row          3
+set column       2
 set d_slew       1.3e-9
 set clock_slew   0.3294e-9
 
@@ -151,8 +151,10 @@ proc stated_setups {} {
     foreach check [flipflop::checks $ff] {
         set key [list [dict get $check pin] [dict get $check related] \
                      [dict get $check timing_type] [dict get $check table]]
-        foreach point {{0 0} {0 1} {0 2} {1 0} {1 1} {1 2} {2 0} {2 1} {2 2}} {
-            dict set values $key $point 9.0
+        foreach pin_index [lsearch -all $flipflop::slews *] {
+            foreach related_index [lsearch -all $flipflop::slews *] {
+                dict set values $key [list $pin_index $related_index] 9.0
+            }
         }
     }
     foreach job $jobs {

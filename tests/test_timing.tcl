@@ -208,7 +208,7 @@ proc worst_edge {cell heading arc} {
 # input slew, 23.4 fF load) at the worse edge of each step: the launch
 # clock buffers, clock to Q, the voter, the next block's filter and
 # setup, less the capture clock buffers, which equal the launch ones.
-# 466.8 + 280.1 + 858.1 + 199.1 = 1804.1 ps.
+# 466.8 + 280.1 + 858.1 + 188.2 = 1793.2 ps.
 proc hand_period_ss {} {
     set heading "### 3.2 Corner ss"
     set buffers [expr {2 * [worst_edge fuv_inv_2 $heading "A to Y"]}]
@@ -220,7 +220,7 @@ proc hand_period_ss {} {
     return [expr {($buffers + $clock_to_q + $voter + $filter + $setup - $buffers) / 1000.0}]
 }
 
-test hand_period_value {format %.4f [hand_period_ss]} 1.8041
+test hand_period_value {format %.4f [hand_period_ss]} 1.7932
 
 test block_period_ss_against_hand {
     set figures [compare::timing [built timing_ss.txt]]

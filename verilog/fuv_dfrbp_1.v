@@ -40,12 +40,12 @@ module fuv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
         (negedge RESET_B => (Q : 1'b0)) = 0.4009;
         (posedge CLK => (Q_N : D)) = (0.2829, 0.2916);
         (negedge RESET_B => (Q_N : 1'b1)) = 0.3926;
-        $setuphold(posedge CLK, posedge D, 0.1223, -0.1008, notifier,,, delayed_CLK, delayed_D);
-        $setuphold(posedge CLK, negedge D, 0.1083, -0.0686, notifier,,, delayed_CLK, delayed_D);
-        $recrem(posedge RESET_B, posedge CLK, 0.1215, -0.1192, notifier,,, delayed_RESET_B, delayed_CLK);
-        $width(posedge CLK, 0.1843, 0, notifier);
-        $width(negedge CLK, 0.1830, 0, notifier);
-        $width(negedge RESET_B, 0.1954, 0, notifier);
+        $setuphold(posedge CLK, posedge D, 0.1134, -0.0952, notifier,,, delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, negedge D, 0.0998, -0.0612, notifier,,, delayed_CLK, delayed_D);
+        $recrem(posedge RESET_B, posedge CLK, 0.1156, -0.1134, notifier,,, delayed_RESET_B, delayed_CLK);
+        $width(posedge CLK, 0.1689, 0, notifier);
+        $width(negedge CLK, 0.1644, 0, notifier);
+        $width(negedge RESET_B, 0.1927, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,9 @@ two copies at once, and the qcrit bench finds the critical charge of every
 storage node of the lone flip-flop and filter, and of the kit's flip-flop.
 The spacing bench measures the distance between the storage diffusions
 of redundant copies in a placed triple (block/triple) and in the routed
-block (doc/hardness.md).
+block (doc/hardness.md). The dfrbp_checks bench simulates every timing
+check of fuv_dfrbp_1 again at the datasheet point and compares it with
+the Liberty files (doc/characterisation.md).
 
 ## 2. Cells
 

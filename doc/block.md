@@ -201,8 +201,8 @@ The timing figures are given below.
 |-----------------------------|----------:|----------:|
 | Output after CLK, latest    | 0.629 ns  | 0.977 ns  |
 | Output after CLK, earliest  | 0.556 ns  | 0.873 ns  |
-| Least period                | 1.123 ns  | 1.813 ns  |
-| Worst hold slack            | 0.147 ns  | 0.251 ns  |
+| Least period                | 1.117 ns  | 1.803 ns  |
+| Worst hold slack            | 0.142 ns  | 0.243 ns  |
 | Leakage                     | 25.34 nW  | 118.56 nW |
 
 At both corners the critical path runs from CLK through clkbuf_a_0 and
@@ -221,11 +221,11 @@ worse edge of each step.
 | Clock to Q                  | fuv_dfrbp_1, CLK to Q      |   466.8 |
 | Voter                       | fuv_maj3_1, A to Y         |   280.1 |
 | Filter of the next block    | fuv_tfilt_1, A to Y        |   858.1 |
-| Setup                       | fuv_dfrbp_1, D             |   199.1 |
+| Setup                       | fuv_dfrbp_1, D             |   188.2 |
 | Capture clock buffers       | 2 x fuv_inv_2, A to Y      |  -216.2 |
-| Total                       |                            |  1804.1 |
+| Total                       |                            |  1793.2 |
 
-OpenSTA's 1813 ps is 0.5 % above it. tests/test_timing.tcl takes the sum
+OpenSTA's 1803 ps is 0.5 % above it. tests/test_timing.tcl takes the sum
 from the datasheets and fails beyond 15 %. The leakage is the sum of
 each cell's Liberty leakage, 25.34 nW at tt, and the test compares the
 two within 1 %. The filter's own delay, 809 ps on this path at ss, is
@@ -260,12 +260,12 @@ same runs as section 9.
 | Cell area, um2       | 3834.43 |  1596.67 |  2.40 |
 | Cells                |      68 |       60 |  1.13 |
 | Instances            |     872 |      604 |  1.44 |
-| Least period tt, ns  |   1.123 |    0.658 |  1.71 |
-| Least period ss, ns  |   1.813 |    1.061 |  1.71 |
+| Least period tt, ns  |   1.117 |    0.658 |  1.70 |
+| Least period ss, ns  |   1.803 |    1.061 |  1.70 |
 | Leakage tt, nW       |   25.34 |    18.46 |  1.37 |
 
 tmr8 pays 2.40 times the cell area, in its taller rows and its filters,
-and 1.71 times the period. Of the 752 ps that the period grows by at ss,
+and 1.70 times the period. Of the 742 ps that the period grows by at ss,
 the filter's delay on the critical path is 809 ps.
 
 ## 11. Flow
@@ -309,4 +309,7 @@ check` on the tree of the commit that added those sections, read from
 build/block/timing_tt.txt, timing_ss.txt, compare.txt, kit/report.txt,
 kit/testbench.txt and the testbench's output. The flow with the settings
 split into setup_fuvote.tcl wrote the same DEF and routed netlist as
-before, apart from the DEF's header lines.
+before, apart from the DEF's header lines. The least periods, the worst hold
+slacks, the setup of the hand calculation and the ratios of the periods
+come from one run of `make` on the tree of the commit that put the stated
+point into the flip-flop's check tables, read from the same files.

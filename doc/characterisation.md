@@ -91,14 +91,16 @@ measured edge and at the end of the run.
 |-----------------------------|---------|---------|--------------------------|----------|
 | rising_edge                 | Q, Q_N  | CLK     | 7 by 7 delay, transition, energy | CLK 50 % to the output 50 %, D set long before |
 | clear, preset               | Q, Q_N  | RESET_B | 7 by 7, one edge         | slowest of CLK and D high and low |
-| setup_rising, hold_rising   | D       | CLK     | 3 by 3, rise and fall    | bisection |
-| recovery_rising, removal_rising | RESET_B | CLK | 3 by 3, RESET_B rising   | bisection |
-| min_pulse_width             | CLK     | CLK     | 1 by 3, high and low     | bisection, larger of storing 0 and 1 |
-| min_pulse_width             | RESET_B | RESET_B | 1 by 3, low              | bisection, largest over CLK and D |
+| setup_rising, hold_rising   | D       | CLK     | 4 by 4, rise and fall    | bisection |
+| recovery_rising, removal_rising | RESET_B | CLK | 4 by 4, RESET_B rising   | bisection |
+| min_pulse_width             | CLK     | CLK     | 1 by 4, high and low     | bisection, larger of storing 0 and 1 |
+| min_pulse_width             | RESET_B | RESET_B | 1 by 4, low              | bisection, largest over CLK and D |
 
-The constraint tables use the slews 0.01, 0.3294 and 1.3 ns, rows for the
-constrained pin and columns for CLK; the widths use the slew of their own
-pin. Each table point is one deck, which first runs the passing end and
+The constraint tables use the slews 0.01, 0.0966, 0.3294 and 1.3 ns, rows
+for the constrained pin and columns for CLK, and the widths use the slew
+of their own pin. The stated point 0.0966 ns is a grid point, because every
+check bends between 0.01 and 0.3294 ns and the datasheets and the Verilog
+models read the tables there. Each table point is one deck, which first runs the passing end and
 then the failing end of its bracket and then halves the bracket. The
 passing end must pass and the failing end must fail. The table holds the
 passing end of the last bracket. A trial passes when both outputs end
@@ -140,6 +142,19 @@ RESET_B and the stored value, the cleared states with Q low only. The
 energy of an edge that moves both Q and Q_N is split evenly between their
 tables, and CLK edges that move no output carry no internal power.
 
+The bench dfrbp_checks (benches/checks_point.tcl) simulates every timing
+check of fuv_dfrbp_1 again at the stated point, at each corner, with
+96.6 ps on the constrained pin and on CLK and 23.4 fF on Q and Q_N, and
+compares it with the value that OpenSTA reads from the committed Liberty
+file. A setup or hold is run from both stored values. Each boundary is a
+bisection of eight halvings of plus or minus 40 ps around the Liberty
+value (0.31 ps), by the pass and fail rule above, with 1.5 ns of settling
+and a longest time step of 5 ps. A bracket that misses the boundary is run
+again over the whole bracket with 13 halvings. The cell's value is the
+latest boundary of its bisections. A check is met when it differs from
+the Liberty value by at most 5 % of that value or 2 ps, whichever is
+larger.
+
 ## 6. Domino cells
 
 A card with a domino line (fuv_dmaj3_1) names its clock pin and dynamic
@@ -154,6 +169,8 @@ high (precharge = "!CLK" in signoff/fuvote.toml).
 | combinational   | Y       | A, B, C | 7 by 7, rise only                  | slowest of the two states of the other inputs that pass the vote, CLK high |
 | setup_rising    | A, B, C | CLK     | 3 by 3, fall_constraint            | bisection, larger of the two states |
 | hold_falling    | A, B, C | CLK     | 3 by 3, fall_constraint            | bisection, larger of the two states |
+
+The check tables of a domino cell use the slews 0.01, 0.3294 and 1.3 ns.
 
 A data input that falls while the clock is high leaves Y at a stale 1,
 so its arc to Y has a rising edge only, and its fall capacitance comes from
@@ -179,9 +196,11 @@ the datasheets are built from the rebuilt Liberty files.
 
 ## 8. Bench figures
 
-Three signoff benches measure what Liberty cannot hold. All drive the cell
-with straight ramps of 96.6 ps between 20 % and 80 % of the supply into
-23.4 fF, the point of the datasheets, at each corner of the specification.
+The signoff benches below measure what Liberty cannot hold, except
+dfrbp_checks, which compares the timing checks of the Liberty files with
+the cell. All drive the cell with straight ramps of 96.6 ps between 20 %
+and 80 % of the supply into 23.4 fF, the point of the datasheets, at each
+corner of the specification.
 The definitions are given below.
 
 | Figure                         | Bench       | Definition |
@@ -189,6 +208,7 @@ The definitions are given below.
 | tfilt_width.high_ps, low_ps    | tfilt_width | middle of the final bracket of ten halvings between 50 ps (removed) and 2000 ps (passed), pulse width taken at 50 % of the supply; a pulse passes when Y crosses 50 % |
 | tfilt_width.*_under_removed    | tfilt_width | 1 when a pulse of 0.9 times the width leaves Y within 10 % of its resting rail |
 | tfilt_width.*_over_passed      | tfilt_width | 1 when a pulse of 1.1 times the width brings Y within 10 % of the other rail |
+| dfrbp_checks.worst_share       | dfrbp_checks | largest, over the nine timing checks of fuv_dfrbp_1, of the difference between the Liberty value and the cell's boundary, over the larger of 5 % of the Liberty value and 2 ps (section 5) |
 | kit_compare.inv_*_delay_ratio, kit_compare_maj3.maj3_delay_ratio | kit_compare, kit_compare_maj3 | mean of the slowest rise and slowest fall delay, over every input and side state that switches the output, fuvote over kit |
 | kit_compare.inv_*_energy_ratio, kit_compare_maj3.maj3_energy_ratio | kit_compare, kit_compare_maj3 | energy from VDD over one output rise and fall, less leakage and the load's C V^2, mean over the same cases |
 | kit_compare.inv_*_leakage_ratio, kit_compare_maj3.maj3_leakage_ratio | kit_compare, kit_compare_maj3 | power at a DC operating point, mean over every input state |

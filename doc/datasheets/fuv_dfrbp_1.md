@@ -109,15 +109,15 @@ sg13g2_stdcell_typ_1p20V_25C.lib at corner tt (1.20 V, 25 C).
 
 | Constraint  | Pin     | Edge | fuv_dfrbp_1 | sg13g2_dfrbp_1 |
 |-------------|---------|------|------------:|---------------:|
-| setup       | D       | rise |       122.3 |          125.8 |
-| setup       | D       | fall |       108.3 |          123.2 |
-| hold        | D       | rise |      -100.8 |          -68.8 |
-| hold        | D       | fall |       -68.6 |          -40.8 |
-| recovery    | RESET_B | rise |       121.5 |          132.4 |
-| removal     | RESET_B | rise |      -119.2 |         -116.0 |
-| pulse width | CLK     | high |       184.3 |          227.8 |
-| pulse width | CLK     | low  |       183.0 |          244.1 |
-| pulse width | RESET_B | low  |       195.4 |          227.8 |
+| setup       | D       | rise |       113.4 |          125.8 |
+| setup       | D       | fall |        99.8 |          123.2 |
+| hold        | D       | rise |       -95.2 |          -68.8 |
+| hold        | D       | fall |       -61.2 |          -40.8 |
+| recovery    | RESET_B | rise |       115.6 |          132.4 |
+| removal     | RESET_B | rise |      -113.4 |         -116.0 |
+| pulse width | CLK     | high |       168.9 |          227.8 |
+| pulse width | CLK     | low  |       164.4 |          244.1 |
+| pulse width | RESET_B | low  |       192.7 |          227.8 |
 
 ### 4.2 Corner ss
 
@@ -126,15 +126,15 @@ sg13g2_stdcell_slow_1p08V_125C.lib at corner ss (1.08 V, 125 C).
 
 | Constraint  | Pin     | Edge | fuv_dfrbp_1 | sg13g2_dfrbp_1 |
 |-------------|---------|------|------------:|---------------:|
-| setup       | D       | rise |       199.1 |          205.2 |
-| setup       | D       | fall |       168.6 |          191.3 |
-| hold        | D       | rise |      -155.8 |         -109.0 |
-| hold        | D       | fall |       -99.1 |          -55.3 |
-| recovery    | RESET_B | rise |       200.4 |          216.4 |
-| removal     | RESET_B | rise |      -198.1 |         -187.3 |
-| pulse width | CLK     | high |       276.1 |          281.9 |
-| pulse width | CLK     | low  |       277.4 |          314.3 |
-| pulse width | RESET_B | low  |       287.5 |          276.5 |
+| setup       | D       | rise |       188.2 |          205.2 |
+| setup       | D       | fall |       163.3 |          191.3 |
+| hold        | D       | rise |      -147.4 |         -109.0 |
+| hold        | D       | fall |       -95.2 |          -55.3 |
+| recovery    | RESET_B | rise |       192.7 |          216.4 |
+| removal     | RESET_B | rise |      -190.5 |         -187.3 |
+| pulse width | CLK     | high |       251.7 |          281.9 |
+| pulse width | CLK     | low  |       248.3 |          314.3 |
+| pulse width | RESET_B | low  |       274.4 |          276.5 |
 
 ## 5. Energy
 
@@ -256,22 +256,23 @@ The kit peers' areas come from sg13g2_stdcell_typ_1p20V_25C.lib at corner tt
 The specification rows that bear on fuv_dfrbp_1 are listed below, from
 fuvote.limits.toml and fuvote.toml.
 
-| Name                                 | Figure                        | Min |   Max | Unit  | About                                                             |
-|--------------------------------------|-------------------------------|----:|------:|-------|-------------------------------------------------------------------|
-| seu_single_misses                    | seu_triple.misses             |   - |     0 | cases | single-copy strikes of 100 fC that flip the voted output          |
-| seu_single_cases                     | seu_triple.cases              |  56 |     - | cases | seven storage nodes, two stored values, four strike times         |
-| seu_single_copy_upsets               | seu_triple.copy_upsets        |   6 |     - | cases | cases in which the struck copy itself flipped                     |
-| seu_double_upsets                    | seu_double.voted_upsets       |   1 |     - | cases | two copies struck in one cycle flip the voted output              |
-| qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit            | 1.0 |     - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1 |
-| qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit            | 2.0 |     - | -     | -                                                                 |
-| qcrit_nodes                          | qcrit.dfrbp_cases             |  12 |     - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed  |
-| spacing_violations                   | spacing.violations            |   - |     0 | pairs | redundant storage nodes closer than 5.0 um                        |
-| spacing_pairs                        | spacing.pairs                 |  75 |     - | pairs | node pairs of different copies measured in the triple             |
-| spacing_block_violations             | spacing.block_violations      |   - |     0 | pairs | redundant storage nodes of the routed block closer than 5.0 um    |
-| spacing_block_pairs                  | spacing.block_pairs           | 600 |     - | pairs | node pairs of different copies measured in the routed block       |
-| inv_2_delay_vs_kit (stretch)         | kit_compare.inv_2_delay_ratio |   - |   1.2 | -     | fuv_inv_2 over sg13g2_inv_2, same ramp and load                   |
-| dfrbp_clk_q_vs_kit (stretch)         | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -     | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load               |
-| goal                                 | fuv_dfrbp_1.area_um2          |   - | 157.8 | -     | -                                                                 |
+| Name                                 | Figure                        | Min |   Max | Unit  | About                                                                   |
+|--------------------------------------|-------------------------------|----:|------:|-------|-------------------------------------------------------------------------|
+| seu_single_misses                    | seu_triple.misses             |   - |     0 | cases | single-copy strikes of 100 fC that flip the voted output                |
+| seu_single_cases                     | seu_triple.cases              |  56 |     - | cases | seven storage nodes, two stored values, four strike times               |
+| seu_single_copy_upsets               | seu_triple.copy_upsets        |   6 |     - | cases | cases in which the struck copy itself flipped                           |
+| seu_double_upsets                    | seu_double.voted_upsets       |   1 |     - | cases | two copies struck in one cycle flip the voted output                    |
+| qcrit_dfrbp_vs_kit                   | qcrit.dfrbp_vs_kit            | 1.0 |     - | -     | least latch-node Qcrit of fuv_dfrbp_1 over that of sg13g2_dfrbp_1       |
+| qcrit_dfrbp_vs_kit_stretch (stretch) | qcrit.dfrbp_vs_kit            | 2.0 |     - | -     | -                                                                       |
+| qcrit_nodes                          | qcrit.dfrbp_cases             |  12 |     - | cases | storage nodes of fuv_dfrbp_1 times stored values, each bracketed        |
+| spacing_violations                   | spacing.violations            |   - |     0 | pairs | redundant storage nodes closer than 5.0 um                              |
+| spacing_pairs                        | spacing.pairs                 |  75 |     - | pairs | node pairs of different copies measured in the triple                   |
+| spacing_block_violations             | spacing.block_violations      |   - |     0 | pairs | redundant storage nodes of the routed block closer than 5.0 um          |
+| spacing_block_pairs                  | spacing.block_pairs           | 600 |     - | pairs | node pairs of different copies measured in the routed block             |
+| inv_2_delay_vs_kit (stretch)         | kit_compare.inv_2_delay_ratio |   - |   1.2 | -     | fuv_inv_2 over sg13g2_inv_2, same ramp and load                         |
+| dfrbp_clk_q_vs_kit (stretch)         | kit_compare.dfrbp_clk_q_ratio |   - |   1.3 | -     | fuv_dfrbp_1 over sg13g2_dfrbp_1, same ramp and load                     |
+| goal                                 | fuv_dfrbp_1.area_um2          |   - | 157.8 | -     | -                                                                       |
+| dfrbp_checks_stated_point            | dfrbp_checks.worst_share      |   - |     1 | -     | timing checks at 96.6 ps, largest error over the larger of 5 % and 2 ps |
 
 The measured figures are printed by the sign-off run in spec/table.md and
 are not part of this page.
