@@ -145,7 +145,7 @@ proc checks_point::simulate {common bisections liberty slew load folder workers}
 
     set results {}
     set reruns {}
-    foreach job $jobs check $bisections {
+    foreach job $jobs {
         set value [result $job [dict get $outputs [dict get $job folder]]]
         if {$value eq ""} {
             lappend reruns [llength $results]
