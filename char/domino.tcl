@@ -314,8 +314,8 @@ proc domino::jobs {cell card common run} {
 
     set seconds [char::seconds $domino::slews 1e-9]
     foreach check [checks $card] {
-        foreach pin_slew $seconds row {0 1 2} {
-            foreach clock_slew $seconds column {0 1 2} {
+        foreach pin_slew $seconds row [lsearch -all $seconds *] {
+            foreach clock_slew $seconds column [lsearch -all $seconds *] {
                 set name [join [list [dict get $check check] [dict get $check pin] \
                                     $row $column] _]
                 set folder [file join $run $cell $name]
